@@ -1,0 +1,43 @@
+CODE ?= 16
+CORNER ?= tt
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim test pytest signoff pending sweeps cases clean
+
+sim:
+	@case "$(CODE)" in \
+	  [0-9]|[12][0-9]|3[01]) ;; \
+	  *) echo "CODE must be a whole number from 0 to 31, got '$(CODE)'" >&2; exit 2;; \
+	esac
+	signoff sim signoff/binary_steer.toml wake --corner $(CORNER) --at code=$(CODE)
+
+test: pytest
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  printf '%s: ' "$$name"; \
+	  $(PYTHON) -c 'import json,sys; print(json.load(open(sys.argv[1]))["verdict"])' build/signoff/$$name/report.json || status=1; \
+	done; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "pending (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+
+# outside CI: wake at codes 0 and 31 beside 16, loop at codes 21 and 28
+sweeps:
+	$(PYTHON) tools/sweeps.py
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build spec

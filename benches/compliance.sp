@@ -1,0 +1,58 @@
+binary_steer output compliance
+.include cells/binary_steer.spice
+.include benches/fixture.spice
+
+.param code=16
+
+vdd vdd 0 {vdd}
+
+xreference reference bench_reference
+vmref reference iref_pin 0
+
+vpd pd_source 0 0
+rpd pd_source pd_pin 1k
+xcode c4 c3 c2 c1 c0 bench_code code={code} supply={vdd}
+
+xdut vdd 0 iref_pin pd_pin c4 c3 c2 c1 c0 out3 out2 out1 out0 ready binary_steer
+cready ready 0 50f
+
+* outputs held at a mid level, one swept at a time
+vf0 out0 0 {vdd-1}
+vf1 out1 0 {vdd-1}
+vf2 out2 0 {vdd-1}
+vf3 out3 0 {vdd-1}
+
+.options method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let top = v(vdd) - 0.8
+set top = "$&top"
+
+dc vf0 0.6 $top 0.02
+let vout = v(out0)
+let iout = -i(vf0)
+let ladder = v(xdut.t0) - v(xdut.t31)
+wrdata compliance0.dat vout iout ladder
+
+dc vf1 0.6 $top 0.02
+let vout = v(out1)
+let iout = -i(vf1)
+let ladder = v(xdut.t0) - v(xdut.t31)
+wrdata compliance1.dat vout iout ladder
+
+dc vf2 0.6 $top 0.02
+let vout = v(out2)
+let iout = -i(vf2)
+let ladder = v(xdut.t0) - v(xdut.t31)
+wrdata compliance2.dat vout iout ladder
+
+dc vf3 0.6 $top 0.02
+let vout = v(out3)
+let iout = -i(vf3)
+let ladder = v(xdut.t0) - v(xdut.t31)
+wrdata compliance3.dat vout iout ladder
+.endc
+.end

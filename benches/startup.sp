@@ -1,0 +1,42 @@
+binary_steer start-up on a supply ramp
+.include cells/binary_steer.spice
+.include benches/fixture.spice
+
+.param t_ramp=10u
+
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+
+xreference reference bench_reference
+vmref reference iref_pin 0
+
+vpd pd_source 0 0
+rpd pd_source pd_pin 1k
+* code 16, with CODE[4] following the supply
+rc4 vdd c4 10k
+rc3 c3 0 10k
+rc2 c2 0 10k
+rc1 c1 0 10k
+rc0 c0 0 10k
+
+xdut vdd 0 iref_pin pd_pin c4 c3 c2 c1 c0 out3 out2 out1 out0 ready binary_steer
+cready ready 0 50f
+
+xload0 out0 vdd bench_load
+xload1 out1 vdd bench_load
+xload2 out2 vdd bench_load
+xload3 out3 vdd bench_load
+
+.options method=gear reltol=1e-4
+.save v(vdd) v(ready) v(xdut.t0) v(xdut.t31)
+
+.control
+let tstop = 40e-6
+tran 10n $&tstop
+let ladder = v(xdut.t0) - v(xdut.t31)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat vdd ladder ready
+echo "ramp_end = 10e-6" > startup.events
+echo "stop = $&tstop" >> startup.events
+.endc
+.end
