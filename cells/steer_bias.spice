@@ -1,0 +1,33 @@
+* steer_bias
+
+.subckt steer_bias VDD VSS pd pdb ibias ref vcc vcn
+
+* ptat current input
+xbias_n1 ibias ibias VSS VSS sg13_hv_nmos w=4u l=4u
+xbias_n2 ibias ibias VSS VSS sg13_hv_nmos w=4u l=4u
+xbias_sink bias_p ibias VSS VSS sg13_hv_nmos w=4u l=4u
+xbias_p bias_p bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+
+* sink cascode gate
+* The replica runs at the current density of a sink cascode at 5 uA, so
+* every sink drain sits one rhigh drop above VSS. rhigh times the ptat
+* current is nearly flat over temperature.
+xcascode_source1 vcn bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+xcascode_source2 vcn bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+xreplica vcn vcn replica_source VSS sg13_hv_nmos w=32u l=1u ng=4
+xreplica_drop replica_source VSS VSS rhigh w=1u l=116u
+xwire_vcn vcn VSS cparasitic c=100f
+
+* core cascode gate
+* A narrow long pmos follower on REF sets vcc one pmos threshold above REF,
+* which leaves the core collectors 0.15 to 0.3 V above the bases.
+xfollower_source vcc bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+xfollower VSS ref vcc vcc sg13_hv_pmos w=1u l=4u
+
+* power-down clamps
+xpd_ibias ibias pd VSS VSS sg13_hv_nmos w=1u l=0.5u
+xpd_vcn vcn pd VSS VSS sg13_hv_nmos w=1u l=0.5u
+xpd_vcc vcc pd VSS VSS sg13_hv_nmos w=1u l=0.5u
+xpd_bias_p bias_p pdb VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+.ends steer_bias

@@ -1,0 +1,30 @@
+* steer_input
+
+.subckt steer_input VDD VSS IREF pd pdb vcn vg vgo vgr taila
+
+* reference diode
+* The diode cascode takes its gate from the pin and the diode its gate from
+* below the series resistor, so the diode drain sits near the copy's drain
+* without any bias that power-down removes.
+xreference_drop IREF diode_gate VSS rppd w=0.5u l=169u
+xdiode_cascode diode_gate IREF diode_drain VSS sg13_hv_nmos w=80u l=1u ng=8
+xdiode1 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xdiode2 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xdiode3 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xdiode4 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+
+* copy into the pair A tail
+xcopy1 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xcopy2 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xcopy3 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xcopy4 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xcopy_cascode taila vcn copy_drain VSS sg13_hv_nmos w=80u l=1u ng=8
+
+* power-down precharge of the gate lines
+xprecharge_vg vg pd diode_gate VSS sg13_hv_nmos w=1u l=1u
+xprecharge_vgo vgo pd diode_gate VSS sg13_hv_nmos w=1u l=1u
+xprecharge_vgr vgr pd diode_gate VSS sg13_hv_nmos w=1u l=1u
+
+xwire_gate diode_gate VSS cparasitic c=50f
+
+.ends steer_input

@@ -1,0 +1,56 @@
+* steer_ota
+
+.subckt steer_ota VDD VSS pd pdb iota dp dn sp sn vg
+
+* bias from the ptat current
+xbias_n1 iota iota VSS VSS sg13_hv_nmos w=4u l=4u
+xbias_n2 iota iota VSS VSS sg13_hv_nmos w=4u l=4u
+xbias_sink bias_p iota VSS VSS sg13_hv_nmos w=4u l=4u
+xbias_p bias_p bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+
+* tail and degeneration
+* The 200 kOhm rhigh legs hold Gm near 1/Rs, so Gm tracks the rhigh loads of
+* the core and the loop crossover stays put over process and temperature.
+xtail1 tail iota VSS VSS sg13_hv_nmos w=4u l=4u
+xtail2 tail iota VSS VSS sg13_hv_nmos w=4u l=4u
+xdegen_plus sp tail VSS rhigh w=1u l=141u
+xdegen_minus sn tail VSS rhigh w=1u l=141u
+
+* folding sources
+xfold_plus1 dp bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+xfold_plus2 dp bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+xfold_minus1 dn bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+xfold_minus2 dn bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+
+* pmos cascode bias
+xcascode_p_diode cascode_p_top cascode_p_top VDD VDD sg13_hv_pmos w=8u l=3u
+xcascode_p_drop cascode_p_top cascode_p VSS rhigh w=1u l=175u
+xcascode_p_sink cascode_p iota VSS VSS sg13_hv_nmos w=4u l=4u
+
+* nmos cascode bias
+xcascode_n_source cascode_n bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+xcascode_n_drop cascode_n cascode_n_bottom VSS rhigh w=1u l=140u
+xcascode_n_diode cascode_n_bottom cascode_n_bottom VSS VSS sg13_hv_nmos w=24u l=3u
+
+* cascodes
+xcasp_plus mirror cascode_p dp VDD sg13_hv_pmos w=8u l=3u
+xcasp_minus vg cascode_p dn VDD sg13_hv_pmos w=8u l=3u
+xcasn_plus mirror cascode_n mirror_plus VSS sg13_hv_nmos w=24u l=3u
+xcasn_minus vg cascode_n mirror_minus VSS sg13_hv_nmos w=24u l=3u
+
+* mirror load
+xmirror_plus mirror_plus mirror VSS VSS sg13_hv_nmos w=32u l=4u
+xmirror_minus mirror_minus mirror VSS VSS sg13_hv_nmos w=32u l=4u
+
+* compensation
+xcomp vg VSS cap_cmim w=20u l=20u
+xwire_vg vg VSS cparasitic c=50f
+
+* power-down clamps
+xpd_iota iota pd VSS VSS sg13_hv_nmos w=1u l=0.5u
+xpd_cascode_n cascode_n pd VSS VSS sg13_hv_nmos w=1u l=0.5u
+xpd_mirror mirror pd VSS VSS sg13_hv_nmos w=1u l=0.5u
+xpd_bias_p bias_p pdb VDD VDD sg13_hv_pmos w=1u l=0.5u
+xpd_cascode_p cascode_p pdb VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+.ends steer_ota

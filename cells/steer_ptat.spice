@@ -1,0 +1,125 @@
+.subckt steer_ptat VDD VSS pd pdb bg t0 isnk ref ibias iota irdy
+
+* delta vbe pair, 4 and 32 units
+xq1_0 collector1 base VSS VSS npn13G2 Nx=1
+xq1_1 collector1 base VSS VSS npn13G2 Nx=1
+xq1_2 collector1 base VSS VSS npn13G2 Nx=1
+xq1_3 collector1 base VSS VSS npn13G2 Nx=1
+xq2_0 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_1 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_2 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_3 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_4 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_5 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_6 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_7 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_8 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_9 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_10 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_11 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_12 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_13 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_14 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_15 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_16 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_17 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_18 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_19 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_20 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_21 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_22 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_23 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_24 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_25 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_26 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_27 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_28 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_29 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_30 collector2 base emitter2 VSS npn13G2 Nx=1
+xq2_31 collector2 base emitter2 VSS npn13G2 Nx=1
+
+* r_ptat, 12 ladder units
+xr0 emitter2 rptat1 VSS rppd w=2u l=3.26u b=0
+xr1 rptat1 rptat2 VSS rppd w=2u l=3.26u b=0
+xr2 rptat2 rptat3 VSS rppd w=2u l=3.26u b=0
+xr3 rptat3 rptat4 VSS rppd w=2u l=3.26u b=0
+xr4 rptat4 rptat5 VSS rppd w=2u l=3.26u b=0
+xr5 rptat5 rptat6 VSS rppd w=2u l=3.26u b=0
+xr6 rptat6 rptat7 VSS rppd w=2u l=3.26u b=0
+xr7 rptat7 rptat8 VSS rppd w=2u l=3.26u b=0
+xr8 rptat8 rptat9 VSS rppd w=2u l=3.26u b=0
+xr9 rptat9 rptat10 VSS rppd w=2u l=3.26u b=0
+xr10 rptat10 rptat11 VSS rppd w=2u l=3.26u b=0
+xr11 rptat11 VSS VSS rppd w=2u l=3.26u b=0
+
+* collector cascodes
+* both gates sit on drive, so the collectors share one voltage and vcb is vgs(follower) less vgs(cascode)
+xcascode1 drive drive collector1 VSS sg13_hv_nmos w=10u l=1u
+xcascode2 cascode drive collector2 VSS sg13_hv_nmos w=10u l=1u
+
+* base follower
+xfollower VDD drive base VSS sg13_hv_nmos w=1u l=4u
+xfollower_sink base follower_bias VSS VSS sg13_hv_nmos w=1u l=10u
+xfollower_diode follower_bias follower_bias VSS VSS sg13_hv_nmos w=1u l=10u
+
+* pmos reference with self-biased cascode
+* the reference senses q2 and the copy feeds q1 through drive, which keeps the follower loop negative
+* the rppd between the two gate lines sets the mirror vsd near vsg(mirror) - vsg(cascode) + 0.1 V
+xmirror_ref source_ref mirror VDD VDD sg13_hv_pmos w=20u l=4u ng=10
+xcascode_ref mirror cascode source_ref VDD sg13_hv_pmos w=40u l=1u ng=10
+xrcascode mirror cascode VSS rppd w=0.5u l=19u b=0
+
+* mirror outputs, 1 uA a finger at 27 C
+xmirror_drive source_drive mirror VDD VDD sg13_hv_pmos w=20u l=4u ng=10
+xcascode_drive drive cascode source_drive VDD sg13_hv_pmos w=40u l=1u ng=10
+xmirror_t0 source_t0 mirror VDD VDD sg13_hv_pmos w=20u l=4u ng=10
+xcascode_t0 t0 cascode source_t0 VDD sg13_hv_pmos w=40u l=1u ng=10
+xmirror_isnk source_isnk mirror VDD VDD sg13_hv_pmos w=4u l=4u ng=2
+xcascode_isnk isnk cascode source_isnk VDD sg13_hv_pmos w=8u l=1u ng=2
+xmirror_ref_out source_ref_out mirror VDD VDD sg13_hv_pmos w=10u l=4u ng=5
+xcascode_ref_out ref cascode source_ref_out VDD sg13_hv_pmos w=20u l=1u ng=5
+xmirror_ibias source_ibias mirror VDD VDD sg13_hv_pmos w=4u l=4u ng=2
+xcascode_ibias ibias cascode source_ibias VDD sg13_hv_pmos w=8u l=1u ng=2
+xmirror_iota source_iota mirror VDD VDD sg13_hv_pmos w=4u l=4u ng=2
+xcascode_iota iota cascode source_iota VDD sg13_hv_pmos w=8u l=1u ng=2
+xmirror_irdy source_irdy mirror VDD VDD sg13_hv_pmos w=4u l=4u ng=2
+xcascode_irdy irdy cascode source_irdy VDD sg13_hv_pmos w=8u l=1u ng=2
+xmirror_follower source_follower mirror VDD VDD sg13_hv_pmos w=2u l=4u
+xcascode_follower follower_bias cascode source_follower VDD sg13_hv_pmos w=4u l=1u
+xmirror_sense source_sense mirror VDD VDD sg13_hv_pmos w=2u l=4u
+xcascode_sense running cascode source_sense VDD sg13_hv_pmos w=4u l=1u
+
+* loop compensation
+xcompensation drive VSS cap_cmim w=20u l=20u
+
+* start-up sense and bias-good
+* two long devices in series sink about 0.45 uA, so the trip sits near half the 1 uA copy at every corner
+xweak1 running pdb weak VSS sg13_hv_nmos w=0.3u l=100u
+xweak2 weak pdb VSS VSS sg13_hv_nmos w=0.3u l=100u
+xinverter1_n stopped running VSS VSS sg13_hv_nmos w=1u l=0.45u
+xinverter1_p stopped running VDD VDD sg13_hv_pmos w=2u l=0.4u
+xinverter2_n bg stopped VSS VSS sg13_hv_nmos w=1u l=0.45u
+xinverter2_p bg stopped VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* start-up injector
+xinject1 inject bg VDD VDD sg13_hv_pmos w=0.5u l=10u
+xinject2 drive pd inject VDD sg13_hv_pmos w=0.5u l=0.4u
+
+* power-down
+* pd clears running and the injector has its own pd switch, so every pd pulse re-arms the start-up
+xoff_mirror mirror pdb VDD VDD sg13_hv_pmos w=1u l=0.4u
+xoff_drive drive pd VSS VSS sg13_hv_nmos w=1u l=0.45u
+xoff_base base pd VSS VSS sg13_hv_nmos w=1u l=0.45u
+xoff_sense running pd VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* wire loads
+xwire_mirror mirror VSS cparasitic c=50f
+xwire_cascode cascode VSS cparasitic c=50f
+xwire_t0 t0 VSS cparasitic c=30f
+xwire_isnk isnk VSS cparasitic c=20f
+xwire_ref ref VSS cparasitic c=30f
+xwire_ibias ibias VSS cparasitic c=30f
+xwire_iota iota VSS cparasitic c=30f
+xwire_irdy irdy VSS cparasitic c=30f
+
+.ends steer_ptat
