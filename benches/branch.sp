@@ -27,6 +27,7 @@ xload3 load3 vload bench_load
 .options method=gear reltol=1e-4
 
 .control
+set num_threads=1
 op
 let ladder = v(xdut.t0) - v(xdut.t31)
 let iout0 = i(vm0)

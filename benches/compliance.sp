@@ -25,6 +25,7 @@ vf3 out3 0 {vdd-1}
 .options method=gear reltol=1e-4
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

@@ -29,6 +29,7 @@ xload3 load3 vload bench_load
 .options method=gear reltol=1e-4
 
 .control
+set num_threads=1
 * one operating point a code
 echo "code iref ladder iout0 iout1 iout2 iout3 " > gain.dat
 let step = 4

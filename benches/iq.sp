@@ -25,6 +25,7 @@ xload3 out3 vload bench_load
 .save i(vdd) v(xdut.t0) v(xdut.t31)
 
 .control
+set num_threads=1
 let tstop = 30e-6
 tran 10n $&tstop
 let idd = -i(vdd)

@@ -42,6 +42,7 @@ xload3 out3 vload bench_load
 .options method=gear reltol=1e-4
 
 .control
+set num_threads=1
 ac dec 40 10 1g
 let voltage = v(vg_ota)
 let current = i(vprobe)

@@ -24,6 +24,7 @@ xload3 out3 vdd bench_load
 .save i(vdd)
 
 .control
+set num_threads=1
 let tstop = 20e-6
 tran 10n $&tstop
 let idd = -i(vdd)

@@ -30,6 +30,7 @@ xload3 out3 vdd bench_load
 .save v(vdd) v(ready) v(xdut.t0) v(xdut.t31)
 
 .control
+set num_threads=1
 let tstop = 40e-6
 tran 10n $&tstop
 let ladder = v(xdut.t0) - v(xdut.t31)

@@ -32,6 +32,7 @@ xload3 load3 vload bench_load
 .save v(vdd) v(pd_pin) v(ready) v(code_mark) i(vmref) i(vm0) i(vm1) i(vm2) i(vm3)
 
 .control
+set num_threads=1
 * warm wake: settled run, power-down pulse, release
 let tstop = 42e-6
 tran 10n $&tstop

@@ -118,4 +118,15 @@ xready2_n READY ready_bar VSS VSS sg13_hv_nmos w=2u l=0.45u
 xready2_p READY ready_bar VDD VDD sg13_hv_pmos w=5u l=0.4u
 xready_wire READY VSS cparasitic c=30f
 
+* internal wire loads
+* a few fF on each node of the timer, reset and latch; without them the latch
+* regenerates with no capacitance and the transient step collapses as it sets
+xgood_n_wire good_n VSS cparasitic c=5f
+xtimer_bar_wire timer_bar VSS cparasitic c=5f
+xtimer_done_wire timer_done VSS cparasitic c=5f
+xpor_wire por VSS cparasitic c=5f
+xready_q_wire ready_q VSS cparasitic c=5f
+xready_qb_wire ready_qb VSS cparasitic c=5f
+xready_bar_wire ready_bar VSS cparasitic c=5f
+
 .ends steer_ctrl

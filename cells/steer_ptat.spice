@@ -111,6 +111,9 @@ xoff_mirror mirror pdb VDD VDD sg13_hv_pmos w=1u l=0.4u
 xoff_drive drive pd VSS VSS sg13_hv_nmos w=1u l=0.45u
 xoff_base base pd VSS VSS sg13_hv_nmos w=1u l=0.45u
 xoff_sense running pd VSS VSS sg13_hv_nmos w=1u l=0.45u
+* ref and the ladder hang on off devices in power-down; the clamp sets them at vss, so a long
+* power-down leaves a defined cold state, and its 1 um length keeps the running leakage in the pA range
+xoff_ref ref pd VSS VSS sg13_hv_nmos w=1u l=1u
 
 * wire loads
 xwire_mirror mirror VSS cparasitic c=50f
