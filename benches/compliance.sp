@@ -36,24 +36,48 @@ dc vf0 0.6 $top 0.02
 let vout = v(out0)
 let iout = -i(vf0)
 let ladder = v(xdut.t0) - v(xdut.t31)
-wrdata compliance0.dat vout iout ladder
+let vce_q1 = v(xdut.xptat.collector1)
+let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
+wrdata compliance0.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
 
 dc vf1 0.6 $top 0.02
 let vout = v(out1)
 let iout = -i(vf1)
 let ladder = v(xdut.t0) - v(xdut.t31)
-wrdata compliance1.dat vout iout ladder
+let vce_q1 = v(xdut.xptat.collector1)
+let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
+wrdata compliance1.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
 
 dc vf2 0.6 $top 0.02
 let vout = v(out2)
 let iout = -i(vf2)
 let ladder = v(xdut.t0) - v(xdut.t31)
-wrdata compliance2.dat vout iout ladder
+let vce_q1 = v(xdut.xptat.collector1)
+let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
+wrdata compliance2.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
 
 dc vf3 0.6 $top 0.02
 let vout = v(out3)
 let iout = -i(vf3)
 let ladder = v(xdut.t0) - v(xdut.t31)
-wrdata compliance3.dat vout iout ladder
+let vce_q1 = v(xdut.xptat.collector1)
+let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
+wrdata compliance3.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
 .endc
 .end

@@ -31,7 +31,7 @@ xload3 load3 vload bench_load
 .control
 set num_threads=1
 * one operating point a code
-echo "code iref ladder iout0 iout1 iout2 iout3 " > gain.dat
+echo "code iref ladder iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap" > gain.dat
 let step = 4
 while step <= 28
   alterparam code = $&step
@@ -43,7 +43,13 @@ while step <= 28
   let iout1 = i(vm1)
   let iout2 = i(vm2)
   let iout3 = i(vm3)
-  echo "$&step $&iref $&ladder $&iout0 $&iout1 $&iout2 $&iout3" >> gain.dat
+  let vce_q1 = v(xdut.xptat.collector1)
+  let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+  let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+  let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+  let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+  let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
+  echo "$&step $&iref $&ladder $&iout0 $&iout1 $&iout2 $&iout3 $&vce_q1 $&vce_q2 $&vce_a_ref $&vce_a_tap $&vce_b_ref $&vce_b_tap" >> gain.dat
   let step = step + 1
 end
 .endc

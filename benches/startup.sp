@@ -28,15 +28,22 @@ xload3 out3 vdd bench_load
 
 .options method=gear reltol=1e-4
 .save v(vdd) v(ready) v(xdut.t0) v(xdut.t31)
+.save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
 
 .control
 set num_threads=1
 let tstop = 40e-6
 tran 10n $&tstop
 let ladder = v(xdut.t0) - v(xdut.t31)
+let vce_q1 = v(xdut.xptat.collector1)
+let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vdd ladder ready
+wrdata startup.dat vdd ladder ready vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
 echo "ramp_end = 10e-6" > startup.events
 echo "stop = $&tstop" >> startup.events
 .endc

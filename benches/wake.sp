@@ -30,6 +30,8 @@ xload3 load3 vload bench_load
 
 .options method=gear reltol=1e-4
 .save v(vdd) v(pd_pin) v(ready) v(code_mark) i(vmref) i(vm0) i(vm1) i(vm2) i(vm3)
+* npn collectors and emitters, for the collector-emitter voltages
+.save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
 
 .control
 set num_threads=1
@@ -42,9 +44,15 @@ let iout0 = i(vm0)
 let iout1 = i(vm1)
 let iout2 = i(vm2)
 let iout3 = i(vm3)
+let vce_q1 = v(xdut.xptat.collector1)
+let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
 set wr_singlescale
 set wr_vecnames
-wrdata wake_warm.dat vdd pd ready iref iout0 iout1 iout2 iout3
+wrdata wake_warm.dat vdd pd ready iref iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
 let code = v(code_mark)[0]
 echo "stop = $&tstop" > wake_warm.events
 echo "code = $&code" >> wake_warm.events
@@ -62,7 +70,13 @@ let iout0 = i(vm0)
 let iout1 = i(vm1)
 let iout2 = i(vm2)
 let iout3 = i(vm3)
-wrdata wake_cold.dat vdd pd ready iref iout0 iout1 iout2 iout3
+let vce_q1 = v(xdut.xptat.collector1)
+let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
+wrdata wake_cold.dat vdd pd ready iref iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
 let code = v(code_mark)[0]
 echo "stop = $&tstop" > wake_cold.events
 echo "code = $&code" >> wake_cold.events

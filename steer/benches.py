@@ -18,6 +18,8 @@ from .measure import (
 from .records import RecordError, read_events, read_table
 
 OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
+# collector-emitter voltages of the PTAT pair and of both core pairs
+NPN = ["vce_q1", "vce_q2", "vce_a_ref", "vce_a_tap", "vce_b_ref", "vce_b_tap"]
 BOLTZMANN_OVER_Q = 8.617333262e-5
 NF = 1.018
 
@@ -42,11 +44,16 @@ def check_running(ladder, where):
         )
 
 
+def vce_max(table):
+    """Largest npn collector-emitter voltage in a record, in V."""
+    return float(max(np.max(table[name]) for name in NPN))
+
+
 def wake_run(folder, run):
     events = read_events(folder / f"wake_{run}.events", ["stop", "code"])
     table = read_table(
         folder / f"wake_{run}.dat",
-        ["time", "vdd", "pd", "ready", "iref"] + OUTPUTS,
+        ["time", "vdd", "pd", "ready", "iref"] + OUTPUTS + NPN,
         stop=events["stop"],
     )
     time = table["time"]
@@ -65,6 +72,7 @@ def wake_run(folder, run):
         "settle_us": settle_1 * 1e6,
         "ready_us": ready * 1e6,
         "ready_margin_us": (ready - settle_5) * 1e6,
+        "vce_max_v": vce_max(table),
     }
 
 
@@ -78,16 +86,17 @@ def wake(folder):
     figures["settle_us"] = max(values["settle_us"] for values in runs.values())
     figures["ready_us"] = max(values["ready_us"] for values in runs.values())
     figures["ready_margin_us"] = min(values["ready_margin_us"] for values in runs.values())
+    figures["vce_max_v"] = max(values["vce_max_v"] for values in runs.values())
     return figures
 
 
 def gain(folder):
-    table = read_table(folder / "gain.dat", ["code", "iref", "ladder"] + OUTPUTS)
+    table = read_table(folder / "gain.dat", ["code", "iref", "ladder"] + OUTPUTS + NPN)
     check_running(table["ladder"], "gain")
     error, code, output = gain_error_db(
         table["code"], table["iref"], [table[name] for name in OUTPUTS]
     )
-    return {"error_db": error, "worst_code": code, "worst_output": output}
+    return {"error_db": error, "worst_code": code, "worst_output": output, "vce_max_v": vce_max(table)}
 
 
 def branch(folder):
@@ -98,11 +107,13 @@ def branch(folder):
 
 def compliance(folder):
     sweeps = []
+    vce = []
     for index in range(len(OUTPUTS)):
-        table = read_table(folder / f"compliance{index}.dat", ["vout", "iout", "ladder"])
+        table = read_table(folder / f"compliance{index}.dat", ["vout", "iout", "ladder"] + NPN)
         check_running(table["ladder"], f"compliance sweep {index}")
         sweeps.append(table["iout"])
-    return {"shift_pct": compliance_shift_pct(sweeps)}
+        vce.append(vce_max(table))
+    return {"shift_pct": compliance_shift_pct(sweeps), "vce_max_v": max(vce)}
 
 
 def loop(folder):
@@ -113,13 +124,16 @@ def loop(folder):
 
 def startup(folder):
     events = read_events(folder / "startup.events", ["ramp_end", "stop"])
-    table = read_table(folder / "startup.dat", ["time", "vdd", "ladder", "ready"], stop=events["stop"])
+    table = read_table(
+        folder / "startup.dat", ["time", "vdd", "ladder", "ready"] + NPN, stop=events["stop"]
+    )
     time = table["time"]
     check_running(table["ladder"][-1], "startup")
     ramp = time <= events["ramp_end"]
     return {
         "time_us": settle_time(time, table["ladder"], events["ramp_end"], 0.01) * 1e6,
         "ready_ramp_v": float(table["ready"][ramp].max()),
+        "vce_max_v": vce_max(table),
     }
 
 

@@ -172,3 +172,18 @@ def test_phase_margin_needs_a_crossing():
     frequency = np.logspace(0, 3, 31)
     with pytest.raises(RecordError, match="never falls"):
         phase_margin_deg(frequency, two_pole(frequency, 1e6, 1e6, 1e7))
+
+
+# npn collector-emitter voltage (design review DR4)
+
+def test_vce_is_the_largest_of_every_npn():
+    assert measure("gain", CASES / "gain_exponential")["vce_max_v"] == pytest.approx(1.10, abs=1e-9)
+    assert measure("wake", CASES / "wake_exponential")["vce_max_v"] == pytest.approx(1.10, abs=1e-9)
+
+
+def test_record_without_vce_fails(tmp_path):
+    record = (CASES / "gain_exponential" / "gain.dat").read_text().splitlines()
+    trimmed = [" ".join(line.split()[:7]) if not line.startswith("#") else line for line in record]
+    (tmp_path / "gain.dat").write_text("\n".join(trimmed) + "\n")
+    with pytest.raises(RecordError, match="columns missing: vce_q1"):
+        measure("gain", tmp_path)

@@ -18,6 +18,9 @@ WAKE_FALL = {"warm": 12.0e-6, "cold": 1.0e-6}
 WAKE_STOP = {"warm": 32.0e-6, "cold": 21.0e-6}
 WAKE_FINAL = [5.05e-6, 5.0e-6, 5.0e-6, 5.0e-6]
 VDD = 3.3
+NPN = ["vce_q1", "vce_q2", "vce_a_ref", "vce_a_tap", "vce_b_ref", "vce_b_tap"]
+# one collector-emitter voltage a pair; the largest is the one the tests expect
+VCE = [0.70, 0.72, 0.90, 0.95, 1.10, 0.85]
 STEP = 100e-9
 EDGE = 1e-9
 
@@ -33,7 +36,7 @@ def gain_rows(codes):
     rows = []
     for code in codes:
         current = IREF * math.exp(SLOPE * (code - 16))
-        rows.append([code, IREF, 0.5, current, current, current, current])
+        rows.append([code, IREF, 0.5, current, current, current, current] + VCE)
     return rows
 
 
@@ -74,13 +77,13 @@ def wake_rows(run):
             else:
                 outputs.append(final * (1 - math.exp(-(time - middle) / tau)))
         ready = ramp(time, middle + WAKE_READY[run] - EDGE / 2, 0.0, VDD)
-        rows.append([time, VDD, pd, ready, IREF] + outputs)
+        rows.append([time, VDD, pd, ready, IREF] + outputs + VCE)
     return rows
 
 
 def wake_folder(name, runs, cut=None, garble=None):
     folder = HERE / name
-    header = ["time", "vdd", "pd", "ready", "iref", "iout0", "iout1", "iout2", "iout3"]
+    header = ["time", "vdd", "pd", "ready", "iref", "iout0", "iout1", "iout2", "iout3"] + NPN
     for run in ("warm", "cold"):
         rows = runs[run]
         if cut is not None and run == "warm":
@@ -96,7 +99,7 @@ def wake_folder(name, runs, cut=None, garble=None):
 
 
 def main():
-    header = ["code", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"]
+    header = ["code", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"] + NPN
     codes = list(range(4, 29))
     write(HERE / "gain_exponential" / "gain.dat", header, gain_rows(codes))
     write(HERE / "gain_reversed" / "gain.dat", header, gain_rows(codes[::-1]))
