@@ -6,7 +6,9 @@
 * The diode cascode takes its gate from the pin and the diode its gate from
 * below the series resistor, so the diode drain sits near the copy's drain
 * without any bias that power-down removes.
-xreference_drop IREF diode_gate VSS rppd w=0.5u l=169u
+* 231 um (about 120 kOhm) lifts the diode drain to within 40 mV of the copy's,
+* whose drain follows the sink drains near 0.5 V
+xreference_drop IREF diode_gate VSS rppd w=0.5u l=231u
 xdiode_cascode diode_gate IREF diode_drain VSS sg13_hv_nmos w=80u l=1u ng=8
 xdiode1 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xdiode2 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
