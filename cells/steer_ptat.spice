@@ -124,5 +124,13 @@ xwire_ref ref VSS cparasitic c=30f
 xwire_ibias ibias VSS cparasitic c=30f
 xwire_iota iota VSS cparasitic c=30f
 xwire_irdy irdy VSS cparasitic c=30f
+* short local wires of the start-up and bias-good gates; without them the
+* bias-good inverters switch in zero time while VDD ramps at the fast corner
+* and the transient step collapses
+xwire_running running VSS cparasitic c=5f
+xwire_stopped stopped VSS cparasitic c=5f
+xwire_bg bg VSS cparasitic c=5f
+xwire_inject inject VSS cparasitic c=5f
+xwire_weak weak VSS cparasitic c=5f
 
 .ends steer_ptat

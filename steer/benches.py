@@ -129,7 +129,9 @@ def startup(folder):
     )
     time = table["time"]
     check_running(table["ladder"][-1], "startup")
-    ramp = time <= events["ramp_end"]
+    # READY must stay low while VDD is still far from its level: a latch that
+    # powers up set shows here (design review DR3)
+    ramp = (time <= events["ramp_end"]) & (table["vdd"] < 0.8 * table["vdd"][-1])
     return {
         "time_us": settle_time(time, table["ladder"], events["ramp_end"], 0.01) * 1e6,
         "ready_ramp_v": float(table["ready"][ramp].max()),
