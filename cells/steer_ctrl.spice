@@ -128,5 +128,12 @@ xpor_wire por VSS cparasitic c=5f
 xready_q_wire ready_q VSS cparasitic c=5f
 xready_qb_wire ready_qb VSS cparasitic c=5f
 xready_bar_wire ready_bar VSS cparasitic c=5f
+xpd_stage1_wire pd_stage1 VSS cparasitic c=5f
+xpd_stage2_wire pd_stage2 VSS cparasitic c=5f
+xpd_stage3_wire pd_stage3 VSS cparasitic c=5f
+xgood_s1_wire good_s1 VSS cparasitic c=5f
+xgood_s2_wire good_s2 VSS cparasitic c=5f
+xgood_s3_wire good_s3 VSS cparasitic c=5f
+xgood_s4_wire good_s4 VSS cparasitic c=5f
 
 .ends steer_ctrl

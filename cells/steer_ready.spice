@@ -119,4 +119,20 @@ xrok_wire rok VSS cparasitic c=10f
 xwok_wire wok VSS cparasitic c=10f
 xiok_wire iok VSS cparasitic c=10f
 
+* internal wire loads
+* a few fF on each compare and logic node; without them a flag switches in
+* zero time and the transient step collapses as the loop settles
+xabove_high_wire above_high VSS cparasitic c=5f
+xabove_low_wire above_low VSS cparasitic c=5f
+xbelow_low_wire below_low VSS cparasitic c=5f
+xshort_high_wire short_high VSS cparasitic c=5f
+xshort_low_wire short_low VSS cparasitic c=5f
+xupper_out_wire upper_out VSS cparasitic c=5f
+xlower_out_wire lower_out VSS cparasitic c=5f
+xdrop_out_wire drop_out VSS cparasitic c=5f
+xupper_fail_wire upper_fail VSS cparasitic c=5f
+xlower_fail_wire lower_fail VSS cparasitic c=5f
+xdrop_pass_wire drop_pass VSS cparasitic c=5f
+xdrop_fail_wire drop_fail VSS cparasitic c=5f
+
 .ends steer_ready

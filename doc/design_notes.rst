@@ -1,0 +1,101 @@
+Design failures met on the way
+==============================
+
+Each note gives what failed, where it was seen, its cause and the fix now in
+the circuit. Block runs are the block benches under ``benches/blocks``;
+whole-macro runs are ``signoff sim`` of the named bench on the schematic.
+
+PTAT cell, ladder and tree
+--------------------------
+
+Bias-good stuck low
+   PTAT block bench. The start-up sense node never rose, because its single
+   pull-down sank about as much as the 1 uA sense copy at one corner. Fix: two
+   0.3u/100u devices in series sink about 0.45 uA, so the trip sits near half
+   the copy at every corner.
+
+Tree resistance over budget
+   PTAT block bench. Five gates in series of 8u (n) and 16u (p) took the
+   tree past the 3 kOhm that the gain budget allows at the slow corner. Fix:
+   12u and 24u gates; the block run then gave 1.23 to 2.01 kOhm at slow.
+
+Ladder sink 0.075% high
+   PTAT block bench. The bottom sink ran 0.075% above the top source, because
+   its self-biased cascode left the sink mirror at another drain voltage than
+   its reference. Fix: a longer rhigh in the cascode bias, which holds every
+   sink mirror near 0.45 V.
+
+REF low when hot
+   PTAT block bench, fast corner. Two diode-connected npns alone put REF
+   near 1.2 V at 100 C, too low for the core cascodes. Fix: a 7.8 kOhm rppd
+   in the REF stack lifts REF by about 40 mV.
+
+Timestep too small at the power-down edge
+   PTAT block bench. The power-down node had no capacitance, so its edge
+   stopped the transient. Fix: a 20 fF wire load on the driven nets of the
+   bench, as a real wire has.
+
+READY detector and control logic
+--------------------------------
+
+Replica trip offset
+   READY block bench. The hv devices' output conductance moved the 95% and
+   105% trips, because the compare nodes tripped far from the diode's drain
+   voltage. Fix: one turnaround finger loaded by one copy finger runs at the
+   diode's density, so each compare node trips near v(turn).
+
+False replica pass from turnaround lag
+   READY block bench, wake-up. A lagging turnaround read as a replica that
+   was already high enough. Fix: the replica takes the slow path, so a lag
+   reads as a short replica and never as a pass.
+
+Slow compare swing
+   READY block bench, slow corner. The compare nodes swung rail to rail and
+   the trip came late. Fix: clamps hold a short compare node about one PMOS
+   threshold above v(turn), cutting the swing to the trip to a third.
+
+Power-down current of 129 uA
+   READY block bench. The first set of power-down clamps left a branch from
+   VDD conducting. Fix: clamps on the bias side that cut every branch; the
+   block then drew at most 6.9 nA in power-down.
+
+iok true as power-down is released
+   READY block bench. The load-drop comparator's pass state was its high
+   output, which a comparator still biasing up could give. Fix: the pass
+   state is the low output, so the clamp leaves iok false and a comparator
+   that is not yet biased cannot pass.
+
+False iok at the slow corner
+   READY block bench, slow corner. The comparator outputs only fell to the
+   tail node, about 1.3 V below the inputs, which the next gate read as high.
+   Fix: a current-limited PMOS level shift restores the logic low.
+
+PD pin shorted to the buffered power-down net
+   Whole-macro netlist. ngspice folds case, so a port called PD merged with
+   the internal net pd. Fix: the control block's input port is PD_PIN and the
+   buffered nets at the top are pd_buf and pdb_buf.
+
+Whole macro
+-----------
+
+No operating point with PD high
+   Wake bench, cold run, tt: gmin and source stepping failed and the
+   transient operating point stopped on a PTAT npn. In power-down REF, the
+   ladder and the tree were held only by off devices and npn bases, an island
+   with no defined level. Fix: an NMOS clamp (1u/1u) from REF to VSS, gated by
+   pd, sets REF and the ladder at VSS in power-down, so a long power-down
+   leaves a defined cold state. The operating point then converged in 1.6 s.
+
+Timestep too small as READY sets
+   Wake bench, warm run, tt: the transient stopped at 30.5 us, where the
+   settle timer crossed the latch's threshold. The latch and timer nodes had
+   no capacitance, so the latch regenerated in zero time. Fix: 5 fF wire
+   loads on the timer, reset and latch nodes.
+
+No operating point in power-down at the fast corner
+   Power-down bench, fast corner (100 C): the operating point failed. With
+   the pair's gates at VDD and its tail, folding sources and cascodes all
+   off, the OTA input pair's drains, sources and tail formed an island whose
+   level moved by 1 V between shunt resistances of 1 TOhm and 10 TOhm. Fix: an
+   NMOS clamp from the OTA tail to VSS, gated by pd. The bench then gave
+   35 nA.
