@@ -94,3 +94,43 @@ that covers it.
        operating points in one deck and branch matching is one operating
        point a sample.
      - CI log, bench times recorded in the bench timing record
+   * - R1
+     - Wake at code 0, fast corner: the gates start at the 5 uA pre-charge
+       and the outputs settle from above, so a replica that only has to
+       exceed 95% of the copy always passes, and the 10 mV window alone
+       accepts a core current 36% high.
+     - serious
+     - The replica test is a window, between 95% and 105% of the copy.
+       Scaling the load-drop window with pair A's drop was not needed: the
+       wake run at code 0, fast, sets READY 1.5 us after the outputs are
+       within 5%.
+     - own row ready_order_codes, wake at codes 0, 18 and 31 at every corner
+   * - R2
+     - Wake at code 18: as the pairs turn on, both load drops pass through a
+       region where every READY condition holds for a moment with the
+       outputs 29% low, and the latch can capture it.
+     - serious
+     - The latch sets only after every condition has held without a break
+       for about 1 us (0.84 to 1.16 us over corners), and the timer clears
+       whenever one drops.
+     - own row ready_order_codes at code 18
+   * - R3
+     - The wake bench pulses PD for microseconds, so stored bias nodes keep
+       their running levels and the wake after a long power-down is never
+       measured.
+     - moderate
+     - The wake bench adds a cold run that starts from the power-down
+       operating point, and the worse of the two runs is held to the wake
+       rows. REF and the ladder are clamped to VSS in power-down, so the cold
+       state is defined.
+     - wake bench (warm and cold runs), rows function, wake_settle,
+       ready_time and ready_order
+   * - R4
+     - The power-down figure removed the output currents, so a cascode gate
+       line left high by PD would draw about 20 uA through the loads and
+       still pass.
+     - serious
+     - The power-down bench hangs the output loads on VDD and counts their
+       current. Only IREF is excluded. The quiescent bench keeps its loads on
+       a separate supply.
+     - power-down bench, row powerdown_current
