@@ -30,8 +30,8 @@ Row branch_sigma_stretch, at most 0.5% (the binding row allows 1.0%).
 2. Same sizes after the compliance fix above, which lifts the sinks' drains
    to about 0.5 V: 0.76% sigma over 100 samples at tt (commit 36d977d).
 3. Every unit of those arrays enlarged to 40u/5u in eight fingers (800 um2
-   a sink, the same W/L): 0.45% sigma over 100 samples at tt, which meets
-   the stretch row. The gate lines then carry 2.8 times the capacitance and
+   a sink, the same W/L), on commit 4c41b6c: 0.45% sigma over 100 samples
+   at tt, which meets the stretch row. The gate lines then carry 2.8 times the capacitance and
    the loop's crossover falls by as much (0.38 MHz at code 16, tt). Wake at
    code 16 took 5.4, 5.7 and 6.0 us at tt, slow and fast, and at code 0,
    fast, the outputs had not settled 15 us after PD fell. Not taken, because
