@@ -22,7 +22,9 @@ vf1 out1 0 {vdd-1}
 vf2 out2 0 {vdd-1}
 vf3 out3 0 {vdd-1}
 
-.options method=gear reltol=1e-4
+* abstol and vntol one decade above the defaults: the READY flags and the PTAT
+* start-up otherwise stop the transient step at random points (see the design notes)
+.options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
 
 .control
 set num_threads=1

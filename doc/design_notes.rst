@@ -99,3 +99,13 @@ No operating point in power-down at the fast corner
    level moved by 1 V between shunt resistances of 1 TOhm and 10 TOhm. Fix: an
    NMOS clamp from the OTA tail to VSS, gated by pd. The bench then gave
    35 nA.
+
+Timestep too small as the detector's flags switch
+   Wake bench at code 18, tt (cold run, 2.47 us), and at code 31, slow
+   (warm run, 29.57 us), each time with every bias node steady and a READY
+   flag starting to move; ngspice names the PTAT cell's Q1 because its
+   self-heating node takes the failed Newton step. 5 fF wire loads on the
+   detector's compare and logic nodes cleared the first case. The second
+   stayed, and cleared only when abstol and vntol were raised one decade
+   (10 pA and 10 uV) in every bench; both stay far below the smallest
+   figure a bench reads (35 nA in power-down, 10 mV windows).
