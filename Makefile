@@ -16,6 +16,7 @@ test: pytest
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
+	  $(PYTHON) tools/bench_times.py $$(basename $$config .toml) || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	for config in $(CONFIGS); do \
