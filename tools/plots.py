@@ -1,0 +1,69 @@
+"""Draws the datasheet curves into doc/plots/ from the run folders of the last
+`signoff run` (make test). Usage: python3 tools/plots.py [SPEC_FOLDER]"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from steer.records import read_table  # noqa: E402
+
+OUT = Path("doc/plots")
+CORNERS = ["tt", "slow", "fast"]
+OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
+
+
+def gain(spec):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner in CORNERS:
+        table = read_table(spec / "gain" / corner / "gain.dat", ["code", "iref"] + OUTPUTS)
+        code = table["code"]
+        ideal = table["iref"] * 2 ** ((code - 16) / 4)
+        worst = np.max([np.abs(20 * np.log10(table[name] / ideal)) for name in OUTPUTS], axis=0)
+        upper.semilogy(code, table["iout0"] * 1e6, marker=".", label=corner)
+        lower.plot(code, worst, marker=".", label=corner)
+    upper.set_ylabel("IOUT (uA)")
+    upper.legend()
+    upper.grid(True, which="both", alpha=0.3)
+    lower.axhline(0.5, color="red", linewidth=1)
+    lower.axhline(0.2, color="orange", linewidth=1, linestyle="--")
+    lower.set_xlabel("CODE")
+    lower.set_ylabel("worst gain error (dB)")
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "gain.png", dpi=90)
+
+
+def wake(spec):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner in CORNERS:
+        table = read_table(spec / "wake" / corner / "wake_cold.dat", ["time", "pd", "ready"] + OUTPUTS)
+        time = table["time"]
+        fall = time[np.argmax(table["pd"] < table["pd"][0] / 2)]
+        shown = time >= fall - 0.5e-6
+        upper.plot((time[shown] - fall) * 1e6, table["iout0"][shown] * 1e6, label=corner)
+        lower.plot((time[shown] - fall) * 1e6, table["ready"][shown], label=corner)
+    upper.set_ylabel("IOUT[0] (uA)")
+    upper.legend()
+    upper.grid(True, alpha=0.3)
+    lower.set_xlabel("time after PD falls (us)")
+    lower.set_ylabel("READY (V)")
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "wake.png", dpi=90)
+
+
+def main(arguments):
+    spec = Path(arguments[0] if arguments else "build/signoff/binary_steer/spec")
+    OUT.mkdir(parents=True, exist_ok=True)
+    gain(spec)
+    wake(spec)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

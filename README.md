@@ -58,31 +58,51 @@ only connects them.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, no
-mismatch except the branch row, run with `signoff sim
-signoff/binary_steer.toml BENCH --corner CORNER` at commit 36d977d. None is
-signed off: only a `signoff run` that ends in SIGNOFF PASS is.
+Every figure below comes from the `signoff run` that `bash .ci/run` made on a
+clean clone at commit b6a3036: the schematic with estimated wire loads, no
+mismatch except in the branch row. The run ended in SIGNOFF OPEN, so nothing
+here is signed off: only a run that ends in SIGNOFF PASS is.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | function, wake.error_db (code 16) | at most 0.5 dB | 0.034 | 0.036 | 0.042 |
-| wake_settle, wake.settle_us | at most 10 us | 2.95 | 3.34 | 3.02 |
-| ready_time, wake.ready_us | at most 10 us | 3.66 | 4.33 | 3.29 |
-| ready_order, wake.ready_margin_us | at least 0 us | 1.29 | 1.61 | 0.99 |
+| wake_settle, wake.settle_us | at most 10 us | 2.95 | 3.35 | 3.02 |
+| ready_time, wake.ready_us | at most 10 us | 3.77 | 4.49 | 3.37 |
+| ready_order, wake.ready_margin_us | at least 0 us | 1.40 | 1.76 | 1.07 |
 | gain_error, gain.error_db (codes 4 to 28) | at most 0.5 dB (stretch 0.2) | 0.072 | 0.102 | 0.074 |
 | branch_sigma, branch.deviation_pct | at most 1.0% (stretch 0.5%) | 0.76, 100 samples | | |
-| compliance, compliance.shift_pct (codes 16, 31) | at most 1% | 0.137 | 0.105 | 0.297 |
+| compliance, compliance.shift_pct (codes 16, 31) | at most 1% | 0.14 | 0.11 | 0.30 |
 | phase_margin, loop.pm_deg (codes 0, 16, 31) | at least 50 deg | 90.1 | 89.9 | 90.2 |
 | startup, startup.time_us | at most 10 us | 0.02 | 0.03 | 0.00 |
 | powerdown_current, pd.idd_na (code 31) | at most 300 nA | | | 35 |
 | quiescent_current, iq.idd_ua (code 16) | at most 100 uA | 81.0 | | |
+| ready_order_codes, wake.ready_margin_us (codes 0, 18, 31) | at least 0 us | 1.46 | 1.83 | 1.04 |
 | model_gain, model.gain_diff_db | at most 0.1 dB | not built | | |
+
+The last but one row is the project's own and holds READY's order at the codes
+that settle from above, through a momentary balance and from below. Where a
+row runs at several codes, the table gives the worst.
 
 The wake figures are the worse of two runs: a warm one that settles, pulses
 PD for 2 us and wakes, and a cold one that starts from the power-down
 operating point. The power-down figure counts the current that the four
 output loads draw from VDD. The largest npn collector-emitter voltage that
-any bench printed is 0.99 V (gain, fast), inside the model's 1.6 V.
+any bench printed is 1.08 V (wake at code 0, slow), inside the model's 1.6 V.
+
+![Output current and worst gain error against code](doc/plots/gain.png)
+
+![Cold wake-up at code 16](doc/plots/wake.png)
+
+The plots are drawn by `tools/plots.py` from the same run's folders.
+
+The wake-up overshoots. When the cascode gate line comes up, the tail and
+sink drains rise from VSS and couple into the pre-charged gate lines, which
+lift by about 40 mV (a cold wake at tt with the gate lines saved, outside
+CI). The outputs then peak near 1.85 times their final value (9.2 uA at code
+16, tt, in the plot) about 1.2 us after PD falls, before READY. At code 0 the
+outputs settle within 1% in 6.0 to 9.5 us, and READY rises 9.0 to 10.0 us
+after PD falls (tt, slow and fast, same run), so the replica test takes most
+of the time there.
 
 The branch stretch row is missed, and the model, the drawn core with its own
 configuration and the four planted faults are not built yet. They stand in
@@ -95,13 +115,21 @@ ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off.
 
 ```
-bash .ci/run      # installs what the tests use, then runs make test
-make test         # pytest, signoff run on each configuration, the pending list
+python3 -m pip install -r requirements.txt
+make test
 ```
+
+The first line sets up the Python packages that the benches' measurements and
+the tests import. `make test` runs pytest, then `signoff run` on each
+configuration in `signoff/`, prints each bench's time at each corner and the
+pending list, and ends with each configuration's verdict. `bash .ci/run` does
+both steps on a bare machine, apt packages included.
 
 `make sim` runs the wake bench at tt and code 16 and prints its figures
 (`make sim CODE=0 CORNER=fast` for another point). `make sweeps`, outside CI,
 records the wake at codes 0 and 31 beside 16 and the loop at codes 21 and 28.
+After `make test`, `python3 tools/plots.py` redraws the plots in `doc/plots/`
+(it needs matplotlib, listed in `tools/requirements.txt`).
 
 ## Documents
 
@@ -109,3 +137,4 @@ records the wake at codes 0 and 31 beside 16 and the loop at codes 21 and 28.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix
 - `doc/attempts.rst`: attempts at limits that were missed, with their figures
 - `doc/bench_times.rst`: each bench's time at each corner in CI
+- `runs/sweeps.txt`: the longer sweeps of `make sweeps`, outside CI
