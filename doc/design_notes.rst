@@ -2,8 +2,12 @@ Design failures met on the way
 ==============================
 
 Each note gives what failed, where it was seen, its cause and the fix now in
-the circuit. Block runs are the block benches under ``benches/blocks``;
-whole-macro runs are ``signoff sim`` of the named bench on the schematic.
+the circuit. The PTAT block bench is ``benches/blocks/ptat.sp``, run by
+``signoff sim signoff/binary_steer.toml ptat --corner CORNER``. The READY
+detector and the control logic were first run in block decks of their own,
+which were not kept, so those notes name no deck that can be rerun; their
+fixes are covered by the whole-macro wake bench. Whole-macro runs are
+``signoff sim`` of the named bench on the schematic.
 
 PTAT cell, ladder and tree
 --------------------------
@@ -39,34 +43,34 @@ READY detector and control logic
 --------------------------------
 
 Replica trip offset
-   READY block bench. The hv devices' output conductance moved the 95% and
+   READY block run. The hv devices' output conductance moved the 95% and
    105% trips, because the compare nodes tripped far from the diode's drain
    voltage. Fix: one turnaround finger loaded by one copy finger runs at the
    diode's density, so each compare node trips near v(turn).
 
 False replica pass from turnaround lag
-   READY block bench, wake-up. A lagging turnaround read as a replica that
+   READY block run, wake-up. A lagging turnaround read as a replica that
    was already high enough. Fix: the replica takes the slow path, so a lag
    reads as a short replica and never as a pass.
 
 Slow compare swing
-   READY block bench, slow corner. The compare nodes swung rail to rail and
+   READY block run, slow corner. The compare nodes swung rail to rail and
    the trip came late. Fix: clamps hold a short compare node about one PMOS
    threshold above v(turn), cutting the swing to the trip to a third.
 
 Power-down current of 129 uA
-   READY block bench. The first set of power-down clamps left a branch from
+   READY block run. The first set of power-down clamps left a branch from
    VDD conducting. Fix: clamps on the bias side that cut every branch; the
    block then drew at most 6.9 nA in power-down.
 
 iok true as power-down is released
-   READY block bench. The load-drop comparator's pass state was its high
+   READY block run. The load-drop comparator's pass state was its high
    output, which a comparator still biasing up could give. Fix: the pass
    state is the low output, so the clamp leaves iok false and a comparator
    that is not yet biased cannot pass.
 
 False iok at the slow corner
-   READY block bench, slow corner. The comparator outputs only fell to the
+   READY block run, slow corner. The comparator outputs only fell to the
    tail node, about 1.3 V below the inputs, which the next gate read as high.
    Fix: a current-limited PMOS level shift restores the logic low.
 

@@ -101,9 +101,9 @@ that covers it.
        accepts a core current 36% high.
      - serious
      - The replica test is a window, between 95% and 105% of the copy.
-       Scaling the load-drop window with pair A's drop was not needed: the
-       wake run at code 0, fast, sets READY 1.5 us after the outputs are
-       within 5%.
+       Scaling the load-drop window with pair A's drop was not built, because
+       READY already rises 4.4, 5.2 and 2.2 us after the outputs are within
+       5% at code 0 (tt, slow and fast; CI run at commit b6a3036).
      - own row ready_order_codes, wake at codes 0, 18 and 31 at every corner
    * - R2
      - Wake at code 18: as the pairs turn on, both load drops pass through a
@@ -111,8 +111,9 @@ that covers it.
        outputs 29% low, and the latch can capture it.
      - serious
      - The latch sets only after every condition has held without a break
-       for about 1 us (0.84 to 1.16 us over corners), and the timer clears
-       whenever one drops.
+       for about 1 us (0.84 to 1.16 us over corners in a READY block
+       run whose deck was not kept), and the timer clears whenever one drops. At code 18 READY
+       rises 1.0 to 1.8 us after the outputs are within 5% (same CI run).
      - own row ready_order_codes at code 18
    * - R3
      - The wake bench pulses PD for microseconds, so stored bias nodes keep

@@ -128,6 +128,8 @@ both steps on a bare machine, apt packages included.
 `make sim` runs the wake bench at tt and code 16 and prints its figures
 (`make sim CODE=0 CORNER=fast` for another point). `make sweeps`, outside CI,
 records the wake at codes 0 and 31 beside 16 and the loop at codes 21 and 28.
+`signoff sim signoff/binary_steer.toml ptat --corner tt` runs the block bench
+of the PTAT cell, ladder and tree, which no row names.
 After `make test`, `python3 tools/plots.py` redraws the plots in `doc/plots/`
 (it needs matplotlib, listed in `tools/requirements.txt`).
 
