@@ -10,36 +10,29 @@ of 3.0 to 3.6 V, has a power-down pin, and flags settled outputs on READY.
 ## Block diagram
 
 ```
-                 CODE[4:0]      PD
-                     |           |
-                +----v-----------v----+
-                |     steer_ctrl      |----------------------------> READY
-                +--+---------+-----+--+
-           c, cb   |         |     | pd, pdb           ^ bg, iok, wok, rok
-                   v         |     +--------------+    |
-  +------------+  +-----------+                   |  +-+-----------+
-  | steer_ptat |->| steer_    |  t0..t31 +-------+ |  | steer_ready |
-  | dVBE cell, |  | ladder    |--------->| steer_| |  +-^-------^---+
-  | start-up,  |  +-----------+   REF    | tree  | |    | la,lb | icopy, irep
-  | bias-good  |------------------+      +---+---+ |    |       |
-  +-----+------+                  |   REF    | TAP |    |       |
-        | I_PTAT                  v          v     |    |       |
-        |  +------------+     +--------------------+-+  |       |
-        +->| steer_bias |---->|      steer_core      |--+       |
-        |  +------------+ vcc |  pair A  |  pair B   | la, lb   |
-        |               vcn   +----^-----------^-----+          |
-        |                          | taila     | tailb          |
-        |  +------------+          |     +-----+--------+       |
- IREF ---->| steer_input|----------+     | steer_fanout |-------+
-        |  +------------+  vg, vgo, vgr  |  tail, copy, |
-        |        ^    precharge in PD    |  4 outputs,  |----> IOUT[3:0]
-        |        |                       |  replica     |
-        |  +-----+-----+      vg         +------^-------+
-        +->| steer_ota |--------------------------+
-           +-----------+   (inputs la, lb from the core)
+                 +-------------------------------------------+
+ CODE[4:0], PD ->| steer_ctrl: buffers, READY latch and reset |--> READY
+                 +-------------------------------------------+
+                   c, cb to the tree; pd, pdb to every block;
+                   bg from steer_ptat; iok, wok, rok from steer_ready
+
+ steer_ptat --I_PTAT--+--> steer_ladder --t0..t31--> steer_tree
+                      |         | REF                    | TAP
+                      |         v                        v
+                      +--> steer_bias --vcc, vcn--> steer_core
+                      |                          ^ taila  ^ tailb    | la, lb
+                      |                          |        |          v
+ IREF ------------------> steer_input -----------+        |      steer_ota
+                      |   (pre-charges vg, vgo, vgr)      |          | vg
+                      |                             steer_fanout <---+
+                      |                              |       |
+                      |                              |       +--> IOUT[3:0]
+                      |                              | icopy, irep
+                      |                              v
+                      +----------------------> steer_ready <-- la, lb
 ```
 
-The OTA compares the REF-side collector of pair A, whose tail is the IREF
+I_PTAT also biases the OTA. The OTA compares the REF-side collector of pair A, whose tail is the IREF
 copy, with the TAP-side collector of pair B, whose tail it drives. The same
 gate drives the four output sinks through a series rppd line. Each leaf is one
 hand-written SPICE subcircuit in `cells/`, and `cells/binary_steer.spice`
