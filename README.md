@@ -52,7 +52,7 @@ only connects them.
 ## Results
 
 Every figure below comes from the `signoff run` that `bash .ci/run` made on a
-clean clone at commit b6a3036: the schematic with estimated wire loads, no
+clean clone at commit c44d80a: the schematic with estimated wire loads, no
 mismatch except in the branch row. The run ended in SIGNOFF OPEN, so nothing
 here is signed off: only a run that ends in SIGNOFF PASS is.
 
