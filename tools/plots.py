@@ -18,6 +18,17 @@ CORNERS = ["tt", "slow", "fast"]
 OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
 
 
+def finish(figure, upper, lower, labels, name):
+    upper.set_ylabel(labels[0])
+    lower.set_ylabel(labels[1])
+    lower.set_xlabel(labels[2])
+    upper.legend()
+    for axes in (upper, lower):
+        axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=90)
+
+
 def gain(spec):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for corner in CORNERS:
@@ -27,16 +38,9 @@ def gain(spec):
         worst = np.max([np.abs(20 * np.log10(table[name] / ideal)) for name in OUTPUTS], axis=0)
         upper.semilogy(code, table["iout0"] * 1e6, marker=".", label=corner)
         lower.plot(code, worst, marker=".", label=corner)
-    upper.set_ylabel("IOUT (uA)")
-    upper.legend()
-    upper.grid(True, which="both", alpha=0.3)
     lower.axhline(0.5, color="red", linewidth=1)
     lower.axhline(0.2, color="orange", linewidth=1, linestyle="--")
-    lower.set_xlabel("CODE")
-    lower.set_ylabel("worst gain error (dB)")
-    lower.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "gain.png", dpi=90)
+    finish(figure, upper, lower, ("IOUT (uA)", "worst gain error (dB)", "CODE"), "gain.png")
 
 
 def wake(spec):
@@ -48,14 +52,7 @@ def wake(spec):
         shown = time >= fall - 0.5e-6
         upper.plot((time[shown] - fall) * 1e6, table["iout0"][shown] * 1e6, label=corner)
         lower.plot((time[shown] - fall) * 1e6, table["ready"][shown], label=corner)
-    upper.set_ylabel("IOUT[0] (uA)")
-    upper.legend()
-    upper.grid(True, alpha=0.3)
-    lower.set_xlabel("time after PD falls (us)")
-    lower.set_ylabel("READY (V)")
-    lower.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "wake.png", dpi=90)
+    finish(figure, upper, lower, ("IOUT[0] (uA)", "READY (V)", "time after PD falls (us)"), "wake.png")
 
 
 def main(arguments):
