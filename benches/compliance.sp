@@ -22,9 +22,6 @@ vf1 out1 0 {vdd-1}
 vf2 out2 0 {vdd-1}
 vf3 out3 0 {vdd-1}
 
-* abstol and vntol one decade above the defaults: the READY flags and the PTAT
-* start-up otherwise stop the transient step at random points (see the design notes)
-.options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
 .save v(out0) v(out1) v(out2) v(out3) i(vf0) i(vf1) i(vf2) i(vf3) v(vdd) v(xdut.t0) v(xdut.t31)
 .save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
 
@@ -36,52 +33,19 @@ op
 let top = v(vdd) - 0.8
 set top = "$&top"
 
-dc vf0 0.6 $top 0.02
-let vout = v(out0)
-let iout = -i(vf0)
-let ladder = v(xdut.t0) - v(xdut.t31)
-let vce_q1 = v(xdut.xptat.collector1)
-let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
-let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
-let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
-let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
-let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
-wrdata compliance0.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
-
-dc vf1 0.6 $top 0.02
-let vout = v(out1)
-let iout = -i(vf1)
-let ladder = v(xdut.t0) - v(xdut.t31)
-let vce_q1 = v(xdut.xptat.collector1)
-let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
-let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
-let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
-let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
-let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
-wrdata compliance1.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
-
-dc vf2 0.6 $top 0.02
-let vout = v(out2)
-let iout = -i(vf2)
-let ladder = v(xdut.t0) - v(xdut.t31)
-let vce_q1 = v(xdut.xptat.collector1)
-let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
-let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
-let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
-let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
-let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
-wrdata compliance2.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
-
-dc vf3 0.6 $top 0.02
-let vout = v(out3)
-let iout = -i(vf3)
-let ladder = v(xdut.t0) - v(xdut.t31)
-let vce_q1 = v(xdut.xptat.collector1)
-let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
-let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
-let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
-let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
-let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
-wrdata compliance3.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
+* one output swept at a time, the others held at their mid level
+foreach index 0 1 2 3
+  dc vf{$index} 0.6 $top 0.02
+  let vout = v(out{$index})
+  let iout = -i(vf{$index})
+  let ladder = v(xdut.t0) - v(xdut.t31)
+  let vce_q1 = v(xdut.xptat.collector1)
+  let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+  let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+  let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+  let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+  let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
+  wrdata compliance{$index}.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
+end
 .endc
 .end

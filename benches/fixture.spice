@@ -1,5 +1,11 @@
 * testbench fixtures around binary_steer
 
+* simulator settings of every bench
+* gear with reltol 1e-4 keeps the hv MOS models out of 'timestep too small'; abstol
+* and vntol sit one decade above the defaults, because the READY flags and the PTAT
+* start-up otherwise stop the transient step at random points (see the design notes)
+.options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
+
 .subckt bench_code c4 c3 c2 c1 c0 code=16 supply=3.3
 * static code pins behind their 10 kOhm drivers
 v4 d4 0 {supply*floor(code/16)}

@@ -20,9 +20,6 @@ xload1 out1 vdd bench_load
 xload2 out2 vdd bench_load
 xload3 out3 vdd bench_load
 
-* abstol and vntol one decade above the defaults: the READY flags and the PTAT
-* start-up otherwise stop the transient step at random points (see the design notes)
-.options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
 .save i(vdd)
 
 .control

@@ -26,9 +26,6 @@ xload1 out1 vdd bench_load
 xload2 out2 vdd bench_load
 xload3 out3 vdd bench_load
 
-* abstol and vntol one decade above the defaults: the READY flags and the PTAT
-* start-up otherwise stop the transient step at random points (see the design notes)
-.options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
 .save v(vdd) v(ready) v(xdut.t0) v(xdut.t31)
 .save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
 

@@ -28,59 +28,46 @@ xload1 load1 vload bench_load
 xload2 load2 vload bench_load
 xload3 load3 vload bench_load
 
-* abstol and vntol one decade above the defaults: the READY flags and the PTAT
-* start-up otherwise stop the transient step at random points (see the design notes)
-.options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
 .save v(vdd) v(pd_pin) v(ready) v(code_mark) i(vmref) i(vm0) i(vm1) i(vm2) i(vm3)
 * npn collectors and emitters, for the collector-emitter voltages
 .save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
 
 .control
 set num_threads=1
-* warm wake: settled run, power-down pulse, release
-let tstop = 42e-6
-tran 10n $&tstop
-let pd = v(pd_pin)
-let iref = i(vmref)
-let iout0 = i(vm0)
-let iout1 = i(vm1)
-let iout2 = i(vm2)
-let iout3 = i(vm3)
-let vce_q1 = v(xdut.xptat.collector1)
-let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
-let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
-let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
-let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
-let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
 set wr_singlescale
 set wr_vecnames
-wrdata wake_warm.dat vdd pd ready iref iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
-let code = v(code_mark)[0]
-echo "stop = $&tstop" > wake_warm.events
-echo "code = $&code" >> wake_warm.events
 
+* warm wake: settled run, power-down pulse, release
 * cold wake: from the power-down operating point, where leakage has set every stored node
-alterparam pd_start=1
-alterparam t_rise=0.5u
-alterparam t_fall=1u
-reset
-let tstop = 16e-6
-tran 10n $&tstop
-let pd = v(pd_pin)
-let iref = i(vmref)
-let iout0 = i(vm0)
-let iout1 = i(vm1)
-let iout2 = i(vm2)
-let iout3 = i(vm3)
-let vce_q1 = v(xdut.xptat.collector1)
-let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
-let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
-let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
-let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
-let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
-wrdata wake_cold.dat vdd pd ready iref iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
-let code = v(code_mark)[0]
-echo "stop = $&tstop" > wake_cold.events
-echo "code = $&code" >> wake_cold.events
+foreach run warm cold
+  strcmp warm $run "warm"
+  if $warm = 0
+    let tstop = 42e-6
+  else
+    alterparam pd_start=1
+    alterparam t_rise=0.5u
+    alterparam t_fall=1u
+    reset
+    let tstop = 16e-6
+  end
+  tran 10n $&tstop
+
+  let pd = v(pd_pin)
+  let iref = i(vmref)
+  let iout0 = i(vm0)
+  let iout1 = i(vm1)
+  let iout2 = i(vm2)
+  let iout3 = i(vm3)
+  let vce_q1 = v(xdut.xptat.collector1)
+  let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+  let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+  let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+  let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+  let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
+  wrdata wake_{$run}.dat vdd pd ready iref iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
+  let code = v(code_mark)[0]
+  echo "stop = $&tstop" > wake_{$run}.events
+  echo "code = $&code" >> wake_{$run}.events
+end
 .endc
 .end
