@@ -217,9 +217,24 @@ xinject2 drive pd inject VDD sg13_hv_pmos w=0.5u l=0.4u
 * power-down
 * pd clears running and the injector has its own pd switch, so every pd pulse re-arms the start-up
 xoff_mirror mirror pdb VDD VDD sg13_hv_pmos w=1u l=0.4u
+* the mirror sources sit between two off devices in power-down, where only
+* leakage would set them, so each is held at VDD
+xoff_source_ref source_ref pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xoff_source_drive source_drive pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xoff_source_t0 source_t0 pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xoff_source_isnk source_isnk pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xoff_source_ref_out source_ref_out pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xoff_source_ibias source_ibias pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xoff_source_iota source_iota pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xoff_source_irdy source_irdy pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xoff_source_follower source_follower pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xoff_source_sense source_sense pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
 xoff_drive drive pd VSS VSS sg13_hv_nmos w=1u l=0.45u
 xoff_base base pd VSS VSS sg13_hv_nmos w=1u l=0.45u
 xoff_sense running pd VSS VSS sg13_hv_nmos w=1u l=0.45u
+* the collectors float between an off cascode and an off npn in power-down
+xoff_collector1 collector1 pd VSS VSS sg13_hv_nmos w=1u l=0.45u
+xoff_collector2 collector2 pd VSS VSS sg13_hv_nmos w=1u l=0.45u
 * ref and the ladder hang on off devices in power-down; the clamp sets them at vss, so a long
 * power-down leaves a defined cold state, and its 1 um length keeps the running leakage in the pA range
 xoff_ref ref pd VSS VSS sg13_hv_nmos w=1u l=1u

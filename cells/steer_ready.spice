@@ -91,12 +91,12 @@ xlower_fail_off lower_fail pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xdrop_pass_off drop_pass pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 
 * rok nor
+* no pd input: the clamps already hold below_low high in power-down, and a
+* third series pmos would leave its stack node set only by leakage
 xrok_n1 rok below_low VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xrok_n2 rok above_high VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xrok_n3 rok pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xrok_p1 rok_p1 below_low VDD VDD sg13_hv_pmos w=3u l=0.4u
-xrok_p2 rok_p2 above_high rok_p1 VDD sg13_hv_pmos w=3u l=0.4u
-xrok_p3 rok pd rok_p2 VDD sg13_hv_pmos w=3u l=0.4u
+xrok_p1 rok_p1 below_low VDD VDD sg13_hv_pmos w=2u l=0.4u
+xrok_p2 rok above_high rok_p1 VDD sg13_hv_pmos w=2u l=0.4u
 
 * wok nor
 xwok_n1 wok upper_fail VSS VSS sg13_hv_nmos w=0.6u l=0.45u
@@ -106,13 +106,12 @@ xwok_p1 wok_p1 upper_fail VDD VDD sg13_hv_pmos w=3u l=0.4u
 xwok_p2 wok_p2 lower_fail wok_p1 VDD sg13_hv_pmos w=3u l=0.4u
 xwok_p3 wok pd wok_p2 VDD sg13_hv_pmos w=3u l=0.4u
 
-* iok nor
+* iok inverter
 xdrop_fail_n drop_fail drop_pass VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xdrop_fail_p drop_fail drop_pass VDD VDD sg13_hv_pmos w=1.2u l=0.4u
+* drop_fail is high in power-down, so iok needs no pd input
 xiok_n1 iok drop_fail VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xiok_n2 iok pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xiok_p1 iok_p1 drop_fail VDD VDD sg13_hv_pmos w=2u l=0.4u
-xiok_p2 iok pd iok_p1 VDD sg13_hv_pmos w=2u l=0.4u
+xiok_p1 iok drop_fail VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 
 * output wire loads
 xrok_wire rok VSS cparasitic c=10f
