@@ -17,12 +17,12 @@ xladder VDD VSS isnk
 xtree VDD VSS c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + ref t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tap steer_tree
-xbias VDD VSS pd_buf pdb_buf ibias ref vcc vcn steer_bias
+xbias VDD VSS pd_buf pdb_buf ibias ref vcc vcn hold steer_bias
 
 * divider pairs and loop
 xcore VDD VSS ref tap taila tailb vcc la lb dp dn sp sn steer_core
 xota VDD VSS pd_buf pdb_buf iota dp dn sp sn vg steer_ota
-xinput VDD VSS IREF pd_buf pdb_buf vcn vg vgo vgr taila steer_input
+xinput VDD VSS IREF hold pdb_buf vcn vg vgo vgr taila steer_input
 xfanout VDD VSS vg vgo vgr vcn tailb icopy irep IOUT[3] IOUT[2] IOUT[1] IOUT[0] steer_fanout
 
 * settling detector

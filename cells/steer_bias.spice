@@ -1,6 +1,6 @@
 * steer_bias
 
-.subckt steer_bias VDD VSS pd pdb ibias ref vcc vcn
+.subckt steer_bias VDD VSS pd pdb ibias ref vcc vcn hold
 
 * ptat current input
 xbias_n1 ibias ibias VSS VSS sg13_hv_nmos w=4u l=4u
@@ -25,6 +25,20 @@ xwire_vcn vcn VSS cparasitic c=100f
 * which leaves the core collectors 0.15 to 0.3 V above the bases.
 xfollower_source vcc bias_p VDD VDD sg13_hv_pmos w=4u l=4u
 xfollower VSS ref vcc vcc sg13_hv_pmos w=1u l=4u
+
+* gate line hold
+* a copy of the ptat current charges the timer from the moment the bias
+* starts, so hold falls about 1.4 us after bias-good, once vcn has settled
+xhold_source hold_timer bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+xhold_cap hold_timer VSS cap_cmim w=20u l=20u
+xhold_reset hold_timer pd VSS VSS sg13_hv_nmos w=1u l=0.45u
+xhold1_n hold_slow hold_timer VSS VSS sg13_hv_nmos w=0.6u l=2u
+xhold1_p hold_slow hold_timer VDD VDD sg13_hv_pmos w=0.6u l=2u
+xhold2_n hold_bar hold_slow VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xhold2_p hold_bar hold_slow VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+xhold3_n hold hold_bar VSS VSS sg13_hv_nmos w=1u l=0.45u
+xhold3_p hold hold_bar VDD VDD sg13_hv_pmos w=2.5u l=0.4u
+xhold_wire hold VSS cparasitic c=20f
 
 * power-down clamps
 xpd_ibias ibias pd VSS VSS sg13_hv_nmos w=1u l=0.5u

@@ -1,6 +1,6 @@
 * steer_input
 
-.subckt steer_input VDD VSS IREF pd pdb vcn vg vgo vgr taila
+.subckt steer_input VDD VSS IREF hold pdb vcn vg vgo vgr taila
 
 * reference diode
 * The diode cascode takes its gate from the pin and the diode its gate from
@@ -22,10 +22,22 @@ xcopy3 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy4 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy_cascode taila vcn copy_drain VSS sg13_hv_nmos w=80u l=1u ng=8
 
-* power-down precharge of the gate lines
-xprecharge_vg vg pd diode_gate VSS sg13_hv_nmos w=1u l=1u
-xprecharge_vgo vgo pd diode_gate VSS sg13_hv_nmos w=1u l=1u
-xprecharge_vgr vgr pd diode_gate VSS sg13_hv_nmos w=1u l=1u
+* gate line pre-charge
+* The lines are held 40 to 60 mV below the code-0 gate voltage until the
+* cascode line has settled, so every code approaches its final current from
+* below. The level comes from a 4-unit diode fed from the IREF diode's gate
+* through rhigh, so it uses only pin current in power-down.
+xpre_switch diode_gate hold pre_top VSS sg13_hv_nmos w=1u l=1u
+xpre_drop pre_top pre VSS rhigh w=0.5u l=960u
+xpre_diode1 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xpre_diode2 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xpre_diode3 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xpre_diode4 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+* the cap takes the charge that the sink drains couple in as the cascodes rise
+xpre_cap pre VSS cap_cmim w=30u l=30u
+xprecharge_vg vg hold pre VSS sg13_hv_nmos w=1u l=1u
+xprecharge_vgo vgo hold pre VSS sg13_hv_nmos w=1u l=1u
+xprecharge_vgr vgr hold pre VSS sg13_hv_nmos w=1u l=1u
 
 xwire_gate diode_gate VSS cparasitic c=50f
 

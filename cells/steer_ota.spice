@@ -50,9 +50,10 @@ xwire_vg vg VSS cparasitic c=50f
 xpd_iota iota pd VSS VSS sg13_hv_nmos w=1u l=0.5u
 xpd_cascode_n cascode_n pd VSS VSS sg13_hv_nmos w=1u l=0.5u
 xpd_mirror mirror pd VSS VSS sg13_hv_nmos w=1u l=0.5u
-* the tail clamp defines the input pair's island in power-down, where the pair's
-* gates sit at VDD and every device around it is off
-xpd_tail tail pd VSS VSS sg13_hv_nmos w=1u l=0.5u
+* The tail is held at VDD in power-down, where the pair's gates also sit at
+* VDD. At wake-up the tail then falls to its working point within a few
+* hundred ns, where rising from VSS through the pair took over a microsecond.
+xpd_tail tail pdb VDD VDD sg13_hv_pmos w=1u l=0.5u
 xpd_bias_p bias_p pdb VDD VDD sg13_hv_pmos w=1u l=0.5u
 xpd_cascode_p cascode_p pdb VDD VDD sg13_hv_pmos w=1u l=0.5u
 
