@@ -5,7 +5,7 @@
 
 * control logic and READY latch
 xctrl VDD VSS PD CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] bg iok wok rok
-+ pd_buf pdb_buf c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 READY steer_ctrl
++ pd_buf pdb_buf c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY steer_ctrl
 
 * ptat reference and its current outputs
 xptat VDD VSS pd_buf pdb_buf bg t0 isnk ref ibias iota irdy steer_ptat
@@ -21,7 +21,7 @@ xbias VDD VSS pd_buf pdb_buf ibias ref vcc vcn hold steer_bias
 
 * divider pairs and loop
 xcore VDD VSS ref tap taila tailb vcc la lb dp dn sp sn steer_core
-xota VDD VSS pd_buf pdb_buf iota dp dn sp sn vg steer_ota
+xota VDD VSS pd_buf pdb_buf iota boost dp dn sp sn vg steer_ota
 xinput VDD VSS IREF hold pdb_buf vcn vg vgo vgr taila steer_input
 xfanout VDD VSS vg vgo vgr vcn tailb icopy irep IOUT[3] IOUT[2] IOUT[1] IOUT[0] steer_fanout
 

@@ -1,5 +1,5 @@
 .subckt steer_ctrl VDD VSS PD_PIN CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] bg iok wok rok
-+ pd pdb c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 READY
++ pd pdb c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY
 
 * power-down buffer
 * the input port is not called PD because ngspice folds case and would merge
@@ -79,11 +79,35 @@ xgood_n4 good_s3 rok good_s4 VSS sg13_hv_nmos w=2u l=0.45u
 xgood_n5 good_s4 pdb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * settle timer
-* about 1 us to half supply. The resistor is rppd because rhigh moves by a
+* about 1.5 us to half supply. The resistor is rppd because rhigh moves by a
 * factor of two over corners.
 xtimer_charge timer_top good_n VDD VDD sg13_hv_pmos w=1u l=0.4u
-xtimer_r1 timer_top timer_mid VSS rppd w=0.5u l=57u b=9
-xtimer_r2 timer_mid timer VSS rppd w=0.5u l=57u b=9
+xtimer_r1 timer_top timer_mid VSS rppd w=0.5u l=85u b=9
+xtimer_r2 timer_mid timer_low VSS rppd w=0.5u l=85u b=9
+* below code 8 no window resolves 5% of the load drop, so the timer runs
+* about three times longer there and READY order rests on it
+xtimer_r3 timer_low timer VSS rppd w=0.5u l=140u b=24
+xtimer_bypass timer_low code_high timer VSS sg13_hv_nmos w=2u l=0.45u
+xcode_high_p1 code_high cb4 VDD VDD sg13_hv_pmos w=1u l=0.4u
+xcode_high_p2 code_high cb3 VDD VDD sg13_hv_pmos w=1u l=0.4u
+xcode_high_n1 code_high cb4 code_high_s VSS sg13_hv_nmos w=1u l=0.45u
+xcode_high_n2 code_high_s cb3 VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* ota boost at codes 0 and 1
+xcode_above1_p1 code_above1 cb4 VDD VDD sg13_hv_pmos w=1u l=0.4u
+xcode_above1_p2 code_above1 cb3 VDD VDD sg13_hv_pmos w=1u l=0.4u
+xcode_above1_p3 code_above1 cb2 VDD VDD sg13_hv_pmos w=1u l=0.4u
+xcode_above1_p4 code_above1 cb1 VDD VDD sg13_hv_pmos w=1u l=0.4u
+xcode_above1_n1 code_above1 cb4 code_above1_s1 VSS sg13_hv_nmos w=2u l=0.45u
+xcode_above1_n2 code_above1_s1 cb3 code_above1_s2 VSS sg13_hv_nmos w=2u l=0.45u
+xcode_above1_n3 code_above1_s2 cb2 code_above1_s3 VSS sg13_hv_nmos w=2u l=0.45u
+xcode_above1_n4 code_above1_s3 cb1 VSS VSS sg13_hv_nmos w=2u l=0.45u
+xboost_n boost code_above1 VSS VSS sg13_hv_nmos w=1u l=0.45u
+xboost_p boost code_above1 VDD VDD sg13_hv_pmos w=2.5u l=0.4u
+xcode_above1_wire code_above1 VSS cparasitic c=5f
+xboost_wire boost VSS cparasitic c=20f
+xcode_high_wire code_high VSS cparasitic c=5f
+xtimer_low_wire timer_low VSS cparasitic c=5f
 xtimer_clear timer good_n VSS VSS sg13_hv_nmos w=1u l=0.45u
 xtimer_cap timer VSS cap_cmim w=40u l=40u
 xtimer1_n timer_bar timer VSS VSS sg13_hv_nmos w=0.6u l=0.45u

@@ -10,10 +10,16 @@ xtail4 tail_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xtail_cascode tailb vcn tail_drain VSS sg13_hv_nmos w=80u l=1u ng=8
 
 * copy for the settling detector
+* eight units against the replica's eight hold the pair to about 1.1% at
+* code 0, where both run in weak inversion
 xcopy1 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy2 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy3 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy4 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xcopy5 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xcopy6 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xcopy7 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xcopy8 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy_cascode icopy vcn copy_drain VSS sg13_hv_nmos w=80u l=1u ng=8
 
 * output gate line
@@ -56,6 +62,10 @@ xreplica1 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xreplica2 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xreplica3 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xreplica4 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xreplica5 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xreplica6 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xreplica7 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xreplica8 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xreplica_cascode irep vcn replica_drain VSS sg13_hv_nmos w=80u l=1u ng=8
 
 .ends steer_fanout

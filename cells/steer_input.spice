@@ -25,7 +25,7 @@ xcopy_cascode taila vcn copy_drain VSS sg13_hv_nmos w=80u l=1u ng=8
 * gate line pre-charge
 * The lines are held 40 to 60 mV below the code-0 gate voltage until the
 * cascode line has settled, so every code approaches its final current from
-* below. The level comes from a 4-unit diode fed from the IREF diode's gate
+* below. The level comes from an 8-unit diode fed from the IREF diode's gate
 * through rhigh, so it uses only pin current in power-down.
 xpre_switch diode_gate hold pre_top VSS sg13_hv_nmos w=1u l=1u
 xpre_drop pre_top pre VSS rhigh w=0.5u l=960u
@@ -33,6 +33,10 @@ xpre_diode1 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xpre_diode2 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xpre_diode3 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xpre_diode4 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xpre_diode5 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xpre_diode6 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xpre_diode7 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
+xpre_diode8 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 * the cap takes the charge that the sink drains couple in as the cascodes rise
 xpre_cap pre VSS cap_cmim w=30u l=30u
 xprecharge_vg vg hold pre VSS sg13_hv_nmos w=1u l=1u

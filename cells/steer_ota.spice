@@ -1,6 +1,6 @@
 * steer_ota
 
-.subckt steer_ota VDD VSS pd pdb iota dp dn sp sn vg
+.subckt steer_ota VDD VSS pd pdb iota boost dp dn sp sn vg
 
 * bias from the ptat current
 xbias_n1 iota iota VSS VSS sg13_hv_nmos w=4u l=4u
@@ -9,12 +9,18 @@ xbias_sink bias_p iota VSS VSS sg13_hv_nmos w=4u l=4u
 xbias_p bias_p bias_p VDD VDD sg13_hv_pmos w=4u l=4u
 
 * tail and degeneration
-* The 200 kOhm rhigh legs hold Gm near 1/Rs, so Gm tracks the rhigh loads of
-* the core and the loop crossover stays put over process and temperature.
+* The 80 kOhm rhigh legs hold Gm near 1/(Rs + 1/gm), so Gm follows the
+* rhigh loads of the core. They are shorter than the pair's own 1/gm would
+* need for a flat Gm, because the folding sources' and mirror's mismatch is
+* referred to the input through Rs.
 xtail1 tail iota VSS VSS sg13_hv_nmos w=4u l=4u
 xtail2 tail iota VSS VSS sg13_hv_nmos w=4u l=4u
-xdegen_plus sp tail VSS rhigh w=1u l=141u
-xdegen_minus sn tail VSS rhigh w=1u l=141u
+xdegen_plus sp tail VSS rhigh w=1u l=60u
+xdegen_minus sn tail VSS rhigh w=1u l=60u
+* at codes 0 and 1 the loop gain is about ten times lower than at code 16,
+* so the degeneration is shorted there and the code-0 wake-up climbs faster
+xboost_plus sp boost tail VSS sg13_hv_nmos w=4u l=0.5u
+xboost_minus sn boost tail VSS sg13_hv_nmos w=4u l=0.5u
 
 * folding sources
 xfold_plus1 dp bias_p VDD VDD sg13_hv_pmos w=4u l=4u
@@ -43,7 +49,8 @@ xmirror_plus mirror_plus mirror VSS VSS sg13_hv_nmos w=32u l=4u
 xmirror_minus mirror_minus mirror VSS VSS sg13_hv_nmos w=32u l=4u
 
 * compensation
-xcomp vg VSS cap_cmim w=20u l=20u
+* sized with Rs for a 60 degree margin at code 16, slow
+xcomp vg VSS cap_cmim w=40u l=40u
 xwire_vg vg VSS cparasitic c=50f
 
 * power-down clamps

@@ -4,69 +4,54 @@
 xbias irdy irdy VSS VSS sg13_hv_nmos w=8u l=4u ng=8
 xbias_off irdy pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 
-* copy and replica sources
-xcopy_diode icopy icopy VDD VDD sg13_hv_pmos w=100u l=4u ng=100
-xreplica_diode irep irep VDD VDD sg13_hv_pmos w=100u l=4u ng=100
+* replica compare at full current
+* The replica drain is loaded by 95% of the copy, so it falls once the
+* replica passes 95% and no mirror step sits between the two. The cascode
+* keeps the large copy mirror's drain off the compare node.
+xcopy_diode icopy icopy VDD VDD sg13_hv_pmos w=200u l=4u ng=40
 xcopy_off icopy pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
-xreplica_off irep pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
 xcopy_wire icopy VSS cparasitic c=20f
-xreplica_wire irep VSS cparasitic c=20f
+xsource95 source95 icopy VDD VDD sg13_hv_pmos w=190u l=4u ng=38
+xcascode95 irep icopy_cascode source95 VDD sg13_hv_pmos w=4u l=1u
+xcascode95_bias icopy_cascode icopy_cascode VDD_cascode VDD sg13_hv_pmos w=1u l=4u
+xcascode95_top VDD_cascode VDD_cascode VDD VDD sg13_hv_pmos w=4u l=1u
+xcascode95_sink icopy_cascode irdy VSS VSS sg13_hv_nmos w=1u l=4u
+xcascode95_off icopy_cascode pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xsource95_off source95 pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xreplica_off irep pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xreplica_wire irep VSS cparasitic c=10f
 
-* replica turned around at one fifth
-* the replica takes the slow path, so a lagging turnaround at wake-up reads
-* as a short replica and never as a false pass
-xreplica_mirror turn irep VDD VDD sg13_hv_pmos w=20u l=4u ng=20
-xturn turn turn VSS VSS sg13_hv_nmos w=10u l=4u ng=20
-xturn_off turn pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-
-* 95 and 105 percent compare
-xlow_source short_low icopy VDD VDD sg13_hv_pmos w=19u l=4u ng=19
-xlow_sink short_low turn VSS VSS sg13_hv_nmos w=10u l=4u ng=20
-xhigh_source short_high icopy VDD VDD sg13_hv_pmos w=21u l=4u ng=21
-xhigh_sink short_high turn VSS VSS sg13_hv_nmos w=10u l=4u ng=20
-* clamps hold a short compare node about one pmos threshold above v(turn),
-* which cuts the swing to the trip to a third
-xlow_clamp VSS turn short_low short_low sg13_hv_pmos w=1u l=1u
-xhigh_clamp VSS turn short_high short_high sg13_hv_pmos w=1u l=1u
-xlow_off short_low pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xhigh_off short_high pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-
-* current flags
-* one turnaround finger loaded by one copy finger runs at the diode's own
-* density, so each compare node trips near v(turn) and every mirror sees
-* the drain voltage of its diode at the trip
-xlow_detect above_low short_low VSS VSS sg13_hv_nmos w=0.5u l=4u
-xlow_detect_load above_low icopy VDD VDD sg13_hv_pmos w=1u l=4u
-xhigh_detect above_high short_high VSS VSS sg13_hv_nmos w=0.5u l=4u
-xhigh_detect_load above_high icopy VDD VDD sg13_hv_pmos w=1u l=4u
-xabove_low_off above_low pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xabove_high_off above_high pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xbelow_low_n below_low above_low VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xbelow_low_p below_low above_low VDD VDD sg13_hv_pmos w=1.2u l=0.4u
+* replica flag
+* irep falls towards the replica cascode once the replica carries more than
+* 95% of the copy; the long first inverter keeps its trip near mid-supply
+xpass_n replica_pass irep VSS VSS sg13_hv_nmos w=0.6u l=2u
+xpass_p replica_pass irep VDD VDD sg13_hv_pmos w=0.6u l=2u
 
 * window comparators
-* the input pairs are 4 fingers against 3, which offsets each trip by about
-* n VT ln(4/3), so the window is about 10 mV a side without a reference
-xupper_plus upper_mirror lb upper_tail VSS sg13_hv_nmos w=6u l=1u ng=4
-xupper_minus upper_out la upper_tail VSS sg13_hv_nmos w=4.5u l=1u ng=3
+* The input pairs are 4 fingers against 2, which offsets each trip by
+* n VT ln 2, about 23 mV at 27 C. That half-width holds about 4.5 sigma of
+* the settled OTA offset with the comparators' own, so inside the window the
+* order rests on the settle timer.
+xupper_plus upper_mirror lb upper_tail VSS sg13_hv_nmos w=24u l=2u ng=4
+xupper_minus upper_out la upper_tail VSS sg13_hv_nmos w=12u l=2u ng=2
 xupper_tail upper_tail irdy VSS VSS sg13_hv_nmos w=1u l=4u
-xupper_diode upper_mirror upper_mirror VDD VDD sg13_hv_pmos w=2u l=2u
-xupper_load upper_out upper_mirror VDD VDD sg13_hv_pmos w=2u l=2u
+xupper_diode upper_mirror upper_mirror VDD VDD sg13_hv_pmos w=8u l=4u
+xupper_load upper_out upper_mirror VDD VDD sg13_hv_pmos w=8u l=4u
 
-xlower_plus lower_mirror la lower_tail VSS sg13_hv_nmos w=6u l=1u ng=4
-xlower_minus lower_out lb lower_tail VSS sg13_hv_nmos w=4.5u l=1u ng=3
+xlower_plus lower_mirror la lower_tail VSS sg13_hv_nmos w=24u l=2u ng=4
+xlower_minus lower_out lb lower_tail VSS sg13_hv_nmos w=12u l=2u ng=2
 xlower_tail lower_tail irdy VSS VSS sg13_hv_nmos w=1u l=4u
-xlower_diode lower_mirror lower_mirror VDD VDD sg13_hv_pmos w=2u l=2u
-xlower_load lower_out lower_mirror VDD VDD sg13_hv_pmos w=2u l=2u
+xlower_diode lower_mirror lower_mirror VDD VDD sg13_hv_pmos w=8u l=4u
+xlower_load lower_out lower_mirror VDD VDD sg13_hv_pmos w=8u l=4u
 
 * load drop comparator
 * its low output is the pass state, so the power-down clamp leaves iok false
 * and a comparator still biasing up at wake-up cannot pass
-xdrop_plus drop_mirror la drop_tail VSS sg13_hv_nmos w=6u l=1u ng=4
-xdrop_minus drop_out VDD drop_tail VSS sg13_hv_nmos w=4.5u l=1u ng=3
+xdrop_plus drop_mirror la drop_tail VSS sg13_hv_nmos w=24u l=2u ng=4
+xdrop_minus drop_out VDD drop_tail VSS sg13_hv_nmos w=18u l=2u ng=3
 xdrop_tail drop_tail irdy VSS VSS sg13_hv_nmos w=1u l=4u
-xdrop_diode drop_mirror drop_mirror VDD VDD sg13_hv_pmos w=1u l=1u
-xdrop_load drop_out drop_mirror VDD VDD sg13_hv_pmos w=1u l=1u
+xdrop_diode drop_mirror drop_mirror VDD VDD sg13_hv_pmos w=8u l=4u
+xdrop_load drop_out drop_mirror VDD VDD sg13_hv_pmos w=8u l=4u
 
 * input wire loads
 xla_wire la VSS cparasitic c=10f
@@ -90,13 +75,11 @@ xupper_fail_off upper_fail pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xlower_fail_off lower_fail pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xdrop_pass_off drop_pass pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 
-* rok nor
-* no pd input: the clamps already hold below_low high in power-down, and a
-* third series pmos would leave its stack node set only by leakage
-xrok_n1 rok below_low VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xrok_n2 rok above_high VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xrok_p1 rok_p1 below_low VDD VDD sg13_hv_pmos w=2u l=0.4u
-xrok_p2 rok above_high rok_p1 VDD sg13_hv_pmos w=2u l=0.4u
+* rok driver
+xrok_bar_n rok_bar replica_pass VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xrok_bar_p rok_bar replica_pass VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+xrok_n rok rok_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xrok_p rok rok_bar VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 
 * wok nor
 xwok_n1 wok upper_fail VSS VSS sg13_hv_nmos w=0.6u l=0.45u
@@ -121,11 +104,6 @@ xiok_wire iok VSS cparasitic c=10f
 * internal wire loads
 * a few fF on each compare and logic node; without them a flag switches in
 * zero time and the transient step collapses as the loop settles
-xabove_high_wire above_high VSS cparasitic c=5f
-xabove_low_wire above_low VSS cparasitic c=5f
-xbelow_low_wire below_low VSS cparasitic c=5f
-xshort_high_wire short_high VSS cparasitic c=5f
-xshort_low_wire short_low VSS cparasitic c=5f
 xupper_out_wire upper_out VSS cparasitic c=5f
 xlower_out_wire lower_out VSS cparasitic c=5f
 xdrop_out_wire drop_out VSS cparasitic c=5f
@@ -133,5 +111,7 @@ xupper_fail_wire upper_fail VSS cparasitic c=5f
 xlower_fail_wire lower_fail VSS cparasitic c=5f
 xdrop_pass_wire drop_pass VSS cparasitic c=5f
 xdrop_fail_wire drop_fail VSS cparasitic c=5f
+xrok_bar_wire rok_bar VSS cparasitic c=5f
+xreplica_pass_wire replica_pass VSS cparasitic c=5f
 
 .ends steer_ready
