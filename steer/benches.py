@@ -12,6 +12,7 @@ from .measure import (
     crossing_time,
     gain_error_db,
     mean_over,
+    overshoot_pct,
     phase_margin_deg,
     settle_time,
 )
@@ -49,10 +50,10 @@ def vce_max(table):
     return float(max(np.max(table[name]) for name in NPN))
 
 
-def wake_run(folder, run):
-    events = read_events(folder / f"wake_{run}.events", ["stop", "code"])
+def wake_run(folder, run, prefix="wake"):
+    events = read_events(folder / f"{prefix}_{run}.events", ["stop", "code"])
     table = read_table(
-        folder / f"wake_{run}.dat",
+        folder / f"{prefix}_{run}.dat",
         ["time", "vdd", "pd", "ready", "iref"] + OUTPUTS + NPN,
         stop=events["stop"],
     )
@@ -67,8 +68,10 @@ def wake_run(folder, run):
     settle_1 = max(settle_time(time, table[name], fall, 0.01) for name in OUTPUTS)
     settle_5 = max(settle_time(time, table[name], fall, 0.05) for name in OUTPUTS)
     ready = crossing_time(time, table["ready"], vdd / 2, rising=True, after=fall) - fall
+    overshoot = max(overshoot_pct(time, table[name], fall) for name in OUTPUTS)
     return {
         "error_db": error,
+        "overshoot_pct": overshoot,
         "settle_us": settle_1 * 1e6,
         "ready_us": ready * 1e6,
         "ready_margin_us": (ready - settle_5) * 1e6,
@@ -76,8 +79,8 @@ def wake_run(folder, run):
     }
 
 
-def wake(folder):
-    runs = {run: wake_run(folder, run) for run in ("warm", "cold")}
+def wake(folder, prefix="wake"):
+    runs = {run: wake_run(folder, run, prefix) for run in ("warm", "cold")}
     figures = {}
     for run, values in runs.items():
         for name, value in values.items():
@@ -87,6 +90,22 @@ def wake(folder):
     figures["ready_us"] = max(values["ready_us"] for values in runs.values())
     figures["ready_margin_us"] = min(values["ready_margin_us"] for values in runs.values())
     figures["vce_max_v"] = max(values["vce_max_v"] for values in runs.values())
+    figures["overshoot_pct"] = max(values["overshoot_pct"] for values in runs.values())
+    return figures
+
+
+def settle(folder):
+    return wake(folder, "settle")
+
+
+def spread(folder):
+    table = read_table(folder / "spread.dat", ["code", "iref", "ladder"] + OUTPUTS, scale="code")
+    check_running(table["ladder"], "spread")
+    figures = {}
+    for code, current in zip(table["code"], table["iout0"]):
+        if current <= 0:
+            raise RecordError(f"spread: output 0 not positive at code {code:g}")
+        figures[f"iout{int(round(code))}_ua"] = current * 1e6
     return figures
 
 
@@ -158,6 +177,8 @@ def iq(folder):
 
 BENCHES = {
     "wake": wake,
+    "settle": settle,
+    "spread": spread,
     "gain": gain,
     "branch": branch,
     "compliance": compliance,

@@ -117,6 +117,26 @@ def settle_time(time, value, start, tolerance, final=None, hold=None):
     return float(settled - start)
 
 
+def overshoot_pct(time, value, start, window=100e-9, final=None):
+    """Largest average of value over any window-long stretch after start,
+    in percent above final (final defaults to the last sample). Averaging
+    over the window drops the nanosecond feedthrough of a supply or PD edge,
+    which no load of a bias line sees."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time[-1] - start < window:
+        raise RecordError("record after the start is shorter than the averaging window")
+    if final is None:
+        final = value[-1]
+    if final <= 0:
+        raise RecordError("final value is not positive")
+    step = window / 20
+    grid = np.arange(start, time[-1], step)
+    samples = np.interp(grid, time, value)
+    averages = np.convolve(samples, np.ones(20) / 20, mode="valid")
+    return float(100 * (averages.max() / final - 1))
+
+
 def mean_over(time, value, start, stop):
     """Time average of value over [start, stop]."""
     time = np.asarray(time, dtype=float)

@@ -1,0 +1,76 @@
+binary_steer short wake-up from power-down, for mismatch samples
+.include cells/binary_steer.spice
+.include benches/fixture.spice
+
+.param code=16
+.param pd_start=0 t_rise=25u t_fall=27u
+
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+vcode code_mark 0 {code}
+
+xreference reference bench_reference
+vmref reference iref_pin 0
+
+vpd pd_source 0 pwl(0 {pd_start*vdd} {t_rise} {pd_start*vdd} {t_rise+1n} {vdd} {t_fall} {vdd} {t_fall+1n} 0)
+rpd pd_source pd_pin 1k
+xcode c4 c3 c2 c1 c0 bench_code code={code} supply={vdd}
+
+xdut vdd 0 iref_pin pd_pin c4 c3 c2 c1 c0 out3 out2 out1 out0 ready binary_steer
+cready ready 0 50f
+
+vm0 load0 out0 0
+vm1 load1 out1 0
+vm2 load2 out2 0
+vm3 load3 out3 0
+xload0 load0 vload bench_load
+xload1 load1 vload bench_load
+xload2 load2 vload bench_load
+xload3 load3 vload bench_load
+
+.save v(vdd) v(pd_pin) v(ready) v(code_mark) i(vmref) i(vm0) i(vm1) i(vm2) i(vm3)
+* npn collectors and emitters, for the collector-emitter voltages
+.save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* warm wake: 2 us from the settled operating point, 100 ns power-down pulse
+* cold wake: from the power-down operating point
+foreach run warm cold
+  strcmp warm $run "warm"
+  if $warm = 0
+    alterparam t_rise=2u
+    alterparam t_fall=2.1u
+    reset
+    let tstop = 16.1e-6
+  else
+    alterparam pd_start=1
+    alterparam t_rise=0.5u
+    alterparam t_fall=1u
+    reset
+    let tstop = 14.5e-6
+  end
+  tran 10n $&tstop
+
+  let pd = v(pd_pin)
+  let iref = i(vmref)
+  let iout0 = i(vm0)
+  let iout1 = i(vm1)
+  let iout2 = i(vm2)
+  let iout3 = i(vm3)
+  let vce_q1 = v(xdut.xptat.collector1)
+  let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+  let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+  let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+  let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+  let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
+  wrdata settle_{$run}.dat vdd pd ready iref iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
+  let code = v(code_mark)[0]
+  echo "stop = $&tstop" > settle_{$run}.events
+  echo "code = $&code" >> settle_{$run}.events
+end
+.endc
+.end
