@@ -8,6 +8,7 @@ from .measure import (
     gain_error_db,
     ideal_gain,
     mean_over,
+    overshoot_pct,
     phase_margin_deg,
     settle_time,
 )
@@ -22,6 +23,7 @@ __all__ = [
     "gain_error_db",
     "ideal_gain",
     "mean_over",
+    "overshoot_pct",
     "phase_margin_deg",
     "settle_time",
 ]

@@ -130,10 +130,9 @@ def overshoot_pct(time, value, start, window=100e-9, final=None):
         final = value[-1]
     if final <= 0:
         raise RecordError("final value is not positive")
-    step = window / 20
-    grid = np.arange(start, time[-1], step)
-    samples = np.interp(grid, time, value)
-    averages = np.convolve(samples, np.ones(20) / 20, mode="valid")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    begin = np.arange(start, time[-1] - window, window / 20)
+    averages = (np.interp(begin + window, time, area) - np.interp(begin, time, area)) / window
     return float(100 * (averages.max() / final - 1))
 
 

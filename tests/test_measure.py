@@ -11,6 +11,7 @@ from steer import (
     compliance_shift_pct,
     crossing_time,
     gain_error_db,
+    overshoot_pct,
     phase_margin_deg,
     settle_time,
 )
@@ -187,3 +188,64 @@ def test_record_without_vce_fails(tmp_path):
     (tmp_path / "gain.dat").write_text("\n".join(trimmed) + "\n")
     with pytest.raises(RecordError, match="columns missing: vce_q1"):
         measure("gain", tmp_path)
+
+
+# wake-up overshoot (first-cut review FC4)
+
+def test_overshoot_of_a_long_bump():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.where((time > 2e-6) & (time < 2.5e-6), 1.2, 1.0)
+    assert overshoot_pct(time, value, 0.0) == pytest.approx(20.0, abs=0.1)
+
+
+def test_overshoot_averages_a_nanosecond_spike():
+    time = np.linspace(0, 10e-6, 100001)
+    value = np.where((time >= 3e-6) & (time < 3.001e-6), 10.0, 1.0)
+    assert overshoot_pct(time, value, 0.0) == pytest.approx(9.0, abs=0.2)
+
+
+def test_overshoot_ignores_what_comes_before_the_start():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.where(time < 1e-6, 3.0, 1.0)
+    assert overshoot_pct(time, value, 2e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_overshoot_needs_a_positive_final_and_a_long_record():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(RecordError, match="not positive"):
+        overshoot_pct(time, -np.ones(101), 0.0)
+    with pytest.raises(RecordError, match="shorter"):
+        overshoot_pct(time, np.ones(101), 9.95e-6)
+
+
+def test_wake_from_below_has_no_overshoot():
+    figures = measure("wake", CASES / "wake_exponential")
+    assert -1.0 < figures["overshoot_pct"] <= 1e-9
+
+
+# short wake run and gain spread (FC1, FC2)
+
+def test_settle_bench_reads_its_own_records():
+    assert measure("settle", CASES / "settle_exponential") == measure("wake", CASES / "wake_exponential")
+
+
+def test_settle_bench_does_not_read_wake_records():
+    with pytest.raises(RecordError, match="not found"):
+        measure("settle", CASES / "wake_exponential")
+
+
+def test_spread_figures_by_code():
+    figures = measure("spread", CASES / "spread_ideal")
+    assert sorted(figures) == ["iout0_ua", "iout16_ua", "iout28_ua", "iout31_ua", "iout4_ua"]
+    assert figures["iout16_ua"] == pytest.approx(5.0, abs=1e-9)
+    assert figures["iout4_ua"] == pytest.approx(0.625, abs=1e-9)
+
+
+def test_spread_rejects_reversed_sign():
+    with pytest.raises(RecordError, match="not positive at code 16"):
+        measure("spread", CASES / "spread_reversed_sign")
+
+
+def test_spread_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError, match="not found"):
+        measure("spread", tmp_path)

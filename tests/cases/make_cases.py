@@ -81,16 +81,16 @@ def wake_rows(run):
     return rows
 
 
-def wake_folder(name, runs, cut=None, garble=None):
+def wake_folder(name, runs, cut=None, garble=None, prefix="wake"):
     folder = HERE / name
     header = ["time", "vdd", "pd", "ready", "iref", "iout0", "iout1", "iout2", "iout3"] + NPN
     for run in ("warm", "cold"):
         rows = runs[run]
         if cut is not None and run == "warm":
             rows = rows[:cut]
-        write(folder / f"wake_{run}.dat", header, rows)
+        write(folder / f"{prefix}_{run}.dat", header, rows)
         events = [STAMP, f"stop = {WAKE_STOP[run]:.9e}", "code = 16"]
-        (folder / f"wake_{run}.events").write_text("\n".join(events) + "\n")
+        (folder / f"{prefix}_{run}.events").write_text("\n".join(events) + "\n")
     if garble is not None:
         path = folder / "wake_warm.dat"
         lines = path.read_text().splitlines()
@@ -108,6 +108,16 @@ def main():
     wake_folder("wake_exponential", runs)
     wake_folder("wake_truncated", runs, cut=150)
     wake_folder("wake_garbled", runs, garble=100)
+    wake_folder("settle_exponential", runs, prefix="settle")
+
+    spread = ["code", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"]
+    spread_rows = []
+    for code in (0, 4, 16, 28, 31):
+        current = IREF * 2 ** ((code - 16) / 4)
+        spread_rows.append([code, IREF, 0.5, current, current, current, current])
+    write(HERE / "spread_ideal" / "spread.dat", spread, spread_rows)
+    spread_rows[2][3] = -spread_rows[2][3]
+    write(HERE / "spread_reversed_sign" / "spread.dat", spread, spread_rows)
 
     branch = ["ladder", "iout0", "iout1", "iout2", "iout3"]
     write(HERE / "branch_high" / "branch.dat", branch, [[0.5, 5.05e-6, 5.0e-6, 5.0e-6, 4.95e-6]])
