@@ -1,9 +1,15 @@
 CODE ?= 16
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT := build/layout/steer_core.gds
 
-.PHONY: sim test pytest signoff pending sweeps cases clean
+export PDK_ROOT PYTHON_EXE
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: sim test pytest signoff pending sweeps cases clean layout rules
 
 sim:
 	@case "$(CODE)" in \
@@ -12,8 +18,15 @@ sim:
 	esac
 	signoff sim signoff/binary_steer.toml wake --corner $(CORNER) --at code=$(CODE)
 
-test: pytest
+layout:
+	$(PYTHON_EXE) layout/steer_core.py $(LAYOUT)
+
+rules: layout
+	$(PYTHON_EXE) tools/rules.py $(LAYOUT)
+
+test: pytest layout
 	@status=0; \
+	$(PYTHON_EXE) tools/rules.py $(LAYOUT) || status=1; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	  $(PYTHON) tools/bench_times.py $$(basename $$config .toml) || status=1; \
@@ -39,6 +52,7 @@ sweeps:
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON_EXE) tests/cases/rules/make_rules_cases.py
 
 clean:
 	rm -rf build spec

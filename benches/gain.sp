@@ -1,4 +1,14 @@
 binary_steer gain over codes 4 to 28
+.include cells/steer_ctrl.spice
+.include cells/steer_ptat.spice
+.include cells/steer_ladder.spice
+.include cells/steer_tree.spice
+.include cells/steer_core.spice
+.include cells/steer_ota.spice
+.include cells/steer_input.spice
+.include cells/steer_fanout.spice
+.include cells/steer_ready.spice
+.include cells/steer_bias.spice
 .include cells/binary_steer.spice
 .include benches/fixture.spice
 

@@ -116,15 +116,23 @@ xrlb2 load_b1 load_b2 VSS rhigh w=1u l=26.5u
 xrlb3 load_b2 load_b3 VSS rhigh w=1u l=26.5u
 xrlb4 load_b3 lb VSS rhigh w=1u l=26.5u
 
-* ota input pair
-* 192 um2 a side holds its threshold mismatch near 0.7 mV
-xin_plus dp lb sp VSS sg13_hv_nmos w=48u l=4u ng=4
-xin_minus dn la sn VSS sg13_hv_nmos w=48u l=4u ng=4
+* load end dummies
+xrdummy1 VSS VSS VSS rhigh w=1u l=26.5u
+xrdummy2 VSS VSS VSS rhigh w=1u l=26.5u
 
-* wire loads
-xwire_la la VSS cparasitic c=30f
-xwire_lb lb VSS cparasitic c=30f
-xwire_taila taila VSS cparasitic c=40f
-xwire_tailb tailb VSS cparasitic c=60f
+* ota input pair, four 12 um units a side in common centroid
+* 192 um2 a side holds its threshold mismatch near 0.7 mV
+xin_plus1 dp lb sp VSS sg13_hv_nmos w=12u l=4u ng=1
+xin_plus2 dp lb sp VSS sg13_hv_nmos w=12u l=4u ng=1
+xin_plus3 dp lb sp VSS sg13_hv_nmos w=12u l=4u ng=1
+xin_plus4 dp lb sp VSS sg13_hv_nmos w=12u l=4u ng=1
+xin_minus1 dn la sn VSS sg13_hv_nmos w=12u l=4u ng=1
+xin_minus2 dn la sn VSS sg13_hv_nmos w=12u l=4u ng=1
+xin_minus3 dn la sn VSS sg13_hv_nmos w=12u l=4u ng=1
+xin_minus4 dn la sn VSS sg13_hv_nmos w=12u l=4u ng=1
+
+* input pair end dummies
+xmdummy1 VSS VSS VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+xmdummy2 VSS VSS VSS VSS sg13_hv_nmos w=12u l=4u ng=1
 
 .ends steer_core

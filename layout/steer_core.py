@@ -1,0 +1,424 @@
+"""Draws the steer_core layout: the npn divider array, the collector cascodes,
+the rhigh loads and the OTA input pair, with their straps and substrate ties.
+
+Run with the KLayout Python module: $PYTHON_EXE layout/steer_core.py OUT.gds
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "tgo": (44, 0),
+    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0),
+    "via1": (19, 0), "via2": (29, 0), "via3": (49, 0), "via4": (66, 0),
+}
+PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUT, CUT_PITCH, PAD = 0.19, 0.41, 0.42
+
+# npn array: four rows of twenty units and a dummy at each end
+NPN_PITCH = 6.7
+ROW_Y = [0.0, 6.66, 14.22, 20.88]
+ROW_MIRRORED = [True, False, True, False]
+ROW_PATTERN = [
+    "DaAAaaAAaaAAaaAAaaAAaD",
+    "DbBBbbBBbbBBbbBBbbBBbD",
+    "DBbbBBbbBBbbBBbbBBbbBD",
+    "DAaaAAaaAAaaAAaaAAaaAD",
+]
+UNITS = {
+    "a": ("collect_a_ref", "ref", "taila"),
+    "A": ("collect_a_tap", "tap", "taila"),
+    "b": ("collect_b_ref", "ref", "tailb"),
+    "B": ("collect_b_tap", "tap", "tailb"),
+}
+# unit pads in the cell's own frame, before mirroring
+COLLECTOR_PAD = (1.02, 1.26)
+BASE_PAD = (-1.25, -1.01)
+# (lower row, upper row, track next to the lower row, track next to the upper row)
+CHANNELS = [
+    (None, 0, "collect_a_tap", "collect_a_ref"),
+    (0, 1, "ref", "tap"),
+    (1, 2, "collect_b_ref", "collect_b_tap"),
+    (2, 3, "ref", "tap"),
+    (3, None, "collect_a_ref", "collect_a_tap"),
+]
+TRACK_OFFSET, FAR_TRACK_OFFSET = 1.25, 2.91
+LEFT_TRUNKS = ["collect_a_ref", "collect_a_tap", "collect_b_ref", "collect_b_tap"]
+RIGHT_TRUNKS = ["ref", "tap", "taila", "tailb"]
+TRUNK_X = [-2.25, -0.75, 0.75, 2.25]
+
+# lower strip: buses at the bottom, devices above them, tie bar on top
+BUS_Y = {"vcc": 1.8, "la": 3.0, "lb": 4.2, "VDD": 5.4}
+STRIP_TIE_Y = 27.0
+ARRAY_Y = 32.5
+ARRAY_X = 1.6
+RING = 0.6
+
+CASCODES = [
+    ("xca_ref", "20u", 2, "collect_a_ref", "la"),
+    ("xca_tap", "20u", 2, "collect_a_tap", "VDD"),
+    ("xcb_ref", "40u", 4, "collect_b_ref", "VDD"),
+    ("xcb_tap", "20u", 2, "collect_b_tap", "lb"),
+]
+CASCODE_X, CASCODE_Y, CASCODE_GAP = 2.0, 8.6, 2.4
+JOG_Y = {"collect_a_ref": 20.6, "collect_a_tap": 21.8, "collect_b_ref": 23.0, "collect_b_tap": 24.2}
+
+# input pair: four units a side, common centroid, a dummy at each end
+INPUT_PATTERN = "DPMMPMPPMD"
+INPUT_SIDES = {"P": ("dp", "lb", "sp"), "M": ("dn", "la", "sn")}
+INPUT_Y, INPUT_PITCH = 8.0, 5.6
+INPUT_TRACK_Y = {"sp": 21.0, "sn": 22.0, "dp": 23.0, "dn": 24.0}
+
+# loads: rhigh segments across, A and B alternating, a dummy at each end
+LOAD_PATTERN = ["D", "a1", "b1", "a2", "b2", "a3", "b3", "a4", "b4", "D"]
+LOAD_Y, LOAD_PITCH = 7.2, 2.0
+LOAD_LENGTH = 26.5
+
+
+def um(value):
+    return round(value * 1000)
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.index = {name: layout.layer(*spec) for name, spec in (LAYERS | {f"{k}.pin": v for k, v in PINS.items()}).items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index[layer]).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def hwire(self, layer, x1, x2, y, width):
+        self.box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width):
+        self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def via(self, x, y, low, high):
+        """A single-cut stack from metal low to metal high, with square pads."""
+        for level in range(METALS.index(low), METALS.index(high)):
+            self.box(f"via{level + 1}", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+        for metal in METALS[METALS.index(low):METALS.index(high) + 1]:
+            self.box(metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+    def contacts(self, x1, y1, x2, y2, pitch=0.36):
+        """A row or column of contacts centred in the box."""
+        along_x = (x2 - x1) >= (y2 - y1)
+        length = (x2 - x1) if along_x else (y2 - y1)
+        count = max(1, int((length - 0.16) / pitch) + 1)
+        start = ((x1 + x2) if along_x else (y1 + y2)) / 2 - (count - 1) * pitch / 2
+        for n in range(count):
+            x, y = (start + n * pitch, (y1 + y2) / 2) if along_x else ((x1 + x2) / 2, start + n * pitch)
+            self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def label(self, metal, text, x, y):
+        self.box(f"{metal}.pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.cell.shapes(self.index[f"{metal}.pin"]).insert(db.Text(text, um(x), um(y)))
+
+    def place(self, child, x, y, rotation=0, mirror=False):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rotation, mirror, x, y)))
+        return db.DCplxTrans(1, rotation, mirror, x, y)
+
+    def tie(self, x1, y1, x2, y2):
+        """A straight substrate tie: p+ active, a contact row and first metal."""
+        self.box("activ", x1, y1, x2, y2)
+        self.box("psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        self.box("m1", x1, y1, x2, y2)
+        self.contacts(x1 + 0.1, y1, x2 - 0.1, y2) if (x2 - x1) >= (y2 - y1) else self.contacts(x1, y1 + 0.1, x2, y2 - 0.1)
+
+
+def shapes_of(cell, layer, transform):
+    index = cell.layout().find_layer(*LAYERS[layer])
+    found = [item.shape().dbox.transformed(transform * item.dtrans()) for item in cell.begin_shapes_rec(index).each()]
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def pcell(layout, name, **parameters):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
+    if cell is None:
+        raise SystemExit(f"the kit has no PCell {name}; is KLAYOUT_PATH set to the kit's klayout folder?")
+    return cell
+
+
+def load_kit():
+    klayout = KIT / "libs.tech" / "klayout"
+    sys.path += [str(klayout / "python"), str(klayout / "python" / "pycell4klayout-api" / "source" / "python")]
+    import pya  # noqa: F401
+    import sg13g2_pycell_lib  # noqa: F401
+
+    fixed = db.Layout()
+    fixed.read(str(KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
+    return fixed
+
+
+# npn array
+
+def column_x(column):
+    return ARRAY_X + 3.35 + column * NPN_PITCH
+
+
+def row_y(row):
+    return ARRAY_Y + ROW_Y[row]
+
+
+def pad_span(row, pad):
+    low, high = pad
+    return (-high, -low) if ROW_MIRRORED[row] else (low, high)
+
+
+def draw_array(canvas, npn):
+    trunks = {net: column_x(0) + dx for net, dx in zip(LEFT_TRUNKS, TRUNK_X)}
+    trunks |= {net: column_x(len(ROW_PATTERN[0]) - 1) + dx for net, dx in zip(RIGHT_TRUNKS, TRUNK_X)}
+    reach = {net: [] for net in trunks}
+    last = len(ROW_PATTERN[0]) - 1
+    span = (column_x(1) - 0.6, column_x(last - 1) + 0.6)
+
+    for row, pattern in enumerate(ROW_PATTERN):
+        y = row_y(row)
+        for column, unit in enumerate(pattern):
+            x = column_x(column)
+            canvas.place(npn, x, y, mirror=ROW_MIRRORED[row])
+            if unit == "D":
+                canvas.box("m1", x - 0.35, y - 1.26, x + 0.35, y + 1.26)
+                ring = ring_box().left + RING / 2 if column == 0 else ring_box().right - RING / 2
+                canvas.hwire("m1", x, ring, y, 0.6)
+
+        # emitter bus through the row
+        net = UNITS[pattern[1]][2]
+        for column, unit in enumerate(pattern):
+            if unit != "D":
+                for dx in (-0.205, 0.205):
+                    for dy in (-0.205, 0.205):
+                        canvas.box("via2", column_x(column) + dx - CUT / 2, y + dy - CUT / 2, column_x(column) + dx + CUT / 2, y + dy + CUT / 2)
+        canvas.hwire("m3", min(span[0], trunks[net]), max(span[1], trunks[net]), y, 0.8)
+        reach[net].append(y)
+
+    for lower, upper, low_net, high_net in CHANNELS:
+        if lower is None:
+            edge = row_y(upper) + pad_span(upper, COLLECTOR_PAD)[0]
+            tracks = {high_net: edge - TRACK_OFFSET, low_net: edge - FAR_TRACK_OFFSET}
+        elif upper is None:
+            edge = row_y(lower) + pad_span(lower, COLLECTOR_PAD)[1]
+            tracks = {low_net: edge + TRACK_OFFSET, high_net: edge + FAR_TRACK_OFFSET}
+        else:
+            tracks = {low_net: row_y(lower) + max(pad_span(lower, COLLECTOR_PAD)[1], pad_span(lower, BASE_PAD)[1]) + TRACK_OFFSET,
+                      high_net: row_y(upper) + min(pad_span(upper, COLLECTOR_PAD)[0], pad_span(upper, BASE_PAD)[0]) - TRACK_OFFSET}
+        for net, track in tracks.items():
+            canvas.hwire("m3", min(span[0], trunks[net]), max(span[1], trunks[net]), track, 0.5)
+            reach[net].append(track)
+        for row, going_up in ((lower, True), (upper, False)):
+            if row is None:
+                continue
+            y = row_y(row)
+            for column, unit in enumerate(ROW_PATTERN[row]):
+                if unit == "D":
+                    continue
+                collector, base, _ = UNITS[unit]
+                is_collector = (pad_span(row, COLLECTOR_PAD)[0] > 0) == going_up
+                net = collector if is_collector else base
+                x = column_x(column) + (-0.5 if going_up else 0.5)
+                pad = pad_span(row, COLLECTOR_PAD if is_collector else BASE_PAD)
+                canvas.vwire("m1", x, y + sum(pad) / 2, tracks[net], 0.3)
+                canvas.via(x, tracks[net], "m1", "m3")
+
+    for net, x in trunks.items():
+        ys = reach[net]
+        if net in LEFT_TRUNKS:
+            ys = ys + [JOG_Y[net]]
+        canvas.vwire("m4", x, min(ys), max(ys), 0.6)
+        for y in reach[net]:
+            canvas.via(x, y, "m3", "m4")
+    return trunks
+
+
+# cascodes
+
+def draw_cascodes(canvas, layout, trunks):
+    x = CASCODE_X
+    for name, width, fingers, source_net, drain_net in CASCODES:
+        device = pcell(layout, "nmosHV", w=width, l="1u", ng=fingers)
+        move = canvas.place(device, x, CASCODE_Y)
+        strips = shapes_of(device, "m1", move)
+        gates = shapes_of(device, "poly", move)
+        top, bottom = strips[0].top, strips[0].bottom
+
+        sources, drains = strips[0::2], strips[1::2]
+        for strip in sources:
+            canvas.box("m1", strip.left, top, strip.right, top + 0.65)
+        canvas.box("m1", sources[0].left, top + 0.44, sources[-1].right, top + 0.86)
+        for strip in drains:
+            canvas.box("m1", strip.left, bottom - 0.65, strip.right, bottom)
+        drain_x = drains[0].center().x
+        canvas.box("m1", min(drains[0].left, drain_x - 0.3), bottom - 0.86, max(drains[-1].right, drain_x + 0.3), bottom - 0.44)
+
+        for gate in gates:
+            canvas.box("poly", gate.left, bottom - 1.9, gate.right, gate.bottom)
+            canvas.contacts(gate.left + 0.1, bottom - 1.75, gate.right - 0.1, bottom - 1.59)
+        canvas.box("poly", gates[0].left, bottom - 1.9, gates[-1].right, bottom - 1.44)
+        canvas.box("m1", gates[0].left, bottom - 1.95, gates[-1].right, bottom - 1.39)
+        canvas.box("tgo", x - 0.6, bottom - 2.5, strips[-1].right + 0.6, top + 0.8)
+
+        source_x = sources[0].center().x + 0.3
+        canvas.via(source_x, top + 0.65, "m1", "m2")
+        canvas.vwire("m2", source_x, top + 0.65, JOG_Y[source_net], 0.3)
+        canvas.via(source_x, JOG_Y[source_net], "m2", "m3")
+        canvas.hwire("m3", source_x, trunks[source_net], JOG_Y[source_net], 0.5)
+        canvas.via(trunks[source_net], JOG_Y[source_net], "m3", "m4")
+
+        canvas.via(drain_x, bottom - 0.65, "m1", "m2")
+        canvas.vwire("m2", drain_x, bottom - 0.65, BUS_Y[drain_net], 0.3)
+        canvas.via(drain_x, BUS_Y[drain_net], "m2", "m3")
+        gate_x = gates[-1].center().x
+        canvas.via(gate_x, bottom - 1.67, "m1", "m2")
+        canvas.vwire("m2", gate_x, bottom - 1.67, BUS_Y["vcc"], 0.3)
+        canvas.via(gate_x, BUS_Y["vcc"], "m2", "m3")
+        x = strips[-1].right + CASCODE_GAP
+    return x - CASCODE_GAP + 0.6
+
+
+# input pair
+
+def draw_input_pair(canvas, layout, start):
+    unit = pcell(layout, "nmosHV", w="12u", l="4u", ng=1)
+    reach = {net: [] for net in INPUT_TRACK_Y}
+    for index, side in enumerate(INPUT_PATTERN):
+        move = canvas.place(unit, start + index * INPUT_PITCH, INPUT_Y)
+        source, drain = shapes_of(unit, "m1", move)
+        gate = shapes_of(unit, "poly", move)[0]
+        top, bottom = source.top, source.bottom
+
+        canvas.box("poly", gate.left, bottom - 1.3, gate.right, gate.bottom)
+        canvas.contacts(gate.left + 0.2, bottom - 1.13, gate.right - 0.2, bottom - 0.97)
+        pad_left = source.left if side == "D" else gate.left
+        canvas.box("m1", pad_left, bottom - 1.35, gate.right, bottom - 0.75)
+
+        if side == "D":
+            canvas.box("m1", source.left, bottom - 1.0, source.right, bottom)
+            for strip in (source, drain):
+                canvas.box("m1", strip.left, top, strip.right, STRIP_TIE_Y + RING / 2)
+            continue
+
+        drain_net, gate_net, source_net = INPUT_SIDES[side]
+        for strip, net in ((source, source_net), (drain, drain_net)):
+            x = strip.center().x
+            canvas.vwire("m1", x, top - 0.15, INPUT_TRACK_Y[net], 0.3)
+            canvas.via(x, INPUT_TRACK_Y[net], "m1", "m2")
+            reach[net].append(x)
+        gate_x = gate.center().x
+        canvas.via(gate_x, bottom - 1.05, "m1", "m2")
+        canvas.vwire("m2", gate_x, bottom - 1.05, BUS_Y[gate_net], 0.3)
+        canvas.via(gate_x, BUS_Y[gate_net], "m2", "m3")
+
+    end = start + (len(INPUT_PATTERN) - 1) * INPUT_PITCH + 5.3
+    canvas.box("tgo", start - 0.6, INPUT_Y - 2.0, end, INPUT_Y + 12.8)
+    for net, xs in reach.items():
+        canvas.hwire("m2", min(xs), max(xs), INPUT_TRACK_Y[net], 0.4)
+        canvas.label("m2", net, min(xs), INPUT_TRACK_Y[net])
+    return end
+
+
+# loads
+
+def draw_loads(canvas, layout, start):
+    segment = pcell(layout, "rhigh", w="1u", l=f"{LOAD_LENGTH}u")
+    ends = {}
+    for row, name in enumerate(LOAD_PATTERN):
+        y = LOAD_Y + row * LOAD_PITCH
+        move = canvas.place(segment, start + 5.0 + LOAD_LENGTH, y - 0.5, rotation=90)
+        left, right = shapes_of(segment, "m1", move)
+        ends[name] = (left.center(), right.center())
+
+    left_x = ends["a1"][0].x
+    right_x = ends["a1"][1].x
+    # A segments join through first-metal detours, B segments through second metal
+    for first, second, side in (("a1", "a2", 1), ("a3", "a4", 1), ("a2", "a3", 0)):
+        turn = right_x + 1.2 if side else left_x - 1.2
+        for name in (first, second):
+            canvas.hwire("m1", ends[name][side].x, turn, ends[name][side].y, 0.3)
+        canvas.vwire("m1", turn, ends[first][side].y, ends[second][side].y, 0.3)
+    for first, second, side in (("b1", "b2", 1), ("b3", "b4", 1), ("b2", "b3", 0)):
+        for name in (first, second):
+            canvas.via(ends[name][side].x, ends[name][side].y, "m1", "m2")
+        canvas.vwire("m2", ends[first][side].x, ends[first][side].y, ends[second][side].y, 0.3)
+
+    for name in ("a1", "b1"):
+        canvas.via(left_x, ends[name][0].y, "m1", "m2")
+    canvas.vwire("m2", left_x, ends["b1"][0].y, BUS_Y["VDD"], 0.3)
+    canvas.via(left_x, BUS_Y["VDD"], "m2", "m3")
+    for name, net, x in (("a4", "la", left_x - 2.4), ("b4", "lb", left_x - 3.4)):
+        canvas.hwire("m1", left_x, x, ends[name][0].y, 0.3)
+        canvas.via(x, ends[name][0].y, "m1", "m2")
+        canvas.vwire("m2", x, ends[name][0].y, BUS_Y[net], 0.3)
+        canvas.via(x, BUS_Y[net], "m2", "m3")
+
+    dummies = [LOAD_Y, LOAD_Y + (len(LOAD_PATTERN) - 1) * LOAD_PITCH]
+    for x, tie_x in ((left_x, left_x - 4.4), (right_x, right_x + 2.4)):
+        for y in dummies:
+            canvas.hwire("m1", x, tie_x, y, 0.3)
+        canvas.vwire("m1", tie_x, dummies[0], STRIP_TIE_Y + RING / 2, 0.3)
+    return right_x + 2.4
+
+
+# ties and ports
+
+def ring_box():
+    right = column_x(len(ROW_PATTERN[0]) - 1) + 3.35 + 1.0 + RING
+    top = row_y(3) + 5.2 + RING
+    return db.DBox(0, 0, right, top)
+
+
+def draw_ties(canvas):
+    ring = ring_box()
+    for y in (ring.bottom, STRIP_TIE_Y, ring.top - RING):
+        canvas.tie(ring.left, y, ring.right, y + RING)
+    for x in (ring.left, ring.right - RING):
+        for low, high in ((ring.bottom + RING, STRIP_TIE_Y), (STRIP_TIE_Y + RING, ring.top - RING)):
+            canvas.box("activ", x, low, x + RING, high)
+            canvas.box("psd", x - 0.1, low, x + RING + 0.1, high)
+            canvas.box("m1", x, low, x + RING, high)
+            canvas.contacts(x, low + 0.3, x + RING, high - 0.3)
+    canvas.label("m1", "VSS", ring.left + RING / 2, ring.bottom + RING / 2)
+
+
+def draw_buses(canvas, left, right):
+    for net, y in BUS_Y.items():
+        canvas.hwire("m3", left, right, y, 0.6)
+        canvas.label("m3", net, left, y)
+
+
+def build(path):
+    fixed = load_kit()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("steer_core")
+    canvas = Canvas(layout, top)
+
+    npn = layout.create_cell("npn13G2")
+    npn.copy_tree(fixed.cell("npn13G2"))
+
+    trunks = draw_array(canvas, npn)
+    x = draw_cascodes(canvas, layout, trunks)
+    x = draw_loads(canvas, layout, x)
+    x = draw_input_pair(canvas, layout, x + 3.0)
+    draw_ties(canvas)
+    draw_buses(canvas, CASCODE_X, x - 5.0)
+    for net in RIGHT_TRUNKS:
+        canvas.label("m4", net, trunks[net], row_y(1))
+
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.gds2_write_timestamps = False
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), options)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: steer_core.py OUT.gds")
+    build(sys.argv[1])
