@@ -120,19 +120,15 @@ xrlb4 load_b3 lb VSS rhigh w=1u l=26.5u
 xrdummy1 VSS VSS VSS rhigh w=1u l=26.5u
 xrdummy2 VSS VSS VSS rhigh w=1u l=26.5u
 
-* ota input pair, four 12 um units a side in common centroid
+* ota input pair, two 24 um units a side in common centroid
 * 192 um2 a side holds its threshold mismatch near 0.7 mV
-xin_plus1 dp lb sp VSS sg13_hv_nmos w=12u l=4u ng=1
-xin_plus2 dp lb sp VSS sg13_hv_nmos w=12u l=4u ng=1
-xin_plus3 dp lb sp VSS sg13_hv_nmos w=12u l=4u ng=1
-xin_plus4 dp lb sp VSS sg13_hv_nmos w=12u l=4u ng=1
-xin_minus1 dn la sn VSS sg13_hv_nmos w=12u l=4u ng=1
-xin_minus2 dn la sn VSS sg13_hv_nmos w=12u l=4u ng=1
-xin_minus3 dn la sn VSS sg13_hv_nmos w=12u l=4u ng=1
-xin_minus4 dn la sn VSS sg13_hv_nmos w=12u l=4u ng=1
+xin_plus1 dp lb sp VSS sg13_hv_nmos w=24u l=4u ng=2
+xin_plus2 dp lb sp VSS sg13_hv_nmos w=24u l=4u ng=2
+xin_minus1 dn la sn VSS sg13_hv_nmos w=24u l=4u ng=2
+xin_minus2 dn la sn VSS sg13_hv_nmos w=24u l=4u ng=2
 
 * input pair end dummies
-xmdummy1 VSS VSS VSS VSS sg13_hv_nmos w=12u l=4u ng=1
-xmdummy2 VSS VSS VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+xmdummy1 VSS VSS VSS VSS sg13_hv_nmos w=24u l=4u ng=2
+xmdummy2 VSS VSS VSS VSS sg13_hv_nmos w=24u l=4u ng=2
 
 .ends steer_core

@@ -6,6 +6,7 @@ Run with the KLayout Python module: $PYTHON_EXE layout/steer_core.py OUT.gds
 
 import os
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
@@ -69,10 +70,10 @@ CASCODES = [
 CASCODE_X, CASCODE_Y, CASCODE_GAP = 2.0, 8.6, 2.4
 JOG_Y = {"collect_a_ref": 20.6, "collect_a_tap": 21.8, "collect_b_ref": 23.0, "collect_b_tap": 24.2}
 
-# input pair: four units a side, common centroid, a dummy at each end
-INPUT_PATTERN = "DPMMPMPPMD"
+# input pair: two units a side, common centroid, a dummy at each end
+INPUT_PATTERN = "DPMMPD"
 INPUT_SIDES = {"P": ("dp", "lb", "sp"), "M": ("dn", "la", "sn")}
-INPUT_Y, INPUT_PITCH = 8.0, 5.6
+INPUT_Y, INPUT_PITCH = 8.0, 10.0
 INPUT_TRACK_Y = {"sp": 21.0, "sn": 22.0, "dp": 23.0, "dn": 24.0}
 
 # loads: rhigh segments across, A and B alternating, a dummy at each end
@@ -89,6 +90,7 @@ class Canvas:
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell
         self.index = {name: layout.layer(*spec) for name, spec in (LAYERS | {f"{k}.pin": v for k, v in PINS.items()}).items()}
+        self.drops = defaultdict(list)
 
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.index[layer]).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
@@ -99,12 +101,22 @@ class Canvas:
     def vwire(self, layer, x, y1, y2, width):
         self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
+    def cut(self, layer, x, y):
+        self.box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
     def via(self, x, y, low, high):
         """A single-cut stack from metal low to metal high, with square pads."""
         for level in range(METALS.index(low), METALS.index(high)):
-            self.box(f"via{level + 1}", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+            self.cut(f"via{level + 1}", x, y)
         for metal in METALS[METALS.index(low):METALS.index(high) + 1]:
             self.box(metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+    def drop(self, net, x, y):
+        """From first metal at (x, y) down to the net's bus in the lower strip."""
+        self.via(x, y, "m1", "m2")
+        self.vwire("m2", x, y, BUS_Y[net], 0.3)
+        self.via(x, BUS_Y[net], "m2", "m3")
+        self.drops[net].append(x)
 
     def contacts(self, x1, y1, x2, y2, pitch=0.36):
         """A row or column of contacts centred in the box."""
@@ -129,7 +141,10 @@ class Canvas:
         self.box("activ", x1, y1, x2, y2)
         self.box("psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
         self.box("m1", x1, y1, x2, y2)
-        self.contacts(x1 + 0.1, y1, x2 - 0.1, y2) if (x2 - x1) >= (y2 - y1) else self.contacts(x1, y1 + 0.1, x2, y2 - 0.1)
+        if (x2 - x1) >= (y2 - y1):
+            self.contacts(x1 + 0.1, y1, x2 - 0.1, y2)
+        else:
+            self.contacts(x1, y1 + 0.1, x2, y2 - 0.1)
 
 
 def shapes_of(cell, layer, transform):
@@ -192,9 +207,9 @@ def draw_array(canvas, npn):
         net = UNITS[pattern[1]][2]
         for column, unit in enumerate(pattern):
             if unit != "D":
-                for dx in (-0.205, 0.205):
-                    for dy in (-0.205, 0.205):
-                        canvas.box("via2", column_x(column) + dx - CUT / 2, y + dy - CUT / 2, column_x(column) + dx + CUT / 2, y + dy + CUT / 2)
+                for dx in (-CUT_PITCH / 2, CUT_PITCH / 2):
+                    for dy in (-CUT_PITCH / 2, CUT_PITCH / 2):
+                        canvas.cut("via2", column_x(column) + dx, y + dy)
         canvas.hwire("m3", min(span[0], trunks[net]), max(span[1], trunks[net]), y, 0.8)
         reach[net].append(y)
 
@@ -270,13 +285,8 @@ def draw_cascodes(canvas, layout, trunks):
         canvas.hwire("m3", source_x, trunks[source_net], JOG_Y[source_net], 0.5)
         canvas.via(trunks[source_net], JOG_Y[source_net], "m3", "m4")
 
-        canvas.via(drain_x, bottom - 0.65, "m1", "m2")
-        canvas.vwire("m2", drain_x, bottom - 0.65, BUS_Y[drain_net], 0.3)
-        canvas.via(drain_x, BUS_Y[drain_net], "m2", "m3")
-        gate_x = gates[-1].center().x
-        canvas.via(gate_x, bottom - 1.67, "m1", "m2")
-        canvas.vwire("m2", gate_x, bottom - 1.67, BUS_Y["vcc"], 0.3)
-        canvas.via(gate_x, BUS_Y["vcc"], "m2", "m3")
+        canvas.drop(drain_net, drain_x, bottom - 0.65)
+        canvas.drop("vcc", gates[-1].center().x, bottom - 1.67)
         x = strips[-1].right + CASCODE_GAP
     return x - CASCODE_GAP + 0.6
 
@@ -284,37 +294,37 @@ def draw_cascodes(canvas, layout, trunks):
 # input pair
 
 def draw_input_pair(canvas, layout, start):
-    unit = pcell(layout, "nmosHV", w="12u", l="4u", ng=1)
+    unit = pcell(layout, "nmosHV", w="24u", l="4u", ng=2)
     reach = {net: [] for net in INPUT_TRACK_Y}
     for index, side in enumerate(INPUT_PATTERN):
         move = canvas.place(unit, start + index * INPUT_PITCH, INPUT_Y)
-        source, drain = shapes_of(unit, "m1", move)
-        gate = shapes_of(unit, "poly", move)[0]
-        top, bottom = source.top, source.bottom
+        strips = shapes_of(unit, "m1", move)
+        gates = shapes_of(unit, "poly", move)
+        top, bottom = strips[0].top, strips[0].bottom
 
-        canvas.box("poly", gate.left, bottom - 1.3, gate.right, gate.bottom)
-        canvas.contacts(gate.left + 0.2, bottom - 1.13, gate.right - 0.2, bottom - 0.97)
-        pad_left = source.left if side == "D" else gate.left
-        canvas.box("m1", pad_left, bottom - 1.35, gate.right, bottom - 0.75)
+        for gate in gates:
+            canvas.box("poly", gate.left, bottom - 1.3, gate.right, gate.bottom)
+        canvas.box("poly", gates[0].left, bottom - 1.3, gates[-1].right, bottom - 0.8)
+        canvas.contacts(gates[0].left + 0.2, bottom - 1.13, gates[-1].right - 0.2, bottom - 0.97)
+        pad_left = strips[0].left if side == "D" else gates[0].left
+        canvas.box("m1", pad_left, bottom - 1.35, gates[-1].right, bottom - 0.75)
 
         if side == "D":
-            canvas.box("m1", source.left, bottom - 1.0, source.right, bottom)
-            for strip in (source, drain):
+            canvas.box("m1", strips[0].left, bottom - 1.0, strips[0].right, bottom)
+            for strip in strips:
                 canvas.box("m1", strip.left, top, strip.right, STRIP_TIE_Y + RING / 2)
             continue
 
         drain_net, gate_net, source_net = INPUT_SIDES[side]
-        for strip, net in ((source, source_net), (drain, drain_net)):
+        for number, strip in enumerate(strips):
+            net = drain_net if number % 2 else source_net
             x = strip.center().x
             canvas.vwire("m1", x, top - 0.15, INPUT_TRACK_Y[net], 0.3)
             canvas.via(x, INPUT_TRACK_Y[net], "m1", "m2")
             reach[net].append(x)
-        gate_x = gate.center().x
-        canvas.via(gate_x, bottom - 1.05, "m1", "m2")
-        canvas.vwire("m2", gate_x, bottom - 1.05, BUS_Y[gate_net], 0.3)
-        canvas.via(gate_x, BUS_Y[gate_net], "m2", "m3")
+        canvas.drop(gate_net, strips[1].center().x, bottom - 1.05)
 
-    end = start + (len(INPUT_PATTERN) - 1) * INPUT_PITCH + 5.3
+    end = strips[-1].right + 0.6
     canvas.box("tgo", start - 0.6, INPUT_Y - 2.0, end, INPUT_Y + 12.8)
     for net, xs in reach.items():
         canvas.hwire("m2", min(xs), max(xs), INPUT_TRACK_Y[net], 0.4)
@@ -346,15 +356,11 @@ def draw_loads(canvas, layout, start):
             canvas.via(ends[name][side].x, ends[name][side].y, "m1", "m2")
         canvas.vwire("m2", ends[first][side].x, ends[first][side].y, ends[second][side].y, 0.3)
 
-    for name in ("a1", "b1"):
-        canvas.via(left_x, ends[name][0].y, "m1", "m2")
-    canvas.vwire("m2", left_x, ends["b1"][0].y, BUS_Y["VDD"], 0.3)
-    canvas.via(left_x, BUS_Y["VDD"], "m2", "m3")
+    canvas.via(left_x, ends["a1"][0].y, "m1", "m2")
+    canvas.drop("VDD", left_x, ends["b1"][0].y)
     for name, net, x in (("a4", "la", left_x - 2.4), ("b4", "lb", left_x - 3.4)):
         canvas.hwire("m1", left_x, x, ends[name][0].y, 0.3)
-        canvas.via(x, ends[name][0].y, "m1", "m2")
-        canvas.vwire("m2", x, ends[name][0].y, BUS_Y[net], 0.3)
-        canvas.via(x, BUS_Y[net], "m2", "m3")
+        canvas.drop(net, x, ends[name][0].y)
 
     dummies = [LOAD_Y, LOAD_Y + (len(LOAD_PATTERN) - 1) * LOAD_PITCH]
     for x, tie_x in ((left_x, left_x - 4.4), (right_x, right_x + 2.4)):
@@ -385,10 +391,11 @@ def draw_ties(canvas):
     canvas.label("m1", "VSS", ring.left + RING / 2, ring.bottom + RING / 2)
 
 
-def draw_buses(canvas, left, right):
+def draw_buses(canvas):
     for net, y in BUS_Y.items():
-        canvas.hwire("m3", left, right, y, 0.6)
-        canvas.label("m3", net, left, y)
+        xs = canvas.drops[net]
+        canvas.hwire("m3", min(xs), max(xs), y, 0.6)
+        canvas.label("m3", net, min(xs), y)
 
 
 def build(path):
@@ -405,9 +412,9 @@ def build(path):
     trunks = draw_array(canvas, npn)
     x = draw_cascodes(canvas, layout, trunks)
     x = draw_loads(canvas, layout, x)
-    x = draw_input_pair(canvas, layout, x + 3.0)
+    draw_input_pair(canvas, layout, x + 3.0)
     draw_ties(canvas)
-    draw_buses(canvas, CASCODE_X, x - 5.0)
+    draw_buses(canvas)
     for net in RIGHT_TRUNKS:
         canvas.label("m4", net, trunks[net], row_y(1))
 
