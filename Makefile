@@ -9,7 +9,7 @@ LAYOUT := build/layout/steer_core.gds
 export PDK_ROOT PYTHON_EXE
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending sweeps cases clean layout rules
+.PHONY: sim test pytest signoff pending sweeps cases clean layout rules layout-plot
 
 sim:
 	@case "$(CODE)" in \
@@ -23,6 +23,10 @@ layout:
 
 rules: layout
 	$(PYTHON_EXE) tools/rules.py $(LAYOUT)
+
+# writes doc/plots/steer_core.png from the built layout
+layout-plot: layout
+	$(PYTHON_EXE) tools/layout_plot.py $(LAYOUT) doc/plots/steer_core.png
 
 test: pytest layout
 	@status=0; \
