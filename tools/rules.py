@@ -1,10 +1,5 @@
-"""Measures two IHP SG13G2 rules on a drawn layout: LU.b (every part of an N+
-active area outside NWell lies within 20 um of a substrate tie) and the
-specification's wide-line spacing rule on Metal1 to Metal5 and TopMetal2.
-
-Usage: $PYTHON_EXE tools/rules.py LAYOUT.gds [--cell NAME]
-Exit status: 0 when both rules hold, 1 when one fails, 2 when a rule cannot run.
-"""
+"""Measures LU.b and the specification's wide-line spacing rule on a drawn
+layout, and prints the worst figure of each with its place in um."""
 
 import argparse
 import math
@@ -75,6 +70,7 @@ def reach(ties, radius, dbu):
 
 
 def lu_b(layout, cell):
+    """(worst distance, its place, whether every N+ point lies within TIE_REACH of a tie)."""
     dbu = layout.dbu
     activ = region(layout, cell, ACTIV, required=True)
     psd = region(layout, cell, PSD, required=True)
@@ -85,7 +81,7 @@ def lu_b(layout, cell):
         raise CannotRun("no N+ active outside NWell to measure")
     ties = ((activ & psd) - nwell).interacting(cont)
     if ties.is_empty():
-        return math.inf, n_plus.bbox().center().to_dtype(dbu)
+        return math.inf, n_plus.bbox().center().to_dtype(dbu), False
 
     low, high = 0, math.ceil((n_plus.bbox() + ties.bbox()).to_dtype(dbu).perimeter() / 2 / dbu)
     while high - low > 1:
@@ -96,15 +92,9 @@ def lu_b(layout, cell):
             low = middle
     farthest = n_plus - reach(ties, low * dbu, dbu)
     place = farthest.bbox().center().to_dtype(dbu) if not farthest.is_empty() else n_plus.bbox().center().to_dtype(dbu)
-    return high * dbu, place
-
-
-def within_reach(layout, cell):
-    """Whether every N+ point lies within TIE_REACH of a tie, judged at the limit itself."""
-    activ, psd, nwell = (region(layout, cell, spec) for spec in (ACTIV, PSD, NWELL))
-    n_plus = activ - psd - region(layout, cell, NSD_BLOCK) - nwell
-    ties = ((activ & psd) - nwell).interacting(region(layout, cell, CONT))
-    return not ties.is_empty() and (n_plus - reach(ties, TIE_REACH, layout.dbu)).is_empty()
+    # judged at the limit itself, not on the rounded figure
+    held = (n_plus - reach(ties, TIE_REACH, dbu)).is_empty()
+    return high * dbu, place, held
 
 
 def wide_spacing(layout, cell):
@@ -131,7 +121,8 @@ def wide_spacing(layout, cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spacing rule on a layout.")
+    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spacing rule on a layout.",
+                                     epilog="exit status: 0 when both rules hold, 1 when one fails, 2 when one cannot run")
     parser.add_argument("layout")
     parser.add_argument("--cell")
     arguments = parser.parse_args(argv)
@@ -144,8 +135,7 @@ def main(argv=None):
         return 2
 
     try:
-        worst, place = lu_b(layout, cell)
-        held = within_reach(layout, cell)
+        worst, place, held = lu_b(layout, cell)
         if math.isinf(worst):
             print(f"LU.b: FAIL, no contacted substrate tie; N+ active around ({place.x:.3f}, {place.y:.3f})")
         else:

@@ -97,9 +97,22 @@ outputs settle within 1% in 6.0 to 9.5 us, and READY rises 9.0 to 10.0 us
 after PD falls (tt, slow and fast, same run), so the replica test takes most
 of the time there.
 
-The branch stretch row is missed, and the model, the drawn core with its own
-configuration and the four planted faults are not built yet. They stand in
-`signoff/pending`, which CI prints.
+The branch stretch row is missed, and the model and three of the four planted
+faults are not built yet. They stand in `signoff/pending`, which CI prints.
+
+## Layout
+
+The divider core `steer_core` is drawn by `layout/steer_core.py`
+(`make layout`, see `doc/layout.rst`), and every row of
+`signoff/binary_steer.toml` now runs on its extracted netlist. Its own
+configuration `signoff/steer_core.toml` ended in SIGNOFF PASS at commit
+LAYOUT_COMMIT: zero DRC violations, an LVS match, and core_gain_error of
+0.077, 0.106 and 0.081 dB at tt, slow and fast (limit 0.5 dB). `make rules`
+on the same layout measured the worst N+ point 13.200 um from a substrate tie
+(LU.b, limit 20 um) and a worst wide-line spacing margin of +0.310 um (0.530 um
+beside a Metal1 line wider than 0.3 um, limit 0.22 um).
+
+![steer_core layout](doc/plots/steer_core.png)
 
 ## Set-up and test
 
@@ -113,10 +126,19 @@ make test
 ```
 
 The first line sets up the Python packages that the benches' measurements and
-the tests import. `make test` runs pytest, then `signoff run` on each
-configuration in `signoff/`, prints each bench's time at each corner and the
+the tests import. `make test` runs pytest, builds the core's layout and
+measures its two rules, then runs `signoff run` on each configuration in
+`signoff/`, prints each bench's time at each corner and the
 pending list, and ends with each configuration's verdict. `bash .ci/run` does
 both steps on a bare machine, apt packages included.
+
+`make layout` writes `build/layout/steer_core.gds` with `$PYTHON_EXE`
+(default `/opt/eda/bin/python`, which has the klayout module). `make rules`
+measures LU.b and the wide-line spacing rule on it with `tools/rules.py`, and
+`make layout-plot` redraws `doc/plots/steer_core.png`. The rule tests in
+`tests/test_rules.py` write their small layouts into `tests/cases/rules/`
+with `make_rules_cases.py` beside them each time they run, and fail when no
+Python with the klayout module is found.
 
 `make sim` runs the wake bench at tt and code 16 and prints its figures
 (`make sim CODE=0 CORNER=fast` for another point). `make sweeps`, outside CI,
@@ -130,6 +152,7 @@ After `make test`, `python3 tools/plots.py` redraws the plots in `doc/plots/`
 
 - `doc/design_review.rst`: the design review and its covering runs
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix
+- `doc/layout.rst`: the drawn core, its matching, ties and sign-off figures
 - `doc/attempts.rst`: attempts at limits that were missed, with their figures
 - `doc/bench_times.rst`: each bench's time at each corner in CI
 - `runs/sweeps.txt`: the longer sweeps of `make sweeps`, outside CI
