@@ -160,9 +160,9 @@ Results
    * - drc (kit KLayout decks)
      - 0 violations
    * - lvs
-     - match, 112 devices and 13 ports
+     - match, 108 devices and 13 ports
    * - pex
-     - 408.4 fF of wiring capacitance
+     - 379.0 fF of wiring capacitance
    * - core_gain_error (max 0.5 dB)
      - tt 0.0769, slow 0.1062, fast 0.0807 dB
    * - LU.b, ``tools/rules.py``
@@ -171,12 +171,17 @@ Results
      - worst margin +0.310 um, 0.530 um beside a Metal1 line wider than 0.3 um
        (limit 0.22 um) at (15.580, 7.475)
 
-These figures come from ``signoff run signoff/steer_core.toml`` and
-``make rules``. The gain figures are on the extracted core with every other
+These figures come from ``signoff run signoff/steer_core.toml`` (SIGNOFF
+PASS, planted layout fault caught by lvs) and ``make rules`` at commit
+e09982d. The gain figures are on the extracted core with every other
 block on its schematic, and equal the schematic's at tt (0.0769 dB) because
 the bench is a set of operating points. ``signoff sim
 signoff/binary_steer.toml gain --corner tt`` gives the same 0.0769 dB, since
-that configuration runs on the extracted core too.
+that configuration runs on the extracted core too. A whole ``signoff run
+signoff/binary_steer.toml`` on the same layout (commit 62642b3) met every
+built row except
+``ready_order_codes`` at fast and code 0 (-1.955 us). The schematic of commit
+04b0dbf, before the layout, misses that point by the same amount (-1.954 us).
 
 The extracted netlist gives each rhigh body a node of its own, which carries
 about 4.7 fF to the substrate and is not joined to either end (``Rfloat`` in

@@ -106,11 +106,15 @@ The divider core `steer_core` is drawn by `layout/steer_core.py`
 (`make layout`, see `doc/layout.rst`), and every row of
 `signoff/binary_steer.toml` now runs on its extracted netlist. Its own
 configuration `signoff/steer_core.toml` ended in SIGNOFF PASS at commit
-LAYOUT_COMMIT: zero DRC violations, an LVS match, and core_gain_error of
+e09982d: zero DRC violations, an LVS match, and core_gain_error of
 0.077, 0.106 and 0.081 dB at tt, slow and fast (limit 0.5 dB). `make rules`
 on the same layout measured the worst N+ point 13.200 um from a substrate tie
 (LU.b, limit 20 um) and a worst wide-line spacing margin of +0.310 um (0.530 um
-beside a Metal1 line wider than 0.3 um, limit 0.22 um).
+beside a Metal1 line wider than 0.3 um, limit 0.22 um). A whole run of
+`signoff/binary_steer.toml` on the same layout (commit 62642b3) missed,
+besides the pending rows, only the project's own ready_order_codes row at fast
+and code 0 (-1.955 us). The schematic of commit 04b0dbf, before the layout,
+misses that point by the same amount (-1.954 us).
 
 ![steer_core layout](doc/plots/steer_core.png)
 
