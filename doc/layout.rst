@@ -179,9 +179,9 @@ the bench is a set of operating points. ``signoff sim
 signoff/binary_steer.toml gain --corner tt`` gives the same 0.0769 dB, since
 that configuration runs on the extracted core too. A whole ``signoff run
 signoff/binary_steer.toml`` on the same layout (commit 62642b3) met every
-built row except
-``ready_order_codes`` at fast and code 0 (-1.955 us). The schematic of commit
-04b0dbf, before the layout, misses that point by the same amount (-1.954 us).
+built row except ``ready_order_codes`` at fast and code 0 (-1.955 us). The
+schematic of commit 04b0dbf, before the layout, misses that point by the same
+amount (-1.954 us).
 
 The extracted netlist gives each rhigh body a node of its own, which carries
 about 4.7 fF to the substrate and is not joined to either end (``Rfloat`` in
@@ -220,7 +220,8 @@ READY before the outputs at code 0
 
 Wide-line pairs missed by the rule script
    ``tools/rules.py`` on the core. The first version checked the space from
-   each metal layer to its own wide part with shielding on, and the wide
-   line's own edge shielded every neighbour, so no pair was found. Fix:
-   shielding is off, so the nearest neighbour of each wide line is measured.
-   The cases in ``tests/cases/rules/`` cover it.
+   each metal layer to its own wide part with shielding on. The wide line's
+   own coincident edge then shielded its neighbours, and the script reported
+   1.470 um where the cascode gate bars stand 0.530 um from the drain bars.
+   Fix: shielding is off, so the nearest neighbour of each wide line is
+   measured. The cases in ``tests/cases/rules/`` cover it.
