@@ -125,12 +125,16 @@ ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off.
 
 ```
-python3 -m pip install -r requirements.txt
-make test
+python3 -m venv build/venv
+build/venv/bin/python -m pip install -r requirements.txt
+PATH="$PWD/build/venv/bin:$PATH" make test
 ```
 
-The first line sets up the Python packages that the benches' measurements and
-the tests import. `make test` runs pytest, builds the core's layout and
+The first two lines set up the Python packages that the benches'
+measurements and the tests import, in a virtual environment under `build/`,
+because a distribution's own python3 refuses pip as an externally managed
+environment (PEP 668). The venv needs the distribution's python3-venv
+package. `make test` runs pytest, builds the core's layout and
 measures its two rules, then runs `signoff run` on each configuration in
 `signoff/`, prints each bench's time at each corner and the
 pending list, and ends with each configuration's verdict. `bash .ci/run` does
