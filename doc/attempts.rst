@@ -44,3 +44,50 @@ Row branch_sigma_stretch, at most 0.5% (the binding row allows 1.0%).
 The row stays pending with the first cut's 0.76%. Meeting it needs the
 larger units together with a faster loop at low codes, for example a larger
 OTA tail current into a buffered gate line.
+
+OTA offset for the READY window
+-------------------------------
+
+Target about 0.9 mV input-referred sigma for the OTA, so that with the window
+comparators the total reaches about 1.3 mV (the plan's random-error budget).
+Each figure is the sigma of the settled la - lb over 16 fixed-seed samples at
+tt, of the OTA alone with pair inputs held by a unity feedback, outside CI.
+The first cut gave 5.15 mV, mostly the folding sources and mirror referred to
+the input through the 200 kOhm degeneration.
+
+1. Degeneration cut to 80 kOhm, folding sources 16u/8u and mirror 64u/8u at
+   the same currents, compensation cap removed: 2.35 mV. The phase margin at
+   code 16, slow, fell to 39 degrees, because the larger input pair of FC2
+   lowered the load pole to about 2 MHz.
+2. Folding current cut from 1.1 to 0.86 uA with longer devices: 1.40 mV with
+   the 80 kOhm legs (37 degrees) and 2.43 mV with the 200 kOhm legs
+   (63 degrees). Below the tail current the folding node collapses while the
+   loop is open at wake-up, and the wake stalled for 3 us and overshot by
+   42%.
+3. The first cut's currents with the larger devices of attempt 1 and the
+   200 kOhm legs: 4.25 mV, and the slower bias nodes overshot the wake by
+   64%.
+
+The built OTA keeps the first cut's folding sources and mirror with 80 kOhm
+legs and a 2.4 pF cap: 2.87 mV, 56 degrees at code 16, slow, in the same
+runs, and no overshoot. The window was sized to that offset (design review
+FC9), so no row is missed on this account.
+
+Gain spread at codes 4 and 16
+-----------------------------
+
+Rows gain_spread (code 16, at most 3%) and gain_spread_low (code 4, at most
+5%), IOUT[0] sigma over mean over 20 fixed-seed samples at tt.
+
+1. Pairs of 20 units a side, PTAT cell of 16 against 128 units and the OTA of
+   2.87 mV (``signoff sim signoff/binary_steer.toml spread --samples 20`` on
+   the schematic at commit d532738): 3.09% at code 16, 5.91% at code 4,
+   4.43% at code 28. With 12 samples outside CI, turning off the OTA's
+   mismatch took code 4 from 5.1% to 3.7% and the core npns' took code 16
+   from 2.7% to 2.1%. At code 4 the OTA offset is about 4% of pair A's load
+   drop, and the rest is the output sink against the tail in weak
+   inversion.
+
+Both rows stay in ``signoff/pending`` with these figures. The next attempt is
+a lower OTA offset at low codes, which needs the folding node held up while
+the loop is open.

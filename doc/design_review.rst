@@ -135,3 +135,205 @@ that covers it.
        current. Only IREF is excluded. The quiescent bench keeps its loads on
        a separate supply.
      - power-down bench, row powerdown_current
+
+Review of the first cut
+-----------------------
+
+The first cut was read netlist by netlist by a reviewer who had no part in
+it, and run outside CI at the three corners, four crossings and 16 fixed-seed
+mismatch samples. A second reading then worked the repairs' targets against
+each other (FC9 to FC13). The repairs were built on the schematic before the
+core was drawn, and every figure below is from the drawn core's extracted
+netlist unless it names the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - tt, code 16, 16 mismatch samples: READY still low 18 us after a
+       100 ns PD pulse in 6. The settled OTA input difference spread with
+       7.7 mV sigma against a 9.6 mV half-window with 4.7 mV of its own
+       offset per edge. At code 0, fast, READY never rose in 4 of 16.
+     - serious
+     - The replica is compared at full current: its own drain is loaded by
+       95% of the copy through a small cascode, with no mirror step between
+       them, and copy and replica grew from 4 to 8 sink units. The OTA's
+       input-referred sigma fell from 5.15 to 2.87 mV (16 samples of the OTA
+       alone at tt) with an 80 kOhm degeneration and a larger compensation
+       cap. The window comparators' pairs grew eightfold, and the window was
+       widened to 4 fingers against 2 (about 23 mV at 27 C), which holds
+       4.5 sigma of the settled offset. Below code 8 the settle timer runs
+       about three times longer, so READY order there rests on time.
+     - own rows ready_time_mismatch, ready_order_mismatch and
+       wake_settle_mismatch, 20 samples at tt, codes 0 and 16, cold and warm.
+       On the schematic (commit d532738) every sample held: READY 4.65 to
+       6.92 us, order margin at least 2.21 us, settling at most 5.50 us.
+   * - FC2
+     - IOUT[0] sigma 4.5% at code 16 and 23% at code 0, fast. By hand 12.7%,
+       6.0% and 7.9% at codes 4, 16 and 28.
+     - serious
+     - Pairs A and B grew to 20 units a side and the PTAT cell to Q1 of 16
+       against Q2 of 128, before the core was drawn. The OTA offset fell as
+       under FC1.
+     - own rows gain_spread (code 16, at most 3%), gain_spread_low (code 4,
+       5%) and gain_spread_high (code 28, 5%), 20 samples at tt. On the
+       schematic (commit d532738): 3.09%, 5.91% and 4.43%; codes 0 and 31
+       gave 6.1% and 5.0%. The first two rows are missed and stand in
+       ``signoff/pending``; the attempts are in ``doc/attempts.rst``.
+   * - FC3
+     - Started in power-down at tt, code 16, 6 of 16 mismatch samples had no
+       operating point (timestep too small).
+     - serious
+     - Runs with 1 GOhm diagnostic resistors on groups of nodes showed the
+       PTAT cell's mirror source nodes, which sit between two off pmos in
+       power-down, and the series nodes of three-input gates whose pd input
+       was redundant. The PTAT collectors and the ten mirror source nodes are
+       now clamped in power-down, the pd inputs of the rok and iok gates are
+       gone, and the OTA tail is parked at VDD. 16 of 16 samples at tt and 6
+       each at slow and fast then found the power-down operating point.
+     - the cold run of the short wake bench over 20 samples at codes 0 and
+       16 (rows of FC1)
+   * - FC4
+     - The outputs peak at 1.8 times final at code 16 and 17 to 25 times at
+       code 0 during a wake-up.
+     - serious
+     - In power-down and for a hold of about 1 us after the bias starts, the
+       three gate lines sit on a pre-charge level from an 8-unit diode of the
+       sink geometry, fed from the IREF diode's gate through rhigh, with
+       0.9 pF on it. It lies below the code-0 gate voltage at every corner
+       and uses only pin current. The hold is a timer charged by a PTAT
+       current copy, so the lines are released after the cascode line has
+       come up and every code approaches from below.
+     - own row wake_overshoot at codes 0, 16 and 31, every corner, on the
+       largest 100 ns average of any output after PD falls (the nanosecond
+       feedthrough of the PD edge is averaged out). At code 0, fast, the
+       extracted core gave 0.28% (``signoff sim`` at commit 520aa0f).
+   * - FC5
+     - Code 0 settled in 6.0 to 9.5 us and READY rose 9.0 to 10.25 us after
+       PD fell.
+     - serious
+     - The OTA's degeneration is shorted at codes 0 and 1, where the loop
+       gain is about ten times lower than at code 16, and the wake-up starts
+       from just below the final gate voltage.
+     - own rows wake_settle_codes and ready_time_codes at codes 0 and 31,
+       every corner. At code 0, fast, the extracted core settled in 3.98 us
+       and READY rose at 5.44 us (same run as FC4).
+   * - FC6
+     - ready_ramp_v and vce_max_v cover DR3 and DR4, but no row holds them.
+     - serious
+     - Own rows on READY during the whole start-up and on the largest npn
+       VCE, with the smallest printed beside it.
+     - see the start-up rows in ``signoff/binary_steer.toml``
+   * - FC7
+     - Start-up was tried with a 10 us ramp only.
+     - moderate
+     - Ramps of 1 us, 10 us and 1 ms, the worst held to the startup row.
+     - startup bench
+   * - FC8
+     - ``.ci/run`` ran pip into a distribution python3, which refuses it.
+     - serious
+     - The packages go into a virtual environment under ``build/``, which
+       leads PATH for every step, and the README gives the same set-up.
+     - the clean-clone CI run with a bare PATH
+   * - FC9
+     - A window wide enough for 4.5 sigma accepts a 9 to 15% tail error at
+       code 16, fast, and the load-drop threshold passes at only 3.3 sigma at
+       code 0, fast.
+     - serious
+     - Taken in part. The OTA and window comparators together reach about
+       3.5 mV sigma, not 1.3 mV (three OTA attempts in ``doc/attempts.rst``),
+       so the window accepts 4.5 sigma but cannot reject a 5% error at code
+       16. Every code now approaches from below, the replica lags the
+       outputs, and the settle timer waits about 1.5 us (about 4.5 us below
+       code 8) after every condition holds, so the order rests on time as
+       well. The load-drop comparator's pair grew eightfold.
+     - ready_order, ready_order_codes and ready_order_mismatch
+   * - FC10
+     - The first proposed counts left the gain spread at 6 to 7%.
+     - serious
+     - About 20 units a side in both pairs and Q1 of 16 against 128.
+     - gain_spread rows (see FC2)
+   * - FC11
+     - Sizing the replica chain's mirror steps for code 0 makes READY about
+       100 us late.
+     - serious
+     - Compared at full current at the replica's drain, see FC1.
+     - ready_time_codes at code 0; ready_time_mismatch at code 0
+   * - FC12
+     - 10% at code 0 is 3 mV of gate voltage while the lines lift 40 mV when
+       the cascodes come up.
+     - serious
+     - The hold and the pre-charge below final of FC4.
+     - wake_overshoot, wake_settle_codes, ready_time_codes
+   * - FC13
+     - A 1 ms start-up ramp at a 10 ns step takes 14 to 40 minutes a corner.
+     - serious
+     - The 1 ms ramp runs with a maximum step of about 0.5 us.
+     - startup bench; CI time in ``doc/bench_times.rst``
+
+Review of the repairs
+---------------------
+
+The repair of FC1, FC2, FC4 and FC5 was given with the specification to a
+reviewer who had no part in it, before the last part of it was built. The
+reviewer worked the cases by hand and with runs of its own on the netlists of
+commit c03d07f and reported the faults below. The rows above hold the
+repairs that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With a window of 2.5% of the code-16 drop, READY at code 0, fast, rose
+       2.0 us after PD fell with the outputs at 85.7%, because during the hold
+       replica and copy share one gate voltage and the timer was the only
+       delay (margin -1.8 us; code 4 at fast -0.08 us).
+     - serious
+     - The settle timer runs about three times longer below code 8 (the
+       timer's third resistor is bypassed when CODE[4] or CODE[3] is high).
+     - ready_order_codes at code 0 (+2.06 us at fast on the extracted core),
+       ready_order_mismatch at code 0
+   * - V2
+     - A die 46% low at code 0, fast (seed 5 of the reviewer's run) had its
+       lines only 9 to 13 mV under the final gate voltage after the lift,
+       and overshot by 61%.
+     - serious
+     - The pre-charge diode grew from 4 to 8 units, which lowers the level by
+       n VT ln 2, and the line lift was measured again. A die that far off
+       is about 2.8 sigma at code 0 by hand.
+     - wake_overshoot at every corner without mismatch; the settle bench's
+       overshoot figure over 20 samples (at most 2.04% at code 0, tt)
+   * - V3
+     - The proposed OTA budget reached 1.16 mV at fast against 0.9 mV, and the
+       degeneration legs' own mismatch was left out.
+     - moderate
+     - The built OTA is measured, not budgeted: 2.87 mV sigma at tt with the
+       degeneration included. The window was sized to it (FC9).
+     - OTA offset run, ``doc/attempts.rst``
+   * - V4
+     - The OTA breaks the plan's limit of Gm/I_tail of 3 /V from DR1 (about
+       5 /V), so the code-31 slew adds about 1.5 us.
+     - low
+     - Accepted. Code 31 settles within 5.1 us and READY rises within 6.1 us
+       at tt and fast in the reviewer's runs, inside the 10 us limit.
+     - wake_settle_codes and ready_time_codes at code 31
+   * - V5
+     - Unfiltered, the PD edge's feedthrough gives +24 to +31% at code 0,
+       fast, for about a nanosecond.
+     - low
+     - The overshoot figure is the largest 100 ns average after PD falls,
+       stated in the row, with tests for a long bump, a nanosecond spike
+       and a record before the start.
+     - wake_overshoot; ``tests/test_measure.py``
