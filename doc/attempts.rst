@@ -41,9 +41,18 @@ Row branch_sigma_stretch, at most 0.5% (the binding row allows 1.0%).
    0.067 MHz, because there the loop gain is set by the tail device's weak
    inversion gm against the larger gate, not by the OTA. Not taken.
 
-The row stays pending with the first cut's 0.76%. Meeting it needs the
-larger units together with a faster loop at low codes, for example a larger
-OTA tail current into a buffered gate line.
+5. After the repair of the first cut's review, whose OTA boost speeds codes
+   0 and 1, attempt 3's units were tried once more (every 24u/3u unit of
+   steer_input and steer_fanout as 40u/5u in eight fingers, dev runs outside
+   CI at commit 520aa0f). With the 2.4 pF compensation cap, code 31 at slow
+   settled in 11.55 us and READY rose at 11.53 us, and at code 0, fast, READY
+   rose 1.0 us before the outputs were within 5%. With the cap cut to
+   0.6 pF (68 degrees at code 16, slow) code 31 at slow still took 11.17 us,
+   because the OTA slews the larger gate line. Not taken.
+
+The row stays pending. Meeting it needs the larger units together with a
+faster gate line, for example a larger OTA tail current into a buffered gate
+line.
 
 OTA offset for the READY window
 -------------------------------
