@@ -39,6 +39,8 @@ xhold2_p hold_bar hold_slow VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 xhold3_n hold hold_bar VSS VSS sg13_hv_nmos w=1u l=0.45u
 xhold3_p hold hold_bar VDD VDD sg13_hv_pmos w=2.5u l=0.4u
 xhold_wire hold VSS cparasitic c=20f
+xhold_slow_wire hold_slow VSS cparasitic c=5f
+xhold_bar_wire hold_bar VSS cparasitic c=5f
 
 * power-down clamps
 xpd_ibias ibias pd VSS VSS sg13_hv_nmos w=1u l=0.5u

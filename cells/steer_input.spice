@@ -44,5 +44,6 @@ xprecharge_vgo vgo hold pre VSS sg13_hv_nmos w=1u l=1u
 xprecharge_vgr vgr hold pre VSS sg13_hv_nmos w=1u l=1u
 
 xwire_gate diode_gate VSS cparasitic c=50f
+xwire_pre_top pre_top VSS cparasitic c=5f
 
 .ends steer_input

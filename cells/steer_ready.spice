@@ -20,6 +20,9 @@ xcascode95_off icopy_cascode pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
 xsource95_off source95 pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
 xreplica_off irep pdb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
 xreplica_wire irep VSS cparasitic c=10f
+xsource95_wire source95 VSS cparasitic c=5f
+xcascode95_wire icopy_cascode VSS cparasitic c=5f
+xcascode95_top_wire VDD_cascode VSS cparasitic c=5f
 
 * replica flag
 * irep falls towards the replica cascode once the replica carries more than
