@@ -113,3 +113,53 @@ Timestep too small as the detector's flags switch
    stayed, and cleared only when abstol and vntol were raised one decade
    (10 pA and 10 uV) in every bench; both stay far below the smallest
    figure a bench reads (35 nA in power-down, 10 mV windows).
+
+No power-down operating point under mismatch
+   Cold wake, tt, code 16, 16 fixed-seed mismatch samples (first-cut review
+   FC3): 6 samples found no operating point with PD high. Diagnostic runs
+   outside CI put 1 GOhm from groups of nodes to VSS and reran the failing
+   seeds. The PTAT cell's ten mirror source nodes, each between an off
+   mirror device and an off cascode, cleared two seeds, and the series nodes
+   of the three-input rok and iok gates, whose pd input was redundant,
+   cleared the third. Fix: pmos clamps to VDD on the mirror sources and nmos
+   clamps on the PTAT collectors, gated by power-down, and the pd inputs
+   taken out of the rok and iok gates. 16 of 16 samples at tt and 6 each at
+   slow and fast then converged.
+
+Gate lines lift during the wake-up hold
+   Wake at code 0, tt and fast, with the gate lines held on the new
+   pre-charge level: the outputs still rose 38 to 55% above final while the
+   lines were held, because the sink drains rise with the cascode line and
+   couple about 45 mV into the lines, and the 4-unit pre-charge diode at
+   0.1 uA could not hold them. Fix: 0.9 pF on the pre-charge node and twice
+   the rhigh, then 8 diode units. The largest 100 ns average then stays
+   within 0.3% of final at codes 0, 16 and 31 at the three corners.
+
+OTA folding node collapses at wake-up
+   Wake at code 16, tt, with the folding current cut below the OTA tail
+   current to lower the offset: the outputs stalled for 3 us and then
+   overshot by 42%. While the loop is open at wake-up the whole tail flows
+   on one side, the folding node on that side falls out of its cascode's
+   range and recovers slowly. Fix: the folding current stays above the tail
+   current (the first cut's sizes), and the offset was lowered with the
+   degeneration and compensation instead (``doc/attempts.rst``).
+
+Timestep too small on the 1 ms supply ramp
+   Start-up bench, 1 ms ramp at a 0.2 us step, tt and slow: the transient
+   stopped at about 1.2 V of VDD, as the PTAT cell started. The new hold
+   inverters, the replica compare's cascode bias nodes and the pre-charge
+   switch node had no capacitance. Fix: 5 fF wire loads on each. The ramp
+   then ran at the three corners.
+
+READY rises on a slow supply ramp
+   Start-up bench, 1 ms ramp, PD low: READY rose at a VDD of 1.04 to
+   1.52 V over the three corners, while the PTAT current was still below
+   a fifth of its final value. At that supply every detector condition
+   holds at scaled-down currents and the settle timer sets the latch.
+   A sense branch for bias-good that needs more headroom than any mirror
+   output (1.2 V of rhigh into a 0.9 copy), with bias-good joined to the
+   latch's reset, was tried on the schematic outside CI: the 1 ms ramp then
+   stopped with timestep too small at tt and fast, and READY still passed
+   0.3 V at 1.09 to 1.38 V. Not taken; the row stands in
+   ``signoff/pending``. A supply-level power-on reset that holds the latch
+   clear up to about 2.2 V is the next attempt.
