@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending sweeps cases clean
+.PHONY: sim test pytest signoff pending sweeps crossings startup-step cases clean
 
 sim:
 	@case "$(CODE)" in \
@@ -36,6 +36,15 @@ pending:
 # outside CI: wake at codes 0 and 31 beside 16, loop at codes 21 and 28
 sweeps:
 	$(PYTHON) tools/sweeps.py
+
+# outside CI: each block's shortest bench at the supply, temperature and
+# process crossings
+crossings:
+	$(PYTHON) tools/crossings.py
+
+# outside CI: the 1 ms start-up ramp at a 10 ns step against its 0.5 us step
+startup-step:
+	$(PYTHON) tools/startup_step.py $(CORNER)
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -24,6 +24,7 @@ vf3 out3 0 {vdd-1}
 
 .save v(out0) v(out1) v(out2) v(out3) i(vf0) i(vf1) i(vf2) i(vf3) v(vdd) v(xdut.t0) v(xdut.t31)
 .save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
+.save v(xdut.xladder.ref_upper) v(xdut.xladder.ref_middle)
 
 .control
 set num_threads=1
@@ -45,7 +46,9 @@ foreach index 0 1 2 3
   let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
   let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
   let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
-  wrdata compliance{$index}.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
+  let vce_ref_upper = v(xdut.xladder.ref_upper) - v(xdut.xladder.ref_middle)
+  let vce_ref_lower = v(xdut.xladder.ref_middle)
+  wrdata compliance{$index}.dat vout iout ladder vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap vce_ref_upper vce_ref_lower
 end
 .endc
 .end

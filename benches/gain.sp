@@ -28,11 +28,12 @@ xload3 load3 vload bench_load
 
 .save i(vmref) i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.t0) v(xdut.t31)
 .save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
+.save v(xdut.xladder.ref_upper) v(xdut.xladder.ref_middle)
 
 .control
 set num_threads=1
 * one operating point a code
-echo "code iref ladder iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap" > gain.dat
+echo "code iref ladder iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap vce_ref_upper vce_ref_lower" > gain.dat
 let step = 4
 while step <= 28
   alterparam code = $&step
@@ -50,7 +51,9 @@ while step <= 28
   let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
   let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
   let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
-  echo "$&step $&iref $&ladder $&iout0 $&iout1 $&iout2 $&iout3 $&vce_q1 $&vce_q2 $&vce_a_ref $&vce_a_tap $&vce_b_ref $&vce_b_tap" >> gain.dat
+  let vce_ref_upper = v(xdut.xladder.ref_upper) - v(xdut.xladder.ref_middle)
+  let vce_ref_lower = v(xdut.xladder.ref_middle)
+  echo "$&step $&iref $&ladder $&iout0 $&iout1 $&iout2 $&iout3 $&vce_q1 $&vce_q2 $&vce_a_ref $&vce_a_tap $&vce_b_ref $&vce_b_tap $&vce_ref_upper $&vce_ref_lower" >> gain.dat
   let step = step + 1
 end
 .endc

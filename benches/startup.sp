@@ -1,8 +1,10 @@
-binary_steer start-up on a supply ramp
+binary_steer start-up on supply ramps of 1 us, 10 us and 1 ms
 .include cells/binary_steer.spice
 .include benches/fixture.spice
 
 .param t_ramp=10u
+.param long_step=0.5u
+.csparam long_step={long_step}
 
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 
@@ -28,22 +30,41 @@ xload3 out3 vdd bench_load
 
 .save v(vdd) v(ready) v(xdut.t0) v(xdut.t31)
 .save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
+.save v(xdut.xladder.ref_upper) v(xdut.xladder.ref_middle)
 
 .control
 set num_threads=1
-let tstop = 40e-6
-tran 10n $&tstop
-let ladder = v(xdut.t0) - v(xdut.t31)
-let vce_q1 = v(xdut.xptat.collector1)
-let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
-let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
-let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
-let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
-let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vdd ladder ready vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
-echo "ramp_end = 10e-6" > startup.events
-echo "stop = $&tstop" >> startup.events
+
+* each ramp is followed by 30 us at full supply
+* the 1 ms ramp runs at long_step (0.5 us), because a 10 ns step there costs about
+* 100,000 time points; make startup-step records that a 10 ns step gives the same figures
+foreach ramp 1u 10u 1m
+  alterparam t_ramp = $ramp
+  reset
+  let ramp_end = $ramp
+  let tstop = ramp_end + 30e-6
+  if ramp_end > 100e-6
+    let step = long_step
+  else
+    let step = 10e-9
+  end
+  tran $&step $&tstop 0 $&step
+
+  let ladder = v(xdut.t0) - v(xdut.t31)
+  let vce_q1 = v(xdut.xptat.collector1)
+  let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
+  let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
+  let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
+  let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
+  let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
+  let vce_ref_upper = v(xdut.xladder.ref_upper) - v(xdut.xladder.ref_middle)
+  let vce_ref_lower = v(xdut.xladder.ref_middle)
+  wrdata startup_{$ramp}.dat vdd ladder ready vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap vce_ref_upper vce_ref_lower
+  echo "ramp_end = $&ramp_end" > startup_{$ramp}.events
+  echo "stop = $&tstop" >> startup_{$ramp}.events
+  echo "step = $&step" >> startup_{$ramp}.events
+end
 .endc
 .end

@@ -31,6 +31,7 @@ xload3 load3 vload bench_load
 .save v(vdd) v(pd_pin) v(ready) v(code_mark) i(vmref) i(vm0) i(vm1) i(vm2) i(vm3)
 * npn collectors and emitters, for the collector-emitter voltages
 .save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
+.save v(xdut.xladder.ref_upper) v(xdut.xladder.ref_middle)
 
 .control
 set num_threads=1
@@ -64,7 +65,9 @@ foreach run warm cold
   let vce_a_tap = v(xdut.xcore.collect_a_tap) - v(xdut.taila)
   let vce_b_ref = v(xdut.xcore.collect_b_ref) - v(xdut.tailb)
   let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
-  wrdata wake_{$run}.dat vdd pd ready iref iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap
+  let vce_ref_upper = v(xdut.xladder.ref_upper) - v(xdut.xladder.ref_middle)
+  let vce_ref_lower = v(xdut.xladder.ref_middle)
+  wrdata wake_{$run}.dat vdd pd ready iref iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap vce_ref_upper vce_ref_lower
   let code = v(code_mark)[0]
   echo "stop = $&tstop" > wake_{$run}.events
   echo "code = $&code" >> wake_{$run}.events

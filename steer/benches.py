@@ -18,8 +18,24 @@ from .measure import (
 from .records import RecordError, read_events, read_table
 
 OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
-# collector-emitter voltages of the PTAT pair and of both core pairs
-NPN = ["vce_q1", "vce_q2", "vce_a_ref", "vce_a_tap", "vce_b_ref", "vce_b_tap"]
+# collector-emitter voltages of the PTAT pair, both core pairs and the two REF
+# diodes; the core's end dummies have every terminal on VSS and are left out
+NPN = [
+    "vce_q1",
+    "vce_q2",
+    "vce_a_ref",
+    "vce_a_tap",
+    "vce_b_ref",
+    "vce_b_tap",
+    "vce_ref_upper",
+    "vce_ref_lower",
+]
+# a diode's VCE is its VBE and cannot saturate, so the REF diodes are left out of the smallest VCE
+ACTIVE_NPN = NPN[:-2]
+# supply ramps of the startup bench, as the deck names its records
+RAMPS = {"1u": "1us", "10u": "10us", "1m": "1ms"}
+# the macro has woken up this long after a ramp, so the smallest VCE is read from here on
+SETTLED_AFTER_RAMP = 20e-6
 BOLTZMANN_OVER_Q = 8.617333262e-5
 NF = 1.018
 
@@ -44,9 +60,24 @@ def check_running(ladder, where):
         )
 
 
-def vce_max(table):
+def npn_vce(table, rows=None, names=NPN):
+    values = np.vstack([table[name] for name in names])
+    if rows is not None:
+        values = values[:, rows]
+    if values.size == 0:
+        raise RecordError("no samples to read the npn collector-emitter voltages from")
+    return values
+
+
+def vce_max(table, rows=None):
     """Largest npn collector-emitter voltage in a record, in V."""
-    return float(max(np.max(table[name]) for name in NPN))
+    return float(npn_vce(table, rows).max())
+
+
+def vce_min(table, rows=None):
+    """Smallest collector-emitter voltage of the active npn devices over the
+    given rows of a record, in V; a saturated device shows as a value near zero."""
+    return float(npn_vce(table, rows, ACTIVE_NPN).min())
 
 
 def wake_run(folder, run):
@@ -73,6 +104,7 @@ def wake_run(folder, run):
         "ready_us": ready * 1e6,
         "ready_margin_us": (ready - settle_5) * 1e6,
         "vce_max_v": vce_max(table),
+        "vce_min_v": vce_min(table, time >= fall + settle_1),
     }
 
 
@@ -87,6 +119,7 @@ def wake(folder):
     figures["ready_us"] = max(values["ready_us"] for values in runs.values())
     figures["ready_margin_us"] = min(values["ready_margin_us"] for values in runs.values())
     figures["vce_max_v"] = max(values["vce_max_v"] for values in runs.values())
+    figures["vce_min_v"] = min(values["vce_min_v"] for values in runs.values())
     return figures
 
 
@@ -96,7 +129,13 @@ def gain(folder):
     error, code, output = gain_error_db(
         table["code"], table["iref"], [table[name] for name in OUTPUTS]
     )
-    return {"error_db": error, "worst_code": code, "worst_output": output, "vce_max_v": vce_max(table)}
+    return {
+        "error_db": error,
+        "worst_code": code,
+        "worst_output": output,
+        "vce_max_v": vce_max(table),
+        "vce_min_v": vce_min(table),
+    }
 
 
 def branch(folder):
@@ -107,13 +146,15 @@ def branch(folder):
 
 def compliance(folder):
     sweeps = []
-    vce = []
+    highest = []
+    lowest = []
     for index in range(len(OUTPUTS)):
         table = read_table(folder / f"compliance{index}.dat", ["vout", "iout", "ladder"] + NPN)
         check_running(table["ladder"], f"compliance sweep {index}")
         sweeps.append(table["iout"])
-        vce.append(vce_max(table))
-    return {"shift_pct": compliance_shift_pct(sweeps), "vce_max_v": max(vce)}
+        highest.append(vce_max(table))
+        lowest.append(vce_min(table))
+    return {"shift_pct": compliance_shift_pct(sweeps), "vce_max_v": max(highest), "vce_min_v": min(lowest)}
 
 
 def loop(folder):
@@ -122,21 +163,53 @@ def loop(folder):
     return {"pm_deg": margin, "crossover_mhz": crossing / 1e6}
 
 
-def startup(folder):
-    events = read_events(folder / "startup.events", ["ramp_end", "stop"])
+def check_ramp(time, vdd, ramp_end, where):
+    """The supply must be halfway up at half the stated ramp time, so that a
+    record and its event list cannot disagree about the ramp."""
+    final = vdd[-1]
+    if final <= 0:
+        raise RecordError(f"{where}: supply never rises")
+    middle = float(np.interp(ramp_end / 2, time, vdd))
+    if abs(middle / final - 0.5) > 0.02:
+        raise RecordError(
+            f"{where}: supply at {middle:.3g} V halfway through a {ramp_end:.3g} s ramp to {final:.3g} V"
+        )
+
+
+def startup_ramp(folder, ramp):
+    where = f"startup, {RAMPS[ramp]} ramp"
+    events = read_events(folder / f"startup_{ramp}.events", ["ramp_end", "stop"])
     table = read_table(
-        folder / "startup.dat", ["time", "vdd", "ladder", "ready"] + NPN, stop=events["stop"]
+        folder / f"startup_{ramp}.dat", ["time", "vdd", "ladder", "ready"] + NPN, stop=events["stop"]
     )
     time = table["time"]
-    check_running(table["ladder"][-1], "startup")
-    # READY must stay low while VDD is still far from its level: a latch that
-    # powers up set shows here (design review DR3)
-    ramp = (time <= events["ramp_end"]) & (table["vdd"] < 0.8 * table["vdd"][-1])
+    ramp_end = events["ramp_end"]
+    check_ramp(time, table["vdd"], ramp_end, where)
+    check_running(table["ladder"][-1], where)
+    settle = settle_time(time, table["ladder"], ramp_end, 0.01)
+
+    # READY must stay low from the first volt of the ramp until the PTAT
+    # current has settled: a latch that powers up set shows here (design review DR3)
+    early = time <= ramp_end + settle
     return {
-        "time_us": settle_time(time, table["ladder"], events["ramp_end"], 0.01) * 1e6,
-        "ready_ramp_v": float(table["ready"][ramp].max()),
+        "time_us": settle * 1e6,
+        "ready_ramp_v": float(table["ready"][early].max()),
         "vce_max_v": vce_max(table),
+        "vce_min_v": vce_min(table, time >= ramp_end + SETTLED_AFTER_RAMP),
     }
+
+
+def startup(folder):
+    ramps = {ramp: startup_ramp(folder, ramp) for ramp in RAMPS}
+    figures = {}
+    for ramp, values in ramps.items():
+        for name, value in values.items():
+            figures[f"ramp_{RAMPS[ramp]}_{name}"] = value
+    figures["time_us"] = max(values["time_us"] for values in ramps.values())
+    figures["ready_ramp_v"] = max(values["ready_ramp_v"] for values in ramps.values())
+    figures["vce_max_v"] = max(values["vce_max_v"] for values in ramps.values())
+    figures["vce_min_v"] = min(values["vce_min_v"] for values in ramps.values())
+    return figures
 
 
 def supply(folder, bench, scale):

@@ -1,5 +1,6 @@
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,8 @@ from steer import (
 )
 from steer.benches import measure
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 SLOPE_ERROR_DB = 12 * 20 / math.log(10) * math.log(2) / 4 * 0.02
 
 
@@ -174,11 +176,105 @@ def test_phase_margin_needs_a_crossing():
         phase_margin_deg(frequency, two_pole(frequency, 1e6, 1e6, 1e7))
 
 
+def row_limit(name):
+    rows = tomllib.loads((ROOT / "signoff" / "binary_steer.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == name)["max"]
+
+
+def copy_case(name, folder):
+    for path in (CASES / name).iterdir():
+        shutil.copy(path, folder)
+
+
+def edit_column(path, column, value, keep):
+    """Set one column of a record to value on the data rows whose first field passes keep."""
+    lines = path.read_text().splitlines()
+    header = next(line for line in lines if not line.startswith("#")).split()
+    index = header.index(column)
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if line.startswith("#") or fields == header or not keep(float(fields[0])):
+            continue
+        fields[index] = f"{value:.9e}"
+        lines[number] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
 # npn collector-emitter voltage (design review DR4)
 
 def test_vce_is_the_largest_of_every_npn():
     assert measure("gain", CASES / "gain_exponential")["vce_max_v"] == pytest.approx(1.10, abs=1e-9)
     assert measure("wake", CASES / "wake_exponential")["vce_max_v"] == pytest.approx(1.10, abs=1e-9)
+
+
+def test_vce_min_is_the_smallest_of_every_npn():
+    assert measure("gain", CASES / "gain_exponential")["vce_min_v"] == pytest.approx(0.70, abs=1e-9)
+    assert measure("wake", CASES / "wake_exponential")["vce_min_v"] == pytest.approx(0.70, abs=1e-9)
+
+
+def test_vce_min_leaves_the_ref_diodes_out(tmp_path):
+    copy_case("gain_exponential", tmp_path)
+    edit_column(tmp_path / "gain.dat", "vce_ref_lower", 0.5, lambda code: True)
+    figures = measure("gain", tmp_path)
+    assert figures["vce_min_v"] == pytest.approx(0.70, abs=1e-9)
+    assert figures["vce_max_v"] == pytest.approx(1.10, abs=1e-9)
+
+
+def test_wake_vce_min_reads_the_settled_part_only(tmp_path):
+    copy_case("wake_exponential", tmp_path)
+    # collapsed in power-down, before PD falls at 1 us: not a saturated device
+    edit_column(tmp_path / "wake_cold.dat", "vce_b_tap", 0.0, lambda time: time < 1e-6)
+    assert measure("wake", tmp_path)["vce_min_v"] == pytest.approx(0.70, abs=1e-9)
+    # saturated once settled
+    edit_column(tmp_path / "wake_cold.dat", "vce_b_tap", 0.2, lambda time: time > 15e-6)
+    assert measure("wake", tmp_path)["vce_min_v"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_wake_vce_above_limit_fails_its_row(tmp_path):
+    copy_case("wake_exponential", tmp_path)
+    edit_column(tmp_path / "wake_warm.dat", "vce_q2", 1.6, lambda time: 3e-6 < time < 3.2e-6)
+    figure = measure("wake", tmp_path)["vce_max_v"]
+    assert figure == pytest.approx(1.6, abs=1e-9)
+    assert figure > row_limit("npn_vce_wake")
+
+
+def test_wake_without_vce_column_fails(tmp_path):
+    copy_case("wake_exponential", tmp_path)
+    for run in ("warm", "cold"):
+        path = tmp_path / f"wake_{run}.dat"
+        lines = path.read_text().splitlines()
+        lines = [line if line.startswith("#") else " ".join(line.split()[:-1]) for line in lines]
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError, match="columns missing: vce_ref_lower"):
+        measure("wake", tmp_path)
+
+
+def compliance_in_order(folder, order):
+    for index, source in enumerate(order):
+        shutil.copy(CASES / "compliance_sloped" / f"compliance{source}.dat", folder / f"compliance{index}.dat")
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_compliance_vce_in_both_orders(tmp_path, order):
+    compliance_in_order(tmp_path, order)
+    figures = measure("compliance", tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.3, abs=1e-9)
+    assert figures["vce_min_v"] == pytest.approx(0.65, abs=1e-9)
+    assert figures["shift_pct"] == pytest.approx(100 * 0.01 / 1.005, rel=1e-6)
+
+
+def test_compliance_with_a_missing_sweep_fails(tmp_path):
+    compliance_in_order(tmp_path, [0, 1, 2])
+    with pytest.raises(RecordError, match="compliance3.dat: record not found"):
+        measure("compliance", tmp_path)
+
+
+def test_compliance_with_a_garbled_value_fails(tmp_path):
+    compliance_in_order(tmp_path, [0, 1, 2, 3])
+    path = tmp_path / "compliance3.dat"
+    path.write_text(path.read_text().replace("1.300000000e+00", "nan", 1))
+    with pytest.raises(RecordError, match="non-finite"):
+        measure("compliance", tmp_path)
 
 
 def test_record_without_vce_fails(tmp_path):
@@ -187,3 +283,82 @@ def test_record_without_vce_fails(tmp_path):
     (tmp_path / "gain.dat").write_text("\n".join(trimmed) + "\n")
     with pytest.raises(RecordError, match="columns missing: vce_q1"):
         measure("gain", tmp_path)
+
+
+# start-up on three supply ramps (review of the first cut, FC6, FC7 and FC13)
+
+def settled(tau):
+    return tau * math.log(100)
+
+
+@pytest.mark.parametrize("case", ["startup_ramps", "startup_reversed"])
+def test_startup_takes_the_worst_ramp_in_both_orders(case):
+    figures = measure("startup", CASES / case)
+    assert figures["time_us"] == pytest.approx(settled(0.7), abs=0.01)
+    assert figures["ready_ramp_v"] == pytest.approx(0.12, abs=1e-9)
+    assert figures["vce_max_v"] == pytest.approx(1.14, abs=1e-9)
+    assert figures["vce_min_v"] == pytest.approx(0.62, abs=1e-9)
+
+
+def test_startup_figures_of_each_ramp():
+    figures = measure("startup", CASES / "startup_ramps")
+    assert figures["ramp_1us_time_us"] == pytest.approx(settled(0.3), abs=0.01)
+    assert figures["ramp_10us_time_us"] == pytest.approx(settled(0.5), abs=0.01)
+    assert figures["ramp_1ms_time_us"] == pytest.approx(settled(0.7), abs=0.01)
+    # the bumps sit above 80% of VDD, and READY rising after the PTAT has settled is not counted
+    assert figures["ramp_1us_ready_ramp_v"] == pytest.approx(0.04, abs=1e-9)
+    assert figures["ramp_1ms_ready_ramp_v"] == pytest.approx(0.12, abs=1e-9)
+    # VCE is near zero early in every ramp, which the smallest VCE must not read
+    assert figures["ramp_1us_vce_min_v"] == pytest.approx(0.70, abs=1e-9)
+    assert figures["ramp_10us_vce_max_v"] == pytest.approx(1.12, abs=1e-9)
+
+
+def test_ready_late_in_the_slow_ramp_fails_its_row():
+    figure = measure("startup", CASES / "startup_ready_high")["ready_ramp_v"]
+    assert figure == pytest.approx(0.5, abs=1e-9)
+    assert figure > row_limit("ready_at_startup")
+
+
+def test_ready_until_the_ptat_settles_is_counted(tmp_path):
+    copy_case("startup_ramps", tmp_path)
+    end = 10e-6
+    edit_column(tmp_path / "startup_10u.dat", "ready", 0.4, lambda time: end < time < end + 0.9 * settled(0.5e-6))
+    assert measure("startup", tmp_path)["ready_ramp_v"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_startup_vce_above_limit_fails_its_row():
+    figure = measure("startup", CASES / "startup_vce_high")["vce_max_v"]
+    assert figure == pytest.approx(1.6, abs=1e-9)
+    assert figure > row_limit("npn_vce_startup")
+
+
+def test_startup_with_a_ramp_missing_fails(tmp_path):
+    copy_case("startup_ramps", tmp_path)
+    (tmp_path / "startup_1m.dat").unlink()
+    with pytest.raises(RecordError, match="startup_1m.dat: record not found"):
+        measure("startup", tmp_path)
+
+
+def test_startup_truncated_fails():
+    with pytest.raises(RecordError, match="truncated"):
+        measure("startup", CASES / "startup_truncated")
+
+
+def test_startup_garbled_fails():
+    with pytest.raises(RecordError, match="not a number"):
+        measure("startup", CASES / "startup_garbled")
+
+
+def test_startup_events_that_disagree_with_the_record_fail(tmp_path):
+    copy_case("startup_ramps", tmp_path)
+    events = tmp_path / "startup_10u.events"
+    events.write_text(events.read_text().replace("ramp_end = 1.000000000e-05", "ramp_end = 1.000000000e-06"))
+    with pytest.raises(RecordError, match="halfway"):
+        measure("startup", tmp_path)
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    copy_case("startup_ramps", tmp_path)
+    edit_column(tmp_path / "startup_1u.dat", "ladder", 0.10, lambda time: time > 30.9e-6)
+    with pytest.raises(RecordError, match="never settles|settled only"):
+        measure("startup", tmp_path)

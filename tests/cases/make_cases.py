@@ -18,9 +18,10 @@ WAKE_FALL = {"warm": 12.0e-6, "cold": 1.0e-6}
 WAKE_STOP = {"warm": 32.0e-6, "cold": 21.0e-6}
 WAKE_FINAL = [5.05e-6, 5.0e-6, 5.0e-6, 5.0e-6]
 VDD = 3.3
-NPN = ["vce_q1", "vce_q2", "vce_a_ref", "vce_a_tap", "vce_b_ref", "vce_b_tap"]
-# one collector-emitter voltage a pair; the largest is the one the tests expect
-VCE = [0.70, 0.72, 0.90, 0.95, 1.10, 0.85]
+NPN = ["vce_q1", "vce_q2", "vce_a_ref", "vce_a_tap", "vce_b_ref", "vce_b_tap", "vce_ref_upper", "vce_ref_lower"]
+# one collector-emitter voltage a device group; the tests expect the largest
+# (1.10, pair B reference side) and the smallest (0.70, Q1)
+VCE = [0.70, 0.72, 0.90, 0.95, 1.10, 0.85, 0.80, 0.78]
 STEP = 100e-9
 EDGE = 1e-9
 
@@ -98,6 +99,68 @@ def wake_folder(name, runs, cut=None, garble=None):
         path.write_text("\n".join(lines) + "\n")
 
 
+# startup: supply ramps as the deck names them, each followed by 30 us at VDD
+RAMP_END = {"1u": 1e-6, "10u": 10e-6, "1m": 1e-3}
+STARTUP_HOLD = 30e-6
+STARTUP_LADDER = 0.142
+# ladder time constant after each ramp end, so the PTAT settles tau ln 100 later
+STARTUP_TAU = {"1u": 0.3e-6, "10u": 0.5e-6, "1m": 0.7e-6}
+# one-sample READY bump at 90% of each ramp, above the 80% of VDD that an
+# earlier window stopped at
+STARTUP_BUMP = {"1u": 0.04, "10u": 0.08, "1m": 0.12}
+# settled VCE of the lowest (Q1) and highest (pair B reference) device a ramp
+STARTUP_VCE_LOW = {"1u": 0.70, "10u": 0.66, "1m": 0.62}
+STARTUP_VCE_HIGH = {"1u": 1.10, "10u": 1.12, "1m": 1.14}
+# READY rises this long after the PTAT has settled, outside the judged window
+STARTUP_READY_AFTER = 5e-6
+
+
+def reverse(values):
+    keys = list(values)
+    return dict(zip(keys, [values[key] for key in reversed(keys)]))
+
+
+def startup_rows(ramp, tau, bump, low, high):
+    end = RAMP_END[ramp]
+    grid = [end * index / 100 for index in range(101)]
+    grid += [end + index * 100e-9 for index in range(1, int(round(STARTUP_HOLD / 100e-9)) + 1)]
+    settled = end + tau * math.log(100)
+    rows = []
+    for time in grid:
+        share = min(time / end, 1.0)
+        vdd = VDD * share
+        ladder = 0.0 if time <= end else STARTUP_LADDER * (1 - math.exp(-(time - end) / tau))
+        ready = bump if abs(time - 0.9 * end) < end * 1e-6 else 0.0
+        if time >= settled + STARTUP_READY_AFTER:
+            ready = VDD
+        vce = [value * share for value in VCE]
+        vce[0] = low * share
+        vce[4] = high * share
+        rows.append([time, vdd, ladder, ready] + vce)
+    return rows
+
+
+def startup_folder(name, tau, bump, low, high, ramps=RAMP_END, cut=None, garble=None):
+    folder = HERE / name
+    header = ["time", "vdd", "ladder", "ready"] + NPN
+    for ramp in ramps:
+        rows = startup_rows(ramp, tau[ramp], bump[ramp], low[ramp], high[ramp])
+        if cut is not None:
+            rows = rows[:cut]
+        path = folder / f"startup_{ramp}.dat"
+        write(path, header, rows)
+        if garble is not None:
+            lines = path.read_text().splitlines()
+            lines[garble] = lines[garble].replace("e-0", "e-O", 1)
+            path.write_text("\n".join(lines) + "\n")
+        events = [
+            STAMP,
+            f"ramp_end = {RAMP_END[ramp]:.9e}",
+            f"stop = {RAMP_END[ramp] + STARTUP_HOLD:.9e}",
+        ]
+        (folder / f"startup_{ramp}.events").write_text("\n".join(events) + "\n")
+
+
 def main():
     header = ["code", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"] + NPN
     codes = list(range(4, 29))
@@ -108,6 +171,46 @@ def main():
     wake_folder("wake_exponential", runs)
     wake_folder("wake_truncated", runs, cut=150)
     wake_folder("wake_garbled", runs, garble=100)
+
+    startup_folder("startup_ramps", STARTUP_TAU, STARTUP_BUMP, STARTUP_VCE_LOW, STARTUP_VCE_HIGH)
+    startup_folder(
+        "startup_reversed",
+        reverse(STARTUP_TAU),
+        reverse(STARTUP_BUMP),
+        reverse(STARTUP_VCE_LOW),
+        reverse(STARTUP_VCE_HIGH),
+    )
+    startup_folder(
+        "startup_ready_high",
+        STARTUP_TAU,
+        {**STARTUP_BUMP, "1m": 0.5},
+        STARTUP_VCE_LOW,
+        STARTUP_VCE_HIGH,
+    )
+    startup_folder(
+        "startup_vce_high",
+        STARTUP_TAU,
+        STARTUP_BUMP,
+        STARTUP_VCE_LOW,
+        {**STARTUP_VCE_HIGH, "10u": 1.6},
+    )
+    # the first ramp's record alone: it fails before the others are read
+    first = {"1u": RAMP_END["1u"]}
+    startup_folder("startup_truncated", STARTUP_TAU, STARTUP_BUMP, STARTUP_VCE_LOW, STARTUP_VCE_HIGH, first, cut=200)
+    startup_folder("startup_garbled", STARTUP_TAU, STARTUP_BUMP, STARTUP_VCE_LOW, STARTUP_VCE_HIGH, first, garble=150)
+
+    sweep = ["vout", "iout", "ladder"] + NPN
+    for index in range(4):
+        rows = []
+        for point in range(21):
+            vout = 0.6 + point * (VDD - 0.8 - 0.6) / 20
+            # output 2 rises 1% over the sweep; output 3's pair B tap device sits at 1.3 V
+            current = IREF * (1 + (0.01 * point / 20 if index == 2 else 0.0))
+            vce = list(VCE)
+            vce[5] = 1.3 if index == 3 else VCE[5]
+            vce[0] = 0.65 if index == 1 else VCE[0]
+            rows.append([vout, current, 0.5] + vce)
+        write(HERE / "compliance_sloped" / f"compliance{index}.dat", sweep, rows)
 
     branch = ["ladder", "iout0", "iout1", "iout2", "iout3"]
     write(HERE / "branch_high" / "branch.dat", branch, [[0.5, 5.05e-6, 5.0e-6, 5.0e-6, 4.95e-6]])
