@@ -42,7 +42,7 @@ sweeps:
 crossings:
 	$(PYTHON) tools/crossings.py
 
-# outside CI: the 1 ms start-up ramp at a 10 ns step against its 0.5 us step
+# outside CI: the 1 ms start-up ramp at a 10 ns step against its 0.2 us step
 startup-step:
 	$(PYTHON) tools/startup_step.py $(CORNER)
 

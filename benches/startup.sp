@@ -3,7 +3,7 @@ binary_steer start-up on supply ramps of 1 us, 10 us and 1 ms
 .include benches/fixture.spice
 
 .param t_ramp=10u
-.param long_step=0.5u
+.param long_step=0.2u
 .csparam long_step={long_step}
 
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -38,8 +38,10 @@ set wr_singlescale
 set wr_vecnames
 
 * each ramp is followed by 30 us at full supply
-* the 1 ms ramp runs at long_step (0.5 us), because a 10 ns step there costs about
-* 100,000 time points; make startup-step records that a 10 ns step gives the same figures
+* the 1 ms ramp runs at a maximum step of long_step, because 10 ns there costs about
+* 100,000 time points; make startup-step compares it with 10 ns. At 0.5 us, and at
+* 0.4 or 0.25 us at one corner each, the PTAT cell's Q1 stopped the transient with
+* 'timestep too small' as the cell started, so the step is 0.2 us
 foreach ramp 1u 10u 1m
   alterparam t_ramp = $ramp
   reset
