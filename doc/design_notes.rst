@@ -113,3 +113,13 @@ Timestep too small as the detector's flags switch
    stayed, and cleared only when abstol and vntol were raised one decade
    (10 pA and 10 uV) in every bench; both stay far below the smallest
    figure a bench reads (35 nA in power-down, 10 mV windows).
+
+Timestep too small on the 1 ms start-up ramp
+   Startup bench, 1 ms ramp at a maximum step of 0.5 us: the transient
+   stopped at 466 us at slow (VDD 1.40 V) and at 314 us at fast (VDD
+   1.13 V), in the range where the detector's flags switch on a slow ramp
+   (1.2 to 1.4 V at tt), and ngspice again named the PTAT cell's Q1. The stop
+   depends on the time grid. A step of 0.4 us stopped at slow and 0.25 us at
+   fast, while 0.2 us and 0.1 us ran at both corners. Fix: the 1 ms ramp runs
+   at a maximum step of 0.2 us, and ``make startup-step`` compares it with a
+   10 ns step.

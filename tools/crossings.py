@@ -99,6 +99,7 @@ def judge(bench, at, figures, rows):
     failed = 0
     for name, value in figures.items():
         verdicts = []
+        missed = False
         for row in rows:
             if row["figure"] != f"{bench}.{name}" or "samples" in row or not applies(row, at):
                 continue
@@ -112,7 +113,8 @@ def judge(bench, at, figures, rows):
             if "corners" in row:
                 label += f", specified at {'/'.join(row['corners'])}"
             verdicts.append(f"{'pass' if met else 'FAIL'} {label} ({bound} {row.get('unit', '')})".rstrip())
-            failed += not met and not row.get("stretch")
+            missed = missed or (not met and not row.get("stretch"))
+        failed += missed
         lines.append(f"    {name} = {value:.5g}" + ("  " + "; ".join(verdicts) if verdicts else "  no row"))
     return lines, failed
 

@@ -76,6 +76,17 @@ The last but one row is the project's own and holds READY's order at the codes
 that settle from above, through a momentary balance and from below. Where a
 row runs at several codes, the table gives the worst.
 
+Own rows added since that run are not in the table. The startup bench now
+ramps VDD in 1 us, 10 us and 1 ms and holds the worst ramp to the startup
+row, where the run above had the 10 us ramp alone. Row ready_at_startup holds
+READY at or below 0.3 V from the start of each ramp until the PTAT current has
+settled. Rows npn_vce_wake, npn_vce_wake_codes, npn_vce_gain,
+npn_vce_compliance and npn_vce_startup hold every npn13G2 at or below 1.5 V
+collector-emitter, and each of those benches prints the smallest VCE of the
+active devices beside it (vce_min_v). Run alone with `signoff sim`, READY
+rises during the 1 ms ramp at tt, slow and fast, so ready_at_startup stands in
+`signoff/pending`.
+
 The wake figures are the worse of two runs: a warm one that settles, pulses
 PD for 2 us and wakes, and a cold one that starts from the power-down
 operating point. The power-down figure counts the current that the four
@@ -122,7 +133,11 @@ both steps on a bare machine, apt packages included.
 (`make sim CODE=0 CORNER=fast` for another point). `make sweeps`, outside CI,
 records the wake at codes 0 and 31 beside 16 and the loop at codes 21 and 28.
 `signoff sim signoff/binary_steer.toml ptat --corner tt` runs the block bench
-of the PTAT cell, ladder and tree, which no row names.
+of the PTAT cell, ladder and tree, which no row names. `make crossings`, also
+outside CI, runs each block's shortest bench at the crossings of process,
+supply and temperature that the corners leave out, and `make startup-step`
+runs the startup bench with the 1 ms ramp at a 10 ns step beside its 0.2 us
+step.
 After `make test`, `python3 tools/plots.py` redraws the plots in `doc/plots/`
 (it needs matplotlib, listed in `tools/requirements.txt`).
 
@@ -133,3 +148,5 @@ After `make test`, `python3 tools/plots.py` redraws the plots in `doc/plots/`
 - `doc/attempts.rst`: attempts at limits that were missed, with their figures
 - `doc/bench_times.rst`: each bench's time at each corner in CI
 - `runs/sweeps.txt`: the longer sweeps of `make sweeps`, outside CI
+- `runs/crossings.txt`: the crossing runs of `make crossings`, outside CI
+- `runs/startup_step.txt`: the step comparison of `make startup-step`, outside CI
