@@ -7,7 +7,14 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from steer.measure import crossing_time  # noqa: E402
+from steer.records import RecordError, read_table  # noqa: E402
 
 CONFIG = "signoff/binary_steer.toml"
 OUT = Path("build/startup_step")
@@ -37,6 +44,30 @@ def run(corner, label, step):
                 figures[name] = float(value)
             return figures, seconds, result
     return None, seconds, result
+
+
+def ready_limit():
+    rows = tomllib.loads(Path(CONFIG).read_text())["spec"]
+    return next(row for row in rows if row["name"] == "ready_at_startup")["max"]
+
+
+def slow_ramp_events(label):
+    """Times and supply levels of the 1 ms ramp's events, which its printed
+    figures hide once READY has set at VDD."""
+    folders = sorted((OUT / label / "spec" / "startup").glob("*/startup_1m.dat"))
+    if len(folders) != 1:
+        raise RecordError(f"{OUT / label}: expected one 1 ms ramp record, found {len(folders)}")
+    table = read_table(folders[0], ["time", "vdd", "ladder", "ready"])
+    time, vdd, ladder = table["time"], table["vdd"], table["ladder"]
+    events = {
+        "ladder_half": crossing_time(time, ladder, 0.5 * ladder[-1]),
+        "ladder_99pct": crossing_time(time, ladder, 0.99 * ladder[-1]),
+    }
+    # a record in which READY never passes the limit has no such event
+    ready = table["ready"] > ready_limit()
+    if ready.any():
+        events["ready_rise"] = crossing_time(time, table["ready"], ready_limit())
+    return {name: (moment, float(np.interp(moment, time, vdd))) for name, moment in events.items()}
 
 
 def tolerance(name):
@@ -84,6 +115,30 @@ def main(corner):
                 verdict = f"FAIL, more than {limit:g}"
                 failed += 1
             lines.append(f"{name:<26}{coarse[name]:>12.5g}{fine[name]:>12.5g}{difference:>12.3g}  {verdict}")
+
+        try:
+            coarse_events, fine_events = slow_ramp_events("coarse"), slow_ramp_events("fine")
+        except RecordError as error:
+            failed += 1
+            lines += ["", f"1 ms ramp events: FAIL, {error}"]
+        else:
+            lines += [
+                "",
+                "1 ms ramp events (READY rise: above the ready_at_startup limit), VDD compared within 10 mV",
+                f"{'event':<26}{'0.2 us':>20}{'10 ns':>20}  verdict",
+            ]
+            for name in dict.fromkeys([*coarse_events, *fine_events]):
+                if name not in coarse_events or name not in fine_events:
+                    failed += 1
+                    lines.append(f"{name:<26}{'at one step only':>40}  FAIL")
+                    continue
+                (moment, level), (fine_moment, fine_level) = coarse_events[name], fine_events[name]
+                same = abs(level - fine_level) <= TOLERANCE["_v"]
+                failed += not same
+                lines.append(
+                    f"{name:<26}{moment * 1e6:>9.2f} us {level:>6.3f} V{fine_moment * 1e6:>9.2f} us {fine_level:>6.3f} V"
+                    f"  {'same' if same else 'FAIL'}"
+                )
 
     RECORD.parent.mkdir(exist_ok=True)
     RECORD.write_text("\n".join(lines) + "\n")
