@@ -154,9 +154,11 @@ def run_bench(point, bench, rows):
         failed += misses
         lines.append(f"  {label}:")
         lines += judged
-    if result.returncode != 0 and runs:
+    # signoff sim exits non-zero on a missed row too, so the exit counts only
+    # where no figure above explains it
+    if result.returncode != 0 and runs and failed == 0:
         failed += 1
-        lines.append(f"  FAIL: signoff sim exit {result.returncode}")
+        lines.append(f"  FAIL: signoff sim exit {result.returncode} with every figure met")
         lines += [f"  | {line}" for line in (output + result.stderr.splitlines()) if "error" in line.lower()][:8]
     lines += [f"  signoff: {line}" for line in output if line.startswith("row ")]
     return lines, failed
@@ -191,7 +193,7 @@ def main():
             lines += block
             summary.append((point, bench, failed))
 
-    lines += ["", "summary (failed figures a point and bench, stretch rows left out):"]
+    lines += ["", "summary (failed figures a point and bench, stretch rows left out; a run that printed nothing counts one):"]
     lines.append("  " + "point".ljust(14) + "".join(bench.ljust(12) for bench in benches))
     for point, _ in POINTS:
         counts = {bench: failed for name, bench, failed in summary if name == point}
