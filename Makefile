@@ -9,7 +9,7 @@ LAYOUT := build/layout/steer_core.gds
 export PDK_ROOT PYTHON_EXE
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending sweeps cases clean layout rules layout-plot
+.PHONY: sim test pytest signoff pending sweeps crossings startup-step cases clean layout rules layout-plot
 
 sim:
 	@case "$(CODE)" in \
@@ -53,6 +53,15 @@ pending:
 # outside CI: wake at codes 0 and 31 beside 16, loop at codes 21 and 28
 sweeps:
 	$(PYTHON) tools/sweeps.py
+
+# outside CI: each block's shortest bench at the supply, temperature and
+# process crossings
+crossings:
+	$(PYTHON) tools/crossings.py
+
+# outside CI: the 1 ms start-up ramp at a 10 ns step against its 0.2 us step
+startup-step:
+	$(PYTHON) tools/startup_step.py $(CORNER)
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

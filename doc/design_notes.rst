@@ -163,3 +163,13 @@ READY rises on a slow supply ramp
    0.3 V at 1.09 to 1.38 V. Not taken; the row stands in
    ``signoff/pending``. A supply-level power-on reset that holds the latch
    clear up to about 2.2 V is the next attempt.
+
+Timestep too small on the 1 ms start-up ramp
+   Startup bench, 1 ms ramp at a maximum step of 0.5 us: the transient
+   stopped at 466 us at slow (VDD 1.40 V) and at 314 us at fast (VDD
+   1.13 V), in the range where the detector's flags switch on a slow ramp
+   (1.2 to 1.4 V at tt), and ngspice again named the PTAT cell's Q1. The stop
+   depends on the time grid. A step of 0.4 us stopped at slow and 0.25 us at
+   fast, while 0.2 us and 0.1 us ran at both corners. Fix: the 1 ms ramp runs
+   at a maximum step of 0.2 us, and ``make startup-step`` compares it with a
+   10 ns step.
