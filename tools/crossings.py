@@ -2,6 +2,7 @@
 and process that the specification's ranges allow, outside CI, and writes
 runs/crossings.txt, failures included. Usage: python3 tools/crossings.py"""
 
+import os
 import re
 import subprocess
 import sys
@@ -15,6 +16,8 @@ CONFIG = Path("signoff/binary_steer.toml")
 CROSSING_CONFIG = Path("build/crossings/binary_steer.toml")
 OUT = Path("build/crossings/runs")
 RECORD = Path("runs/crossings.txt")
+# parallel ngspice runs inside one signoff sim, one thread each
+JOBS = os.environ.get("CROSSING_JOBS", "4")
 
 POINTS = [
     ("slow_hot", {"process": "ss", "vdd": 3.0, "temp": 100, "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
@@ -122,7 +125,7 @@ def judge(bench, at, figures, rows):
 def run_bench(point, bench, rows):
     start = time.monotonic()
     result = subprocess.run(
-        ["signoff", "sim", str(CROSSING_CONFIG), bench, "--corner", point, "-j", "1",
+        ["signoff", "sim", str(CROSSING_CONFIG), bench, "--corner", point, "-j", JOBS,
          "--out", str(OUT / point / bench)],
         capture_output=True,
         text=True,
