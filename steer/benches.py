@@ -111,20 +111,27 @@ def wake_run(folder, run, prefix="wake"):
     }
 
 
+def worst_of(runs, label, highest, lowest):
+    """Each run's figures under its label, then the worst over the runs."""
+    figures = {}
+    for key, values in runs.items():
+        for name, value in values.items():
+            figures[f"{label(key)}_{name}"] = value
+    for name in highest:
+        figures[name] = max(values[name] for values in runs.values())
+    for name in lowest:
+        figures[name] = min(values[name] for values in runs.values())
+    return figures
+
+
 def wake(folder, prefix="wake"):
     runs = {run: wake_run(folder, run, prefix) for run in ("warm", "cold")}
-    figures = {}
-    for run, values in runs.items():
-        for name, value in values.items():
-            figures[f"{run}_{name}"] = value
-    figures["error_db"] = max(values["error_db"] for values in runs.values())
-    figures["settle_us"] = max(values["settle_us"] for values in runs.values())
-    figures["ready_us"] = max(values["ready_us"] for values in runs.values())
-    figures["ready_margin_us"] = min(values["ready_margin_us"] for values in runs.values())
-    figures["vce_max_v"] = max(values["vce_max_v"] for values in runs.values())
-    figures["vce_min_v"] = min(values["vce_min_v"] for values in runs.values())
-    figures["overshoot_pct"] = max(values["overshoot_pct"] for values in runs.values())
-    return figures
+    return worst_of(
+        runs,
+        lambda run: run,
+        ["error_db", "settle_us", "ready_us", "vce_max_v", "overshoot_pct"],
+        ["ready_margin_us", "vce_min_v"],
+    )
 
 
 def settle(folder):
@@ -220,15 +227,12 @@ def startup_ramp(folder, ramp):
 
 def startup(folder):
     ramps = {ramp: startup_ramp(folder, ramp) for ramp in RAMPS}
-    figures = {}
-    for ramp, values in ramps.items():
-        for name, value in values.items():
-            figures[f"ramp_{RAMPS[ramp]}_{name}"] = value
-    figures["time_us"] = max(values["time_us"] for values in ramps.values())
-    figures["ready_ramp_v"] = max(values["ready_ramp_v"] for values in ramps.values())
-    figures["vce_max_v"] = max(values["vce_max_v"] for values in ramps.values())
-    figures["vce_min_v"] = min(values["vce_min_v"] for values in ramps.values())
-    return figures
+    return worst_of(
+        ramps,
+        lambda ramp: f"ramp_{RAMPS[ramp]}",
+        ["time_us", "ready_ramp_v", "vce_max_v"],
+        ["vce_min_v"],
+    )
 
 
 def supply(folder, bench, scale):
