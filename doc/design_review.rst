@@ -225,16 +225,24 @@ netlist unless it names the schematic.
        every corner. At code 0, fast, the extracted core settled in 3.98 us
        and READY rose at 5.44 us (same run as FC4).
    * - FC6
-     - ready_ramp_v and vce_max_v cover DR3 and DR4, but no row holds them.
+     - ready_ramp_v and vce_max_v cover DR3 and DR4, but no row holds them,
+       and ready_ramp_v only looks below 80% of VDD.
      - serious
-     - Own rows on READY during the whole start-up and on the largest npn
-       VCE, with the smallest printed beside it.
-     - see the start-up rows in ``signoff/binary_steer.toml``
+     - Own rows: ready_at_startup holds READY at or below 0.3 V from the
+       start of each ramp until the PTAT current is within 1% of final, and
+       npn_vce_wake, npn_vce_wake_codes, npn_vce_gain, npn_vce_compliance and
+       npn_vce_startup hold every npn13G2 at or below 1.5 V, with the
+       smallest VCE of the active devices printed beside it (vce_min_v).
+     - those rows at every corner. ready_at_startup is missed: on the 1 ms
+       ramp READY rises at about 1.0 to 1.5 V of VDD, and it stands in
+       ``signoff/pending`` (design notes, READY rises on a slow supply ramp)
    * - FC7
      - Start-up was tried with a 10 us ramp only.
      - moderate
-     - Ramps of 1 us, 10 us and 1 ms, the worst held to the startup row.
-     - startup bench
+     - The startup bench ramps VDD in 1 us, 10 us and 1 ms, and the worst of
+       the three is held to the startup row and to ready_at_startup.
+     - startup bench at every corner; ``make crossings`` runs it at the five
+       crossings
    * - FC8
      - ``.ci/run`` ran pip into a distribution python3, which refuses it.
      - serious
@@ -274,8 +282,13 @@ netlist unless it names the schematic.
    * - FC13
      - A 1 ms start-up ramp at a 10 ns step takes 14 to 40 minutes a corner.
      - serious
-     - The 1 ms ramp runs with a maximum step of about 0.5 us.
-     - startup bench; CI time in ``doc/bench_times.rst``
+     - The 1 ms ramp runs with a maximum step of 0.2 us. At 0.5 us the
+       transient stopped as the PTAT cell started, at a step that changed
+       from corner to corner.
+     - ``make startup-step`` (``runs/startup_step.txt``, tt, commit dec85d5):
+       every figure of the three ramps agreed between 0.2 us and 10 ns, the
+       10 ns run taking 997 s against 161 s; CI time in
+       ``doc/bench_times.rst``
 
 Review of the repairs
 ---------------------
