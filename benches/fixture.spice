@@ -5,6 +5,10 @@
 * and vntol sit one decade above the defaults, because the READY flags and the PTAT
 * start-up otherwise stop the transient step at random points (see the design notes)
 .options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
+* the extracted core's rhigh bodies are nodes with capacitors only, which leave
+* the operating point to gmin stepping; 1 TOhm from every node to ground gives them
+* a level and adds about 1 pA a node
+.options rshunt=1e12
 
 .subckt bench_code c4 c3 c2 c1 c0 code=16 supply=3.3
 * static code pins behind their 10 kOhm drivers

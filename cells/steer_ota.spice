@@ -15,12 +15,15 @@ xbias_p bias_p bias_p VDD VDD sg13_hv_pmos w=4u l=4u
 * referred to the input through Rs.
 xtail1 tail iota VSS VSS sg13_hv_nmos w=4u l=4u
 xtail2 tail iota VSS VSS sg13_hv_nmos w=4u l=4u
-xdegen_plus sp tail VSS rhigh w=1u l=60u
-xdegen_minus sn tail VSS rhigh w=1u l=60u
+xdegen_plus1 sp degen_plus VSS rhigh w=1u l=30u
+xdegen_plus2 degen_plus tail VSS rhigh w=1u l=30u
+xdegen_minus1 sn degen_minus VSS rhigh w=1u l=30u
+xdegen_minus2 degen_minus tail VSS rhigh w=1u l=30u
 * at codes 0 and 1 the loop gain is about ten times lower than at code 16,
-* so the degeneration is shorted there and the code-0 wake-up climbs faster
-xboost_plus sp boost tail VSS sg13_hv_nmos w=4u l=0.5u
-xboost_minus sn boost tail VSS sg13_hv_nmos w=4u l=0.5u
+* so half of the degeneration is shorted there and the code-0 wake-up climbs
+* faster; shorting all of it overshot by 13% at code 0, slow
+xboost_plus sp boost degen_plus VSS sg13_hv_nmos w=4u l=0.5u
+xboost_minus sn boost degen_minus VSS sg13_hv_nmos w=4u l=0.5u
 
 * folding sources
 xfold_plus1 dp bias_p VDD VDD sg13_hv_pmos w=4u l=4u
