@@ -173,3 +173,21 @@ Timestep too small on the 1 ms start-up ramp
    fast, while 0.2 us and 0.1 us ran at both corners. Fix: the 1 ms ramp runs
    at a maximum step of 0.2 us, and ``make startup-step`` compares it with a
    10 ns step.
+
+Code 0 overshoots on the extracted core
+   Wake at code 0, slow corner, in the first clean-clone CI run on the drawn
+   core (commit df98e21): the largest 100 ns average of the outputs stood
+   13.5% above final, 3.0 us after PD fell (the schematic gave 0.6 to 5.4%).
+   With the whole degeneration shorted at codes 0 and 1 the OTA climbed from
+   the pre-charge level so fast that the output line, which lags the tail
+   gate through the rppd line, overran. Fix: only half of the degeneration
+   is shorted. A dev run with the extracted core then gave 1.0 to 2.6% at
+   slow, and code 0 at fast still settled in 6.4 us with READY 0.6 us after
+   the outputs were within 5%.
+
+Operating points of the extracted core
+   Settle bench, tt, code 0, sample 19 of the same CI run: the power-down
+   operating point failed. The extracted core holds ten nodes with
+   capacitors only (the rhigh bodies that Magic extracts as nets of their
+   own), so every operating point needs gmin stepping. Fix: 1 TOhm from
+   every node to ground in the bench fixture, about 1 pA a node.
