@@ -8,7 +8,7 @@
 * the extracted core's rhigh bodies are nodes with capacitors only, which leave
 * the operating point to gmin stepping; 1 TOhm from every node to ground gives them
 * a level and adds about 1 pA a node
-.options rshunt=1e12 maxord=1
+.options rshunt=1e12
 
 .subckt bench_code c4 c3 c2 c1 c0 code=16 supply=3.3
 * static code pins behind their 10 kOhm drivers
