@@ -97,6 +97,9 @@ Rows gain_spread (code 16, at most 3%) and gain_spread_low (code 4, at most
    drop, and the rest is the output sink against the tail in weak
    inversion.
 
-Both rows stay in ``signoff/pending`` with these figures. The next attempt is
+The clean-clone CI run on the drawn core at commit 1c7795f gave 3.31% at code
+16, 7.39% at code 4 and 4.85% at code 28; the run at df98e21, whose OTA
+degeneration was one resistor a leg, gave 3.15%, 4.91% and 5.01%. The rows of
+codes 16 and 4 stay in ``signoff/pending`` with the later figures. The next attempt is
 a lower OTA offset at low codes, which needs the folding node held up while
 the loop is open.

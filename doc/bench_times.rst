@@ -1,111 +1,156 @@
 Bench times
 ===========
 
-Each bench's wall time at each corner in the CI run of commit c44d80a, a
-clean clone under ``bash .ci/run`` with an empty HOME, as ``make test``
-printed it after the sign-off run. Runs overlap, because sign-off runs them in
-parallel, one ngspice thread each. The spec check took 224 s and the whole of
-``.ci/run`` 3 min 48 s of wall time.
+Each bench's wall time at each corner in the CI run of commit 1c7795f, a clean
+clone under ``bash .ci/run`` with an empty HOME and a bare PATH, as ``make
+test`` printed it after each sign-off run. Runs overlap, because sign-off runs
+them in parallel, one ngspice thread each. The spec check of binary_steer took
+1027 s, and the whole of ``.ci/run`` 20 min 6 s of wall time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Configuration
+     - Bench
      - Corner
      - Runs
      - Longest run (s)
      - Sum of runs (s)
-   * - branch
+   * - binary_steer
+     - branch
      - tt
      - 100
-     - 5
-     - 351
-   * - compliance
+     - 10
+     - 650
+   * - binary_steer
+     - compliance
      - fast
      - 2
-     - 17
-     - 34
-   * - compliance
+     - 41
+     - 73
+   * - binary_steer
+     - compliance
      - slow
      - 2
-     - 18
-     - 33
-   * - compliance
-     - tt
-     - 2
-     - 18
-     - 33
-   * - gain
-     - fast
-     - 1
-     - 74
-     - 74
-   * - gain
-     - slow
-     - 1
-     - 71
-     - 71
-   * - gain
-     - tt
-     - 1
+     - 42
      - 75
-     - 75
-   * - iq
+   * - binary_steer
+     - compliance
      - tt
-     - 1
-     - 19
-     - 19
-   * - loop
-     - fast
-     - 3
-     - 8
-     - 23
-   * - loop
-     - slow
-     - 3
-     - 8
-     - 21
-   * - loop
-     - tt
-     - 3
-     - 7
-     - 21
-   * - pd
-     - fast
-     - 1
-     - 13
-     - 13
-   * - startup
-     - fast
-     - 1
+     - 2
      - 33
-     - 33
-   * - startup
-     - slow
-     - 1
-     - 37
-     - 37
-   * - startup
-     - tt
-     - 1
-     - 32
-     - 32
-   * - wake
+     - 65
+   * - binary_steer
+     - gain
      - fast
-     - 4
-     - 54
-     - 209
-   * - wake
+     - 1
+     - 177
+     - 177
+   * - binary_steer
+     - gain
      - slow
-     - 4
-     - 59
-     - 229
-   * - wake
+     - 1
+     - 176
+     - 176
+   * - binary_steer
+     - gain
      - tt
-     - 4
-     - 56
+     - 1
+     - 158
+     - 158
+   * - binary_steer
+     - iq
+     - tt
+     - 1
+     - 36
+     - 36
+   * - binary_steer
+     - loop
+     - fast
+     - 3
+     - 21
+     - 49
+   * - binary_steer
+     - loop
+     - slow
+     - 3
+     - 20
+     - 51
+   * - binary_steer
+     - loop
+     - tt
+     - 3
+     - 15
+     - 43
+   * - binary_steer
+     - pd
+     - fast
+     - 1
+     - 26
+     - 26
+   * - binary_steer
+     - settle
+     - tt
+     - 40
+     - 115
+     - 3773
+   * - binary_steer
+     - spread
+     - tt
+     - 20
+     - 37
+     - 618
+   * - binary_steer
+     - startup
+     - fast
+     - 1
+     - 191
+     - 191
+   * - binary_steer
+     - startup
+     - slow
+     - 1
      - 215
-
-The wake bench runs four times a corner: once at code 16 for the locked rows
-and at codes 0, 18 and 31 for the project's own row. The branch bench is one
-operating point a mismatch sample, 100 samples at tt.
+     - 215
+   * - binary_steer
+     - startup
+     - tt
+     - 1
+     - 193
+     - 193
+   * - binary_steer
+     - wake
+     - fast
+     - 4
+     - 137
+     - 526
+   * - binary_steer
+     - wake
+     - slow
+     - 4
+     - 135
+     - 506
+   * - binary_steer
+     - wake
+     - tt
+     - 4
+     - 131
+     - 507
+   * - steer_core
+     - gain
+     - fast
+     - 1
+     - 133
+     - 133
+   * - steer_core
+     - gain
+     - slow
+     - 1
+     - 123
+     - 123
+   * - steer_core
+     - gain
+     - tt
+     - 1
+     - 116
+     - 116

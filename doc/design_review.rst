@@ -184,8 +184,10 @@ netlist unless it names the schematic.
      - own rows gain_spread (code 16, at most 3%), gain_spread_low (code 4,
        5%) and gain_spread_high (code 28, 5%), 20 samples at tt. On the
        schematic (commit d532738): 3.09%, 5.91% and 4.43%; codes 0 and 31
-       gave 6.1% and 5.0%. The first two rows are missed and stand in
-       ``signoff/pending``; the attempts are in ``doc/attempts.rst``.
+       gave 6.1% and 5.0%. On the drawn core in the clean-clone CI run at
+       commit 1c7795f: 3.31%, 7.39% and 4.85%. The rows of codes 16 and 4
+       are missed and stand in ``signoff/pending``; the attempts are in
+       ``doc/attempts.rst``.
    * - FC3
      - Started in power-down at tt, code 16, 6 of 16 mismatch samples had no
        operating point (timestep too small).

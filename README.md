@@ -52,46 +52,80 @@ only connects them.
 ## Results
 
 Every figure below comes from the `signoff run` that `bash .ci/run` made on a
-clean clone at commit c44d80a: the schematic with estimated wire loads, no
-mismatch except in the branch row. The run ended in SIGNOFF OPEN, so nothing
-here is signed off: only a run that ends in SIGNOFF PASS is.
+clean clone with an empty HOME and a bare PATH at commit 1c7795f. The
+divider core `steer_core` is simulated from its extracted layout, capacitance
+only, and every other block from its schematic with estimated wire loads;
+signoff's table still writes "on the schematic" for every row. No mismatch is
+applied except in the rows that give a sample count. The run ended in
+SIGNOFF FAIL for binary_steer, because gain_spread_low missed without a pending row and the pending row of gain_spread_high had nothing left to hold. `signoff/pending` has since been set to this run's figures, which was not run again. The whole of `.ci/run` took 20 minutes, so nothing here is signed off: only a run that ends in SIGNOFF PASS
+is.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| function, wake.error_db (code 16) | at most 0.5 dB | 0.034 | 0.036 | 0.042 |
-| wake_settle, wake.settle_us | at most 10 us | 2.95 | 3.35 | 3.02 |
-| ready_time, wake.ready_us | at most 10 us | 3.77 | 4.49 | 3.37 |
-| ready_order, wake.ready_margin_us | at least 0 us | 1.40 | 1.76 | 1.07 |
-| gain_error, gain.error_db (codes 4 to 28) | at most 0.5 dB (stretch 0.2) | 0.072 | 0.102 | 0.074 |
-| branch_sigma, branch.deviation_pct | at most 1.0% (stretch 0.5%) | 0.76, 100 samples | | |
-| compliance, compliance.shift_pct (codes 16, 31) | at most 1% | 0.14 | 0.11 | 0.30 |
-| phase_margin, loop.pm_deg (codes 0, 16, 31) | at least 50 deg | 90.1 | 89.9 | 90.2 |
-| startup, startup.time_us | at most 10 us | 0.02 | 0.03 | 0.00 |
-| powerdown_current, pd.idd_na (code 31) | at most 300 nA | | | 35 |
-| quiescent_current, iq.idd_ua (code 16) | at most 100 uA | 81.0 | | |
-| ready_order_codes, wake.ready_margin_us (codes 0, 18, 31) | at least 0 us | 1.46 | 1.83 | 1.04 |
-| model_gain, model.gain_diff_db | at most 0.1 dB | not built | | |
+| Row (about) | Limit | Worst | Where | Range over runs | Status |
+|---|---|---|---|---|---|
+| worst output against G x IREF at code 16 after wake-up, whole macro on transistors | at most 0.5 dB | 0.033196 dB | tt | 0.033196 to 0.033196 | met on the schematic |
+| worst output against G x IREF at code 16 after wake-up, whole macro on transistors | at most 0.5 dB | 0.041287 dB | fast | 0.033196 to 0.041287 | met on the schematic |
+| worst output against G = 2^((code-16)/4) over codes 4 to 28, no mismatch | at most 0.5 dB | 0.10434 dB | slow | 0.072656 to 0.10434 | met on the schematic |
+| stretch goal of the gain error row | at most 0.2 dB | 0.10434 dB | slow | 0.072656 to 0.10434 | met on the schematic (stretch) |
+| branch-to-branch IOUT sigma/mean at code 16 | at most 1 % | 0.74784 % | tt, sigma of 100 samples | 0.74784 to 0.74784 | met on the schematic |
+| stretch goal of the branch matching row | at most 0.5 % | 0.74784 % | tt, sigma of 100 samples | 0.74784 to 0.74784 | missed on the schematic (stretch) |
+| IOUT change for output voltages from 0.6 V to VDD-0.8 V | at most 1 % | 0.29777 % | fast code=31 | 0.089698 to 0.29777 | met on the schematic |
+| phase margin of the OTA loop through the divider core | at least 50 deg | 53.995 deg | slow code=16 | 53.995 to 98.352 | met on the schematic |
+| PTAT current within 1% of its final value after VDD ramps up with PD low | at most 10 us | 0.81965 us | slow | 0.44066 to 0.81965 | met on the schematic |
+| every output within 1% of its final value after PD falls, code 16 | at most 10 us | 5.2233 us | slow | 4.7243 to 5.2233 | met on the schematic |
+| READY rises after PD falls, code 16 | at most 10 us | 5.4445 us | slow | 4.6712 to 5.4445 | met on the schematic |
+| READY rise time less the time when every output has stayed within 5%, code 16 | at least 0 us | 2.0413 us | fast | 2.0413 to 2.7323 | met on the schematic |
+| VDD current with PD high, IREF excluded | at most 300 nA | 38.815 nA | fast | 38.815 to 38.815 | met on the schematic |
+| VDD current at code 16, IREF and outputs excluded | at most 100 uA | 87.578 uA | tt | 87.578 to 87.578 | met on the schematic |
+| Verilog-A model against transistors on gain, codes 4 to 28 | at most 0.1 dB |  |  |  | not measured |
+| self-checking Icarus bench around the SystemVerilog pin model: checks that failed | at most 0 checks |  |  |  | not measured |
+| reset test in Icarus: output samples that are unknown or floating from time zero with PD asserted | at most 0 samples |  |  |  | not measured |
+| READY rise time less the time when every output has stayed within 5%, codes 0, 18 and 31 | at least 0 us | 0.43367 us | fast code=0 | 0.43367 to 4.7594 | met on the schematic |
+| largest 100 ns average of any output after PD falls, above its final value, warm and cold wake, code 16 | at most 10 % | 7.118e-06 % | fast | -3.1811e-09 to 7.118e-06 | met on the schematic |
+| largest 100 ns average of any output after PD falls, above its final value, codes 0 and 31 | at most 10 % | 2.5216 % | slow code=0 | -3.8078e-06 to 2.5216 | met on the schematic |
+| every output within 1% of its final value, codes 0 and 31 | at most 10 us | 6.7231 us | fast code=0 | 5.0428 to 6.7231 | met on the schematic |
+| READY rise after PD falls, codes 0 and 31 | at most 10 us | 8.9138 us | slow code=0 | 5.4798 to 8.9138 | met on the schematic |
+| READY rise after PD falls on a short wake run, cold and after a 100 ns PD pulse | at most 10 us | 8.4676 us | tt code=0 sample 5 | 4.6966 to 8.4676 | met on the schematic |
+| READY rise less the time when every output has stayed within 5%, short wake run | at least 0 us | 2.2801 us | tt code=16 sample 7 | 2.2801 to 3.5296 | met on the schematic |
+| every output within 1% of its final value, short wake run | at most 10 us | 7.2382 us | tt code=0 sample 1 | 4.6682 to 7.2382 | met on the schematic |
+| IOUT[0] sigma over mean at code 16 | at most 0.03  | 0.033067 | tt, sigma/mean of 20 samples | 0.033067 to 0.033067 | missed on the schematic |
+| IOUT[0] sigma over mean at code 4 | at most 0.05  | 0.073912 | tt, sigma/mean of 20 samples | 0.073912 to 0.073912 | missed on the schematic |
+| IOUT[0] sigma over mean at code 28 | at most 0.05  | 0.048527 | tt, sigma/mean of 20 samples | 0.048527 to 0.048527 | met on the schematic |
+| highest READY voltage from the start of the VDD ramp until the PTAT current is within 1%, PD low, worst of 1 us, 10 us and 1 ms ramps | at most 0.3 V | 3.6 V | fast | 3 to 3.6 | missed on the schematic |
+| largest npn collector-emitter voltage through warm and cold wake-up, code 16 | at most 1.5 V | 1.0828 V | slow | 0.99165 to 1.0828 | met on the schematic |
+| largest npn collector-emitter voltage through warm and cold wake-up, codes 0, 18 and 31 | at most 1.5 V | 1.0453 V | slow code=18 | 0.90515 to 1.0453 | met on the schematic |
+| largest npn collector-emitter voltage over codes 4 to 28 | at most 1.5 V | 0.91779 V | fast | 0.86246 to 0.91779 | met on the schematic |
+| largest npn collector-emitter voltage over the output sweeps from 0.6 V to VDD-0.8 V, codes 16 and 31 | at most 1.5 V | 0.93546 V | fast code=31 | 0.8262 to 0.93546 | met on the schematic |
+| largest npn collector-emitter voltage through the 1 us, 10 us and 1 ms supply ramps | at most 1.5 V | 0.93163 V | slow | 0.89699 to 0.93163 | met on the schematic |
+| worst output against G = 2^((code-16)/4) over codes 4 to 28, no mismatch, drawn steer_core extracted and every other block on its schematic | at most 0.5 dB | 0.10434 dB | slow | 0.072656 to 0.10434 | met |
 
-The last but one row is the project's own and holds READY's order at the codes
-that settle from above, through a momentary balance and from below. Where a
-row runs at several codes, the table gives the worst.
+Rows not named in the specification are the project's own. The wake figures
+are the worse of two runs, a warm one that settles, pulses PD for 2 us and
+wakes, and a cold one that starts from the power-down operating point. The
+short wake bench (`settle`) does the same in 30 us, cold and after a 100 ns PD
+pulse, for the mismatch samples. The overshoot figure is the largest 100 ns
+average of any output after PD falls, so the nanosecond feedthrough of the PD
+edge is averaged out. The power-down figure counts the current that the four
+output loads draw from VDD.
 
-Own rows added since that run are not in the table. The startup bench now
-ramps VDD in 1 us, 10 us and 1 ms and holds the worst ramp to the startup
-row, where the run above had the 10 us ramp alone. Row ready_at_startup holds
-READY at or below 0.3 V from the start of each ramp until the PTAT current has
-settled. Rows npn_vce_wake, npn_vce_wake_codes, npn_vce_gain,
-npn_vce_compliance and npn_vce_startup hold every npn13G2 at or below 1.5 V
-collector-emitter, and each of those benches prints the smallest VCE of the
-active devices beside it (vce_min_v). Run alone with `signoff sim`, READY
-rises during the 1 ms ramp at tt, slow and fast, so ready_at_startup stands in
-`signoff/pending`.
+In power-down and for about 1 us after the bias starts, the gate lines are
+held on a pre-charge level under the code-0 gate voltage, so every code wakes
+from below. READY waits for a lagging replica to pass 95% of a copy of the
+core tail current at full current, for the OTA inputs to sit inside a window
+of about 23 mV a side, and for a settle timer that runs about three times
+longer below code 8, where no window resolves 5% of the load drop.
 
-The wake figures are the worse of two runs: a warm one that settles, pulses
-PD for 2 us and wakes, and a cold one that starts from the power-down
-operating point. The power-down figure counts the current that the four
-output loads draw from VDD. The largest npn collector-emitter voltage that
-any bench printed is 1.08 V (wake at code 0, slow), inside the model's 1.6 V.
+The untrimmed gain spread (IOUT[0] sigma over mean, 20 fixed-seed samples at
+tt) is 3.31% at code 16, 7.39% at code 4 and 4.85% at code 28 in the run
+above, against 3%, 5% and 5%. An earlier clean-clone run at commit df98e21,
+whose OTA degeneration was one resistor a leg, gave 3.15%, 4.91% and 5.01%,
+so 20 samples leave these figures uncertain by about a sixth. Codes 0 and 31 gave 6.1% and
+5.0% on the schematic at commit d532738. The OTA offset, about 2.9 mV sigma,
+sets most of it at low codes (`doc/attempts.rst`).
+
+Missed rows and parts not yet built stand in `signoff/pending`, which CI
+prints: the gain spread at codes 4 and 16, READY during a 1 ms supply ramp,
+the branch stretch row, the Verilog-A model, the SystemVerilog pin model and
+the faults that wait for them.
 
 ![Output current and worst gain error against code](doc/plots/gain.png)
 
@@ -99,33 +133,25 @@ any bench printed is 1.08 V (wake at code 0, slow), inside the model's 1.6 V.
 
 The plots are drawn by `tools/plots.py` from the same run's folders.
 
-The wake-up overshoots. When the cascode gate line comes up, the tail and
-sink drains rise from VSS and couple into the pre-charged gate lines, which
-lift by about 40 mV (a cold wake at tt with the gate lines saved, outside
-CI). The outputs then peak near 1.85 times their final value (9.2 uA at code
-16, tt, in the plot) about 1.2 us after PD falls, before READY. At code 0 the
-outputs settle within 1% in 6.0 to 9.5 us, and READY rises 9.0 to 10.0 us
-after PD falls (tt, slow and fast, same run), so the replica test takes most
-of the time there.
-
-The branch stretch row is missed, and the model and three of the four planted
-faults are not built yet. They stand in `signoff/pending`, which CI prints.
+`make crossings`, outside CI, runs each block's shortest bench at ss, 3.0 V,
+100 C, ff, 3.0 V, 100 C, ff, 3.6 V, 0 C, and tt with resistors and capacitors
+at wcs against HBT at bcs and the reverse (`runs/crossings.txt`, commit
+4a842d7). Every bench met its rows there except the startup bench, where
+READY rises during the 1 ms ramp as at the corners and the ff, 3.6 V, 0 C run
+stopped with timestep too small.
 
 ## Layout
 
 The divider core `steer_core` is drawn by `layout/steer_core.py`
 (`make layout`, see `doc/layout.rst`), and every row of
 `signoff/binary_steer.toml` now runs on its extracted netlist. Its own
-configuration `signoff/steer_core.toml` ended in SIGNOFF PASS at commit
-e09982d: zero DRC violations, an LVS match, and core_gain_error of
-0.077, 0.106 and 0.081 dB at tt, slow and fast (limit 0.5 dB). `make rules`
-on the same layout measured the worst N+ point 13.200 um from a substrate tie
-(LU.b, limit 20 um) and a worst wide-line spacing margin of +0.310 um (0.530 um
-beside a Metal1 line wider than 0.3 um, limit 0.22 um). A whole run of
-`signoff/binary_steer.toml` on the same layout (commit 62642b3) missed,
-besides the pending rows, only the project's own ready_order_codes row at fast
-and code 0 (-1.955 us). The schematic of commit 04b0dbf, before the layout,
-misses that point by the same amount (-1.954 us).
+configuration `signoff/steer_core.toml` ended in SIGNOFF PASS in the same
+clean-clone run: zero DRC violations, an LVS match, and core_gain_error as in
+the table above, and its planted layout fault (a unit of pair A drawn on the
+wrong side) is caught by LVS. `make rules` on the same layout measured the
+worst N+ point 13.200 um from a substrate tie (LU.b, limit 20 um) and a worst
+wide-line spacing margin of +0.310 um (0.530 um beside a Metal1 line wider
+than 0.3 um, limit 0.22 um).
 
 ![steer_core layout](doc/plots/steer_core.png)
 
