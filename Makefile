@@ -28,9 +28,9 @@ rules: layout
 layout-plot: layout
 	$(PYTHON_EXE) tools/layout_plot.py $(LAYOUT) doc/plots/steer_core.png
 
-test: pytest layout
+test: pytest
 	@status=0; \
-	$(PYTHON_EXE) tools/rules.py $(LAYOUT) || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	  $(PYTHON) tools/bench_times.py $$(basename $$config .toml) || status=1; \

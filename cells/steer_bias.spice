@@ -28,7 +28,8 @@ xfollower VSS ref vcc vcc sg13_hv_pmos w=1u l=4u
 
 * gate line hold
 * a copy of the ptat current charges the timer from the moment the bias
-* starts, so hold falls about 1.4 us after bias-good, once vcn has settled
+* starts, so hold falls 0.65 to 1.05 us after bias-good, with vcn within
+* about 10% of final
 xhold_source hold_timer bias_p VDD VDD sg13_hv_pmos w=4u l=4u
 xhold_cap hold_timer VSS cap_cmim w=20u l=20u
 xhold_reset hold_timer pd VSS VSS sg13_hv_nmos w=1u l=0.45u

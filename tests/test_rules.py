@@ -87,6 +87,48 @@ def test_uncontacted_p_plus_is_no_tie(python):
     assert tie(output)[:2] == ("FAIL", 25.0)
 
 
+# at its space the margin is zero and passes; 10 nm under it fails
+@pytest.mark.parametrize("name, metal, space, verdict, margin", [
+    ("wide_m1_at_space", "Metal1", 0.22, "pass", 0.0),
+    ("wide_m2_at_space", "Metal2", 0.24, "pass", 0.0),
+    ("wide_m3_plate_at_space", "Metal3", 0.6, "pass", 0.0),
+    ("wide_tm2_at_space", "TopMetal2", 5.0, "pass", 0.0),
+    ("wide_m1_under", "Metal1", 0.21, "FAIL", -0.01),
+    ("wide_m1_under_reversed", "Metal1", 0.21, "FAIL", -0.01),
+    ("wide_m2_under", "Metal2", 0.23, "FAIL", -0.01),
+    ("wide_m2_under_reversed", "Metal2", 0.23, "FAIL", -0.01),
+    ("wide_m3_plate_under", "Metal3", 0.59, "FAIL", -0.01),
+    ("wide_tm2_under", "TopMetal2", 4.99, "FAIL", -0.01),
+])
+def test_wide_line_against_its_space(python, name, metal, space, verdict, margin):
+    status, output = run(python, CASES / f"{name}.gds")
+    assert status == (0 if verdict == "pass" else 1), output
+    assert wide(output)[:4] == (verdict, margin, space, metal)
+
+
+@pytest.mark.parametrize("name, place", [("tie_near_far", 16.0), ("tie_far_near", -15.0)])
+def test_tie_worst_island_in_either_order(python, name, place):
+    status, output = run(python, CASES / f"{name}.gds")
+    assert status == 0, output
+    verdict, distance, (x, _) = tie(output)
+    assert distance == 15.0
+    assert abs(x - place) < 0.01
+
+
+def test_tie_ring_measured_from_its_inside(python):
+    status, output = run(python, CASES / "tie_ring.gds")
+    assert status == 0, output
+    verdict, distance, place = tie(output)
+    assert distance == 11.0
+    assert place == (0.0, 0.0)
+
+
+def test_uncontacted_p_plus_is_no_tie(python):
+    status, output = run(python, CASES / "tie_uncontacted.gds")
+    assert status == 1, output
+    assert tie(output)[:2] == ("FAIL", 25.0)
+
+
 @pytest.mark.parametrize("name, metal, space", [
     ("wide_m1_at_space", "Metal1", 0.22),
     ("wide_m2_at_space", "Metal2", 0.24),
