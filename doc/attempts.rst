@@ -103,3 +103,23 @@ degeneration was one resistor a leg, gave 3.15%, 4.91% and 5.01%. The rows of
 codes 16 and 4 stay in ``signoff/pending`` with the later figures. The next attempt is
 a lower OTA offset at low codes, which needs the folding node held up while
 the loop is open.
+
+READY during a slow supply ramp
+-------------------------------
+
+Row ready_at_startup, READY at most 0.3 V from the start of each supply ramp
+until the PTAT current is within 1% of final.
+
+1. First run of the row (startup bench on the schematic at commit dec85d5,
+   and the clean-clone CI runs at commits df98e21 and 1c7795f on the drawn
+   core): on the 1 ms ramp READY reaches VDD at every corner. Dev runs of
+   the 1 ms ramp outside CI on the cells of commit 66f9ac8 put the first pass
+   of 0.3 V at a VDD of 1.26, 1.52 and 1.04 V (tt, slow, fast).
+2. A bias-good sense branch that needs more headroom than any mirror output
+   (1.2 V of rhigh into a 0.9 copy), with bias-good joined to the latch's
+   reset (dev runs outside CI on the cells of commit 66f9ac8 with that change): the 1 ms ramp stopped
+   with timestep too small at tt and fast, and READY still passed 0.3 V at
+   1.09 V (tt) and 1.38 V (slow). Not taken.
+
+The row stays in ``signoff/pending``. The next attempt is a supply-level
+power-on reset that holds the latch clear up to about 2.2 V.

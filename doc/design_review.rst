@@ -167,13 +167,16 @@ netlist unless it names the schematic.
        input-referred sigma fell from 5.15 to 2.87 mV (16 samples of the OTA
        alone at tt) with an 80 kOhm degeneration and a larger compensation
        cap. The window comparators' pairs grew eightfold, and the window was
-       widened to 4 fingers against 2 (about 23 mV at 27 C), which holds
-       4.5 sigma of the settled offset. Below code 8 the settle timer runs
+       widened to 4 fingers against 2 (about 23 mV at 27 C), several times
+       the settled offset's sigma. Below code 8 the settle timer runs
        about three times longer, so READY order there rests on time.
      - own rows ready_time_mismatch, ready_order_mismatch and
        wake_settle_mismatch, 20 samples at tt, codes 0 and 16, cold and warm.
        On the schematic (commit d532738) every sample held: READY 4.65 to
-       6.92 us, order margin at least 2.21 us, settling at most 5.50 us.
+       6.92 us, order margin at least 2.21 us, settling at most 5.50 us. On
+       the drawn core in the clean-clone CI run at commit 1c7795f every
+       sample held as well: READY 4.70 to 8.47 us, order margin at least
+       2.28 us, settling at most 7.24 us.
    * - FC2
      - IOUT[0] sigma 4.5% at code 16 and 23% at code 0, fast. By hand 12.7%,
        6.0% and 7.9% at codes 4, 16 and 28.
@@ -212,20 +215,21 @@ netlist unless it names the schematic.
        and uses only pin current. The hold is a timer charged by a PTAT
        current copy, so the lines are released after the cascode line has
        come up and every code approaches from below.
-     - own row wake_overshoot at codes 0, 16 and 31, every corner, on the
-       largest 100 ns average of any output after PD falls (the nanosecond
-       feedthrough of the PD edge is averaged out). At code 0, fast, the
-       extracted core gave 0.28% (``signoff sim`` at commit 520aa0f).
+     - own rows wake_overshoot (code 16) and wake_overshoot_codes (codes 0
+       and 31), every corner, on the largest 100 ns average of any output
+       after PD falls (the nanosecond feedthrough of the PD edge is averaged
+       out). In the clean-clone CI run at commit 1c7795f the worst was 2.52%,
+       at code 0, slow.
    * - FC5
      - Code 0 settled in 6.0 to 9.5 us and READY rose 9.0 to 10.25 us after
        PD fell.
      - serious
-     - The OTA's degeneration is shorted at codes 0 and 1, where the loop
-       gain is about ten times lower than at code 16, and the wake-up starts
-       from just below the final gate voltage.
+     - Half of the OTA's degeneration is shorted at codes 0 and 1, where the
+       loop gain is about ten times lower than at code 16, and the wake-up
+       starts from just below the final gate voltage.
      - own rows wake_settle_codes and ready_time_codes at codes 0 and 31,
-       every corner. At code 0, fast, the extracted core settled in 3.98 us
-       and READY rose at 5.44 us (same run as FC4).
+       every corner. In the same CI run the outputs settled within 6.72 us
+       (code 0, fast) and READY rose within 8.91 us (code 0, slow).
    * - FC6
      - ready_ramp_v and vce_max_v cover DR3 and DR4, but no row holds them,
        and ready_ramp_v only looks below 80% of VDD.
@@ -256,8 +260,8 @@ netlist unless it names the schematic.
        code 16, fast, and the load-drop threshold passes at only 3.3 sigma at
        code 0, fast.
      - serious
-     - Taken in part. The OTA and window comparators together reach about
-       3.5 mV sigma, not 1.3 mV (three OTA attempts in ``doc/attempts.rst``),
+     - Taken in part. The OTA (measured, 2.87 mV) and window comparators (by
+       hand) together reach about 3.5 mV sigma, not 1.3 mV (three OTA attempts in ``doc/attempts.rst``),
        so the window accepts 4.5 sigma but cannot reject a 5% error at code
        16. Every code now approaches from below, the replica lags the
        outputs, and the settle timer waits about 1.5 us (about 4.5 us below
@@ -318,8 +322,8 @@ repairs that followed.
      - serious
      - The settle timer runs about three times longer below code 8 (the
        timer's third resistor is bypassed when CODE[4] or CODE[3] is high).
-     - ready_order_codes at code 0 (+2.06 us at fast on the extracted core),
-       ready_order_mismatch at code 0
+     - ready_order_codes at code 0 (+0.43 us at fast in the CI run at commit
+       1c7795f), ready_order_mismatch at code 0
    * - V2
      - A die 46% low at code 0, fast (seed 5 of the reviewer's run) had its
        lines only 9 to 13 mV under the final gate voltage after the lift,
@@ -329,7 +333,8 @@ repairs that followed.
        n VT ln 2, and the line lift was measured again. A die that far off
        is about 2.8 sigma at code 0 by hand.
      - wake_overshoot at every corner without mismatch; the settle bench's
-       overshoot figure over 20 samples (at most 2.04% at code 0, tt)
+       overshoot figure over 20 samples (at most 1.75% in the CI run at
+       commit 1c7795f)
    * - V3
      - The proposed OTA budget reached 1.16 mV at fast against 0.9 mV, and the
        degeneration legs' own mismatch was left out.
