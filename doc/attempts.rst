@@ -113,11 +113,11 @@ until the PTAT current is within 1% of final.
 1. First run of the row (startup bench on the schematic at commit dec85d5,
    and the clean-clone CI runs at commits df98e21 and 1c7795f on the drawn
    core): on the 1 ms ramp READY reaches VDD at every corner. Dev runs of
-   the 1 ms ramp outside CI on the cells of commit 66f9ac8 put the first pass
+   the 1 ms ramp outside CI on the cells of commit 3a10f6d put the first pass
    of 0.3 V at a VDD of 1.26, 1.52 and 1.04 V (tt, slow, fast).
 2. A bias-good sense branch that needs more headroom than any mirror output
    (1.2 V of rhigh into a 0.9 copy), with bias-good joined to the latch's
-   reset (dev runs outside CI on the cells of commit 66f9ac8 with that change): the 1 ms ramp stopped
+   reset (dev runs outside CI on the cells of commit 3a10f6d with that change): the 1 ms ramp stopped
    with timestep too small at tt and fast, and READY still passed 0.3 V at
    1.09 V (tt) and 1.38 V (slow). Not taken.
 
