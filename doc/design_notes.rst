@@ -124,7 +124,8 @@ No power-down operating point under mismatch
    cleared the third. Fix: pmos clamps to VDD on the mirror sources and nmos
    clamps on the PTAT collectors, gated by power-down, and the pd inputs
    taken out of the rok and iok gates. 16 of 16 samples at tt and 6 each at
-   slow and fast then converged.
+   slow and fast then converged (dev runs outside CI on the cells of commit
+   6aef5bd).
 
 Gate lines lift during the wake-up hold
    Wake at code 0, tt and fast, with the gate lines held on the new
@@ -132,8 +133,10 @@ Gate lines lift during the wake-up hold
    lines were held, because the sink drains rise with the cascode line and
    couple about 45 mV into the lines, and the 4-unit pre-charge diode at
    0.1 uA could not hold them. Fix: 0.9 pF on the pre-charge node and twice
-   the rhigh, then 8 diode units. The largest 100 ns average then stays
-   within 0.3% of final at codes 0, 16 and 31 at the three corners.
+   the rhigh. The largest 100 ns average then stayed within 0.3% of final at
+   codes 0, 16 and 31 at the three corners (dev runs outside CI on the cells
+   of commit c03d07f, schematic core). The diode later grew to 8 units for
+   dies whose gain runs low (design review V2).
 
 OTA folding node collapses at wake-up
    Wake at code 16, tt, with the folding current cut below the OTA tail
@@ -149,11 +152,13 @@ Timestep too small on the 1 ms supply ramp
    stopped at about 1.2 V of VDD, as the PTAT cell started. The new hold
    inverters, the replica compare's cascode bias nodes and the pre-charge
    switch node had no capacitance. Fix: 5 fF wire loads on each. The ramp
-   then ran at the three corners.
+   then ran at the three corners (dev runs outside CI on the cells of commit
+   3a10f6d).
 
 READY rises on a slow supply ramp
-   Start-up bench, 1 ms ramp, PD low: READY rose at a VDD of 1.04 to
-   1.52 V over the three corners, while the PTAT current was still below
+   Start-up bench, 1 ms ramp, PD low (dev runs outside CI on the cells of
+   commit 3a10f6d): READY rose at a VDD of 1.04 to 1.52 V over the three
+   corners, while the PTAT current was still below
    a fifth of its final value. At that supply every detector condition
    holds at scaled-down currents and the settle timer sets the latch.
    A sense branch for bias-good that needs more headroom than any mirror
@@ -181,9 +186,10 @@ Code 0 overshoots on the extracted core
    With the whole degeneration shorted at codes 0 and 1 the OTA climbed from
    the pre-charge level so fast that the output line, which lags the tail
    gate through the rppd line, overran. Fix: only half of the degeneration
-   is shorted. A dev run with the extracted core then gave 1.0 to 2.6% at
-   slow, and code 0 at fast still settled in 6.4 us with READY 0.6 us after
-   the outputs were within 5%.
+   is shorted. A dev run outside CI with the extracted core and the cells
+   of commit e836db3 then gave 1.0 to 2.6% at slow, and code 0 at fast still
+   settled in 6.4 us with READY 0.6 us after the outputs were within 5%; the
+   clean-clone CI run at commit 1c7795f gave 2.52% at slow.
 
 Operating points of the extracted core
    Settle bench, tt, code 0, sample 19 of the same CI run: the power-down
