@@ -182,11 +182,18 @@ signoff/binary_steer.toml`` on the same layout (commit 62642b3) met every
 built row except ``ready_order_codes`` at fast and code 0 (-1.955 us). The
 schematic of commit 04b0dbf, before the layout, misses that point by the same
 amount (-1.954 us).
+The repairs of the first-cut review that followed (the hold, the replica
+compare at full current and the OTA boost) mend that point: in the
+clean-clone CI run at commit 1c7795f ready_order_codes was at least 0.43 us
+at every corner, and steer_core ended in SIGNOFF PASS with core_gain_error
+of 0.073 to 0.104 dB over the corners.
 
 The extracted netlist gives each rhigh body a node of its own, which carries
 about 4.7 fF to the substrate and is not joined to either end (``Rfloat`` in
 ``build/extracted/steer_core.spice``). That capacitance is missing from the
-load nets in simulation.
+load nets in simulation, and the nodes have no DC path, which left one
+mismatch sample's operating point to fail; the bench fixture now ties every
+node to ground through 1 TOhm (design notes).
 
 The kit's own LU.b in the main deck only asks that each N+ area touch the
 20 um reach of a tie. ``tools/rules.py`` measures the farthest point of every
