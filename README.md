@@ -52,13 +52,16 @@ only connects them.
 ## Results
 
 Every figure below comes from the `signoff run` that `bash .ci/run` made on a
-clean clone with an empty HOME and a bare PATH at commit 1c7795f. The
-divider core `steer_core` is simulated from its extracted layout, capacitance
-only, and every other block from its schematic with estimated wire loads;
-signoff's table still writes "on the schematic" for every row. No mismatch is
-applied except in the rows that give a sample count. The run ended in
-SIGNOFF FAIL for binary_steer, because gain_spread_low missed without a pending row and the pending row of gain_spread_high had nothing left to hold. `signoff/pending` has since been set to this run's figures, which was not run again. The whole of `.ci/run` took 20 minutes, so nothing here is signed off: only a run that ends in SIGNOFF PASS
-is.
+clean clone with an empty HOME and a bare PATH (the distribution's python3)
+at commit de61d55. The divider core `steer_core` is simulated from its
+extracted layout, capacitance only, and every other block from its schematic
+with estimated wire loads; signoff's table still writes "on the schematic"
+for every row. No mismatch is applied except in the rows that give a sample
+count. The run ended in SIGNOFF OPEN for binary_steer (every failure stands in
+`signoff/pending`) and SIGNOFF PASS for steer_core, and the whole of
+`.ci/run` took 16 min 43 s. Nothing in binary_steer is signed off: only a run
+that ends in SIGNOFF PASS is. The earlier clean-clone run at commit 1c7795f,
+whose circuits and benches were the same, gave the same figures.
 
 | Row (about) | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
@@ -131,7 +134,8 @@ the faults that wait for them.
 
 ![Cold wake-up at code 16](doc/plots/wake.png)
 
-The plots are drawn by `tools/plots.py` from the same run's folders.
+The plots are drawn by `tools/plots.py` from the folders of the run at commit
+1c7795f.
 
 `make crossings`, outside CI, runs each block's shortest bench at ss, 3.0 V,
 100 C, ff, 3.0 V, 100 C, ff, 3.6 V, 0 C, and tt with resistors and capacitors
