@@ -14,20 +14,12 @@ xdiode1 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xdiode2 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xdiode3 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xdiode4 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
-xdiode5 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
-xdiode6 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
-xdiode7 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
-xdiode8 diode_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 
 * copy into the pair A tail
 xcopy1 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy2 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy3 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy4 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
-xcopy5 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
-xcopy6 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
-xcopy7 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
-xcopy8 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy_cascode taila vcn copy_drain VSS sg13_hv_nmos w=80u l=1u ng=8
 
 * gate line pre-charge
