@@ -97,12 +97,41 @@ Rows gain_spread (code 16, at most 3%) and gain_spread_low (code 4, at most
    drop, and the rest is the output sink against the tail in weak
    inversion.
 
+2. Every pmos unit on the folding bias (the folding sources, their diode and
+   the nmos cascode's source) on its own 0.5u x 1000u rppd leg of about
+   270 mV, with the same leg under the pmos cascode's diode. The mirror and
+   the nmos cascode's diode on 0.5u x 250u legs of about 36 mV, which is all
+   that the OTA output's 0.32 V at code 0, fast, leaves. A 1u x 150u rppd in
+   series with the compensation cap, for a zero near 1.7 MHz. The cells are
+   those of commit 5bead96. Dev runs outside CI on the schematic took the
+   OTA alone from 2.67 mV (cells of commit 35b02b0) to 1.25 mV sigma, 40
+   samples each. ``signoff sim
+   signoff/binary_steer.toml spread --samples 20`` at commit 5bead96 on the
+   extracted core gave 3.11% at code 16, 4.16% at code 4 and 5.08% at code
+   28. On the same cells and core, the loop bench gave 59.6 degrees at code
+   16, slow, the iq bench 87.6 uA at tt and the pd bench 38.9 nA at fast.
+   Dev runs of codes 4 and 16 over 21 samples on these cells place the rest
+   of code 16 outside the OTA: 3.17% as built, 2.88% with the OTA's
+   mismatch turned off and 2.47% with that of steer_input and steer_fanout
+   turned off. Not taken, because code 16 is still missed, code 28 read
+   5.08% against the 5% of gain_spread_high in the same run, and the wake and mismatch benches were not
+   run on these cells.
+
+3. On top of attempt 2, the IREF diode and its copy into pair A's tail in
+   eight units each instead of four, at commit c438c83. Dev runs outside CI
+   on the schematic over 21 samples gave 3.10% at code 16, 4.70% at code 4
+   and 4.04% at code 28, against 3.17% and 4.17% for attempt 2 in the same
+   kind of run. Not taken, because it does not move code 16 beyond the
+   sample noise.
+
 The clean-clone CI run on the drawn core at commit 1c7795f gave 3.31% at code
 16, 7.39% at code 4 and 4.85% at code 28; the run at df98e21, whose OTA
 degeneration was one resistor a leg, gave 3.15%, 4.91% and 5.01%. The rows of
-codes 16 and 4 stay in ``signoff/pending`` with the later figures. The next attempt is
-a lower OTA offset at low codes, which needs the folding node held up while
-the loop is open.
+codes 16 and 4 stay in ``signoff/pending`` with the later figures. Attempt 2
+meets code 4 and should be taken once the wake and mismatch benches pass on
+it. Code 16 then rests on the core's npns and loads and on the two unit
+mirrors (IREF to pair A's tail, and pair B's tail to the sinks), whose larger
+units slowed the wake in the branch attempts above.
 
 READY during a slow supply ramp
 -------------------------------
