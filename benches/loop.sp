@@ -15,7 +15,7 @@ xcode code4 code3 code2 code1 code0 bench_code code={code} supply={vdd}
 
 * the leaves as in binary_steer, with a Tian probe between the OTA output and the tail gate line
 xctrl vdd 0 pd_pin code4 code3 code2 code1 code0 bg iok wok rok
-+ pd_buf pdb_buf c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost ready steer_ctrl
++ pd_buf pdb_buf c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost ready t0 steer_ctrl
 xptat vdd 0 pd_buf pdb_buf bg t0 isnk ref ibias iota irdy steer_ptat
 xladder vdd 0 isnk
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15

@@ -5,7 +5,7 @@
 
 * control logic and READY latch
 xctrl VDD VSS PD CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] bg iok wok rok
-+ pd_buf pdb_buf c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY steer_ctrl
++ pd_buf pdb_buf c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY t0 steer_ctrl
 
 * ptat reference and its current outputs
 xptat VDD VSS pd_buf pdb_buf bg t0 isnk ref ibias iota irdy steer_ptat

@@ -1,5 +1,5 @@
 .subckt steer_ctrl VDD VSS PD_PIN CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] bg iok wok rok
-+ pd pdb c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY
++ pd pdb c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY t0
 
 * power-down buffer
 * the input port is not called PD because ngspice folds case and would merge
@@ -66,17 +66,32 @@ xcb2_wire cb2 VSS cparasitic c=60f
 xcb1_wire cb1 VSS cparasitic c=60f
 xcb0_wire cb0 VSS cparasitic c=60f
 
+* supply headroom
+* On a slow supply ramp every flag holds at scaled-down currents, so the
+* latch could set before the ptat current is up. The sensor conducts only
+* once VDD stands a pmos threshold above the ladder top, which the ladder's
+* own mirror output needs to leave its triode region.
+xheadroom_sense headroom t0 VDD VDD sg13_hv_pmos w=1u l=4u
+xheadroom_sink1 headroom pdb headroom_mid VSS sg13_hv_nmos w=0.3u l=100u
+xheadroom_sink2 headroom_mid pdb VSS VSS sg13_hv_nmos w=0.3u l=100u
+xhok_bar_n hok_bar headroom VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xhok_bar_p hok_bar headroom VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+xhok_n hok hok_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xhok_p hok hok_bar VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+
 * all flags and pdb
 xgood_p1 good_n bg VDD VDD sg13_hv_pmos w=1u l=0.4u
 xgood_p2 good_n iok VDD VDD sg13_hv_pmos w=1u l=0.4u
 xgood_p3 good_n wok VDD VDD sg13_hv_pmos w=1u l=0.4u
 xgood_p4 good_n rok VDD VDD sg13_hv_pmos w=1u l=0.4u
 xgood_p5 good_n pdb VDD VDD sg13_hv_pmos w=1u l=0.4u
+xgood_p6 good_n hok VDD VDD sg13_hv_pmos w=1u l=0.4u
 xgood_n1 good_n bg good_s1 VSS sg13_hv_nmos w=2u l=0.45u
 xgood_n2 good_s1 iok good_s2 VSS sg13_hv_nmos w=2u l=0.45u
 xgood_n3 good_s2 wok good_s3 VSS sg13_hv_nmos w=2u l=0.45u
 xgood_n4 good_s3 rok good_s4 VSS sg13_hv_nmos w=2u l=0.45u
-xgood_n5 good_s4 pdb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xgood_n5 good_s4 pdb good_s5 VSS sg13_hv_nmos w=2u l=0.45u
+xgood_n6 good_s5 hok VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * settle timer
 * about 1.5 us to half supply. The resistor is rppd because rhigh moves by a
@@ -159,5 +174,10 @@ xgood_s1_wire good_s1 VSS cparasitic c=5f
 xgood_s2_wire good_s2 VSS cparasitic c=5f
 xgood_s3_wire good_s3 VSS cparasitic c=5f
 xgood_s4_wire good_s4 VSS cparasitic c=5f
+xgood_s5_wire good_s5 VSS cparasitic c=5f
+xheadroom_wire headroom VSS cparasitic c=5f
+xheadroom_mid_wire headroom_mid VSS cparasitic c=5f
+xhok_bar_wire hok_bar VSS cparasitic c=5f
+xhok_wire hok VSS cparasitic c=5f
 
 .ends steer_ctrl

@@ -214,9 +214,11 @@ def startup_ramp(folder, ramp):
     check_running(table["ladder"][-1], where)
     settle = settle_time(time, table["ladder"], ramp_end, 0.01)
 
-    # READY must stay low from the first volt of the ramp until the PTAT
-    # current has settled: a latch that powers up set shows here (design review DR3)
-    early = time <= ramp_end + settle
+    # READY must stay low from the start of the ramp until the PTAT current
+    # enters its 1% band for good, which on a slow ramp is well before the
+    # ramp ends: a latch that powers up set shows here (design review DR3)
+    alive = settle_time(time, table["ladder"], 0.0, 0.01, hold=0.1 * (time[-1] - ramp_end))
+    early = time <= alive
     return {
         "time_us": settle * 1e6,
         "ready_ramp_v": float(table["ready"][early].max()),

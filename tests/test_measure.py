@@ -387,6 +387,26 @@ def test_ready_until_the_ptat_settles_is_counted(tmp_path):
     assert measure("startup", tmp_path)["ready_ramp_v"] == pytest.approx(0.4, abs=1e-9)
 
 
+def ladder_up_mid_ramp(folder):
+    """The 1 ms ramp's ladder at its final value from halfway up the ramp on."""
+    copy_case("startup_ramps", folder)
+    path = folder / "startup_1m.dat"
+    edit_column(path, "ladder", 0.142, lambda time: time >= 0.5e-3)
+    return path
+
+
+def test_ready_after_the_ptat_settles_mid_ramp_is_not_counted(tmp_path):
+    path = ladder_up_mid_ramp(tmp_path)
+    edit_column(path, "ready", 3.3, lambda time: time >= 0.8e-3)
+    assert measure("startup", tmp_path)["ramp_1ms_ready_ramp_v"] == 0.0
+
+
+def test_ready_before_the_ptat_settles_mid_ramp_is_counted(tmp_path):
+    path = ladder_up_mid_ramp(tmp_path)
+    edit_column(path, "ready", 0.4, lambda time: 0.2e-3 <= time <= 0.45e-3)
+    assert measure("startup", tmp_path)["ramp_1ms_ready_ramp_v"] == pytest.approx(0.4, abs=1e-9)
+
+
 def test_startup_vce_above_limit_fails_its_row():
     figure = measure("startup", CASES / "startup_vce_high")["vce_max_v"]
     assert figure == pytest.approx(1.6, abs=1e-9)
