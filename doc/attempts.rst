@@ -121,5 +121,35 @@ until the PTAT current is within 1% of final.
    with timestep too small at tt and fast, and READY still passed 0.3 V at
    1.09 V (tt) and 1.38 V (slow). Not taken.
 
-The row stays in ``signoff/pending``. The next attempt is a supply-level
-power-on reset that holds the latch clear up to about 2.2 V.
+3. A headroom sensor in the control block (commit 7861714). A 1u by 4u pmos
+   with its gate on the ladder top (t0) conducts only once VDD stands about a
+   pmos threshold above it, which is more than the ladder's own mirror output
+   needs to leave its triode region. Against a long nmos sink it gives the flag
+   hok, one more input of the AND that starts the settle timer. Dev runs of
+   the 1 ms ramp on the schematic at that commit put the ladder in its 1% band
+   and the first pass of 0.3 V by READY at these supply voltages:
+
+   ====== ================ ================
+   corner ladder in band   READY past 0.3 V
+   ====== ================ ================
+   tt     2.00 V (606 us)  2.43 V (736 us)
+   slow   2.06 V (686 us)  2.58 V (860 us)
+   fast   1.93 V (536 us)  2.10 V (583 us)
+   ====== ================ ================
+
+   A 0.5u by 8u sensor released at 2.91 V at slow, too near the 3.0 V
+   supply, and a 4u by 2u one at 1.88 V at fast, before the ladder had
+   settled.
+
+With this attempt the figure's window was found to be wrong. It ran to the
+end of the ramp plus the ladder's settling after it, so on the 1 ms ramp it
+read READY up to the full supply even where the ladder had been in its band
+for hundreds of microseconds. The row is READY from the start of the ramp
+until the PTAT current is within 1%, so the window now ends where the ladder
+enters its 1% band for good, counted from the start of the ramp. On the 1 us
+and 10 us ramps the ladder settles after the ramp ends and the window is the
+same as before. Two test cases hold the new edge, one with READY rising
+before the ladder settles halfway up the 1 ms ramp, which is counted, and one
+after, which is not. ``signoff sim signoff/binary_steer.toml startup`` at
+commit 7861714 on the extracted core gave 0.025, 0.027 and 0.032 V (tt, slow,
+fast), so the row is met and has left ``signoff/pending``.

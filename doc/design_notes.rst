@@ -145,7 +145,7 @@ OTA folding node collapses at wake-up
    on one side, the folding node on that side falls out of its cascode's
    range and recovers slowly. Fix: the folding current stays above the tail
    current (the first cut's sizes), and the offset was lowered with the
-   degeneration and compensation instead (``doc/attempts.rst``).
+   degeneration and compensation instead (Attempts at missed limits, OTA offset).
 
 Timestep too small on the 1 ms supply ramp
    Start-up bench, 1 ms ramp at a 0.2 us step, tt and slow: the transient
@@ -165,9 +165,17 @@ READY rises on a slow supply ramp
    output (1.2 V of rhigh into a 0.9 copy), with bias-good joined to the
    latch's reset, was tried on the schematic outside CI: the 1 ms ramp then
    stopped with timestep too small at tt and fast, and READY still passed
-   0.3 V at 1.09 to 1.38 V. Not taken; the row stands in
-   ``signoff/pending``. A supply-level power-on reset that holds the latch
-   clear up to about 2.2 V is the next attempt.
+   0.3 V at 1.09 to 1.38 V. Not taken.
+   Fix: the ladder top's mirror output is the branch that needs the most
+   headroom, and it is the one the row reads, so a pmos with its gate on
+   t0 senses that headroom directly. It conducts once VDD stands about a
+   pmos threshold above t0 and then beats a long nmos sink, which raises
+   the flag hok. The settle timer starts only with hok, so on the 1 ms ramp
+   READY rises at 2.10 to 2.58 V of VDD, 0.17 to 0.52 V above the supply at
+   which the ladder enters its 1% band (dev runs on the schematic at commit
+   7861714, with the table in Attempts at missed limits). In power-down the sink is
+   off and the sensor holds its drain at VDD, so it draws no current, and on
+   a wake-up from power-down t0 starts low and hok is already true.
 
 Timestep too small on the 1 ms start-up ramp
    Startup bench, 1 ms ramp at a maximum step of 0.5 us: the transient

@@ -190,7 +190,7 @@ netlist unless it names the schematic.
        gave 6.1% and 5.0%. On the drawn core in the clean-clone CI run at
        commit 1c7795f: 3.31%, 7.39% and 4.85%. The rows of codes 16 and 4
        are missed and stand in ``signoff/pending``; the attempts are in
-       ``doc/attempts.rst``.
+       Attempts at missed limits.
    * - FC3
      - Started in power-down at tt, code 16, 6 of 16 mismatch samples had no
        operating point (timestep too small).
@@ -239,9 +239,11 @@ netlist unless it names the schematic.
        npn_vce_wake, npn_vce_wake_codes, npn_vce_gain, npn_vce_compliance and
        npn_vce_startup hold every npn13G2 at or below 1.5 V, with the
        smallest VCE of the active devices printed beside it (vce_min_v).
-     - those rows at every corner. ready_at_startup is missed: on the 1 ms
-       ramp READY rises at about 1.0 to 1.5 V of VDD, and it stands in
-       ``signoff/pending`` (design notes, READY rises on a slow supply ramp)
+     - those rows at every corner. ready_at_startup was missed on the 1 ms
+       ramp until a headroom sensor on the ladder top joined the settle
+       timer's AND. ``signoff sim`` of the startup bench at commit 7861714
+       gave 0.025 to 0.032 V over the three corners (design notes, READY
+       rises on a slow supply ramp)
    * - FC7
      - Start-up was tried with a 10 us ramp only.
      - moderate
@@ -261,7 +263,7 @@ netlist unless it names the schematic.
        code 0, fast.
      - serious
      - Taken in part. The OTA (measured, 2.87 mV) and window comparators (by
-       hand) together reach about 3.5 mV sigma, not 1.3 mV (three OTA attempts in ``doc/attempts.rst``),
+       hand) together reach about 3.5 mV sigma, not 1.3 mV (three OTA attempts in Attempts at missed limits),
        so the window accepts 4.5 sigma but cannot reject a 5% error at code
        16. Every code now approaches from below, the replica lags the
        outputs, and the settle timer waits about 1.5 us (about 4.5 us below
@@ -294,7 +296,7 @@ netlist unless it names the schematic.
      - ``make startup-step`` (``runs/startup_step.txt``, tt, commit dec85d5):
        every figure of the three ramps agreed between 0.2 us and 10 ns, the
        10 ns run taking 997 s against 161 s; CI time in
-       ``doc/bench_times.rst``
+       Bench times
 
 Review of the repairs
 ---------------------
@@ -341,7 +343,7 @@ repairs that followed.
      - moderate
      - The built OTA is measured, not budgeted: 2.87 mV sigma at tt with the
        degeneration included. The window was sized to it (FC9).
-     - OTA offset run, ``doc/attempts.rst``
+     - OTA offset run, Attempts at missed limits
    * - V4
      - The OTA breaks the plan's limit of Gm/I_tail of 3 /V from DR1 (about
        5 /V), so the code-31 slew adds about 1.5 us.

@@ -123,7 +123,7 @@ above, against 3%, 5% and 5%. An earlier clean-clone run at commit df98e21,
 whose OTA degeneration was one resistor a leg, gave 3.15%, 4.91% and 5.01%,
 so 20 samples leave these figures uncertain by about a sixth. Codes 0 and 31 gave 6.1% and
 5.0% on the schematic at commit d532738. The OTA offset, about 2.9 mV sigma,
-sets most of it at low codes (`doc/attempts.rst`).
+sets most of it at low codes ([Attempts at missed limits](doc/attempts.rst)).
 
 Missed rows and parts not yet built stand in `signoff/pending`, which CI
 prints: the gain spread at codes 4 and 16, READY during a 1 ms supply ramp,
@@ -147,7 +147,7 @@ stopped with timestep too small.
 ## Layout
 
 The divider core `steer_core` is drawn by `layout/steer_core.py`
-(`make layout`, see `doc/layout.rst`), and every row of
+(`make layout`, see the [steer_core layout](doc/layout.rst) manual), and every row of
 `signoff/binary_steer.toml` now runs on its extracted netlist. Its own
 configuration `signoff/steer_core.toml` ended in SIGNOFF PASS in the same
 clean-clone run: zero DRC violations, an LVS match, and core_gain_error as in
@@ -203,11 +203,11 @@ After `make test`, `python3 tools/plots.py` redraws the plots in `doc/plots/`
 
 ## Documents
 
-- `doc/design_review.rst`: the design review and its covering runs
-- `doc/design_notes.rst`: design failures met on the way, with cause and fix
-- `doc/layout.rst`: the drawn core, its matching, ties and sign-off figures
-- `doc/attempts.rst`: attempts at limits that were missed, with their figures
-- `doc/bench_times.rst`: each bench's time at each corner in CI
+- [Design review](doc/design_review.rst), with the run or row that covers each finding
+- [Design failures met on the way](doc/design_notes.rst), each with its cause and fix
+- [steer_core layout](doc/layout.rst), the drawn core with its matching, ties and sign-off figures
+- [Attempts at missed limits](doc/attempts.rst), with their figures
+- [Bench times](doc/bench_times.rst), each bench's time at each corner in CI
 - `runs/sweeps.txt`: the longer sweeps of `make sweeps`, outside CI
 - `runs/crossings.txt`: the crossing runs of `make crossings`, outside CI
 - `runs/startup_step.txt`: the step comparison of `make startup-step`, outside CI
