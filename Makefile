@@ -9,7 +9,7 @@ LAYOUT := build/layout/steer_core.gds
 export PDK_ROOT PYTHON_EXE
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending sweeps crossings startup-step cases clean layout rules layout-plot
+.PHONY: sim test pytest signoff pending sweeps crossings spread schematic-run startup-step cases clean layout rules layout-plot
 
 sim:
 	@case "$(CODE)" in \
@@ -58,6 +58,14 @@ sweeps:
 # process crossings
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# outside CI: every row with steer_core on its schematic
+schematic-run:
+	$(PYTHON) tools/schematic_run.py
+
+# outside CI: IOUT[0] spread under mismatch at every code of the spread bench
+spread:
+	$(PYTHON) tools/spread.py
 
 # outside CI: the 1 ms start-up ramp at a 10 ns step against its 0.2 us step
 startup-step:
