@@ -6,7 +6,8 @@
 xbias_n1 iota iota VSS VSS sg13_hv_nmos w=4u l=4u
 xbias_n2 iota iota VSS VSS sg13_hv_nmos w=4u l=4u
 xbias_sink bias_p iota VSS VSS sg13_hv_nmos w=4u l=4u
-xbias_p bias_p bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+xbias_p bias_p bias_p bias_p_leg VDD sg13_hv_pmos w=4u l=4u
+xbias_p_leg bias_p_leg VDD VSS rppd w=0.5u l=1000u
 
 * tail and degeneration
 * The 80 kOhm rhigh legs hold Gm near 1/(Rs + 1/gm), so Gm follows the
@@ -26,20 +27,33 @@ xboost_plus sp boost degen_plus VSS sg13_hv_nmos w=4u l=0.5u
 xboost_minus sn boost degen_minus VSS sg13_hv_nmos w=4u l=0.5u
 
 * folding sources
-xfold_plus1 dp bias_p VDD VDD sg13_hv_pmos w=4u l=4u
-xfold_plus2 dp bias_p VDD VDD sg13_hv_pmos w=4u l=4u
-xfold_minus1 dn bias_p VDD VDD sg13_hv_pmos w=4u l=4u
-xfold_minus2 dn bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+* Every pmos unit on bias_p has its own 0.5u x 1000u rppd leg (about 270 mV
+* at 0.55 uA), so the folding currents are set by rppd rather than by pmos
+* thresholds. dp and dn stay more than 1.3 V above the pair's sources at
+* every code, so the drop costs no headroom.
+xfold_plus1 dp bias_p fold_plus1 VDD sg13_hv_pmos w=4u l=4u
+xfold_plus2 dp bias_p fold_plus2 VDD sg13_hv_pmos w=4u l=4u
+xfold_minus1 dn bias_p fold_minus1 VDD sg13_hv_pmos w=4u l=4u
+xfold_minus2 dn bias_p fold_minus2 VDD sg13_hv_pmos w=4u l=4u
+xfold_leg_plus1 fold_plus1 VDD VSS rppd w=0.5u l=1000u
+xfold_leg_plus2 fold_plus2 VDD VSS rppd w=0.5u l=1000u
+xfold_leg_minus1 fold_minus1 VDD VSS rppd w=0.5u l=1000u
+xfold_leg_minus2 fold_minus2 VDD VSS rppd w=0.5u l=1000u
 
 * pmos cascode bias
-xcascode_p_diode cascode_p_top cascode_p_top VDD VDD sg13_hv_pmos w=8u l=3u
+* the diode's leg repeats the folding legs' drop, which keeps the folding
+* sources' vds
+xcascode_p_diode cascode_p_top cascode_p_top cascode_p_leg VDD sg13_hv_pmos w=8u l=3u
+xcascode_p_leg cascode_p_leg VDD VSS rppd w=0.5u l=1000u
 xcascode_p_drop cascode_p_top cascode_p VSS rhigh w=1u l=175u
 xcascode_p_sink cascode_p iota VSS VSS sg13_hv_nmos w=4u l=4u
 
 * nmos cascode bias
-xcascode_n_source cascode_n bias_p VDD VDD sg13_hv_pmos w=4u l=4u
+xcascode_n_source cascode_n bias_p cascode_n_source_leg VDD sg13_hv_pmos w=4u l=4u
+xcascode_n_source_leg cascode_n_source_leg VDD VSS rppd w=0.5u l=1000u
 xcascode_n_drop cascode_n cascode_n_bottom VSS rhigh w=1u l=140u
-xcascode_n_diode cascode_n_bottom cascode_n_bottom VSS VSS sg13_hv_nmos w=24u l=3u
+xcascode_n_diode cascode_n_bottom cascode_n_bottom cascode_n_leg VSS sg13_hv_nmos w=24u l=3u
+xcascode_n_leg cascode_n_leg VSS VSS rppd w=0.5u l=250u
 
 * cascodes
 xcasp_plus mirror cascode_p dp VDD sg13_hv_pmos w=8u l=3u
@@ -48,13 +62,35 @@ xcasn_plus mirror cascode_n mirror_plus VSS sg13_hv_nmos w=24u l=3u
 xcasn_minus vg cascode_n mirror_minus VSS sg13_hv_nmos w=24u l=3u
 
 * mirror load
-xmirror_plus mirror_plus mirror VSS VSS sg13_hv_nmos w=32u l=4u
-xmirror_minus mirror_minus mirror VSS VSS sg13_hv_nmos w=32u l=4u
+* The mirror was the largest offset term. Its 0.5u x 250u legs drop only
+* about 36 mV, because vg reaches 0.32 V at code 0, fast; that already
+* halves its share, and longer legs gained little more. The cascode diode
+* has the same leg.
+xmirror_plus mirror_plus mirror mirror_leg_plus VSS sg13_hv_nmos w=32u l=4u
+xmirror_minus mirror_minus mirror mirror_leg_minus VSS sg13_hv_nmos w=32u l=4u
+xmirror_leg_plus mirror_leg_plus VSS VSS rppd w=0.5u l=250u
+xmirror_leg_minus mirror_leg_minus VSS VSS rppd w=0.5u l=250u
 
 * compensation
-* sized with Rs for a 60 degree margin at code 16, slow
-xcomp vg VSS cap_cmim w=40u l=40u
+* The degenerated mirror and folding sources cost about 8 degrees at code 16,
+* slow. The series rppd puts a zero near 1.7 MHz that wins it back.
+xcomp comp VSS cap_cmim w=40u l=40u
+xcomp_zero vg comp VSS rppd w=1u l=150u
 xwire_vg vg VSS cparasitic c=50f
+
+* leg and zero node wire loads
+* without them one mismatch sample stopped with timestep too small as READY set
+xwire_bias_p_leg bias_p_leg VSS cparasitic c=5f
+xwire_fold_plus1 fold_plus1 VSS cparasitic c=5f
+xwire_fold_plus2 fold_plus2 VSS cparasitic c=5f
+xwire_fold_minus1 fold_minus1 VSS cparasitic c=5f
+xwire_fold_minus2 fold_minus2 VSS cparasitic c=5f
+xwire_cascode_p_leg cascode_p_leg VSS cparasitic c=5f
+xwire_cascode_n_source_leg cascode_n_source_leg VSS cparasitic c=5f
+xwire_cascode_n_leg cascode_n_leg VSS cparasitic c=5f
+xwire_mirror_leg_plus mirror_leg_plus VSS cparasitic c=5f
+xwire_mirror_leg_minus mirror_leg_minus VSS cparasitic c=5f
+xwire_comp comp VSS cparasitic c=5f
 
 * power-down clamps
 xpd_iota iota pd VSS VSS sg13_hv_nmos w=1u l=0.5u
