@@ -33,7 +33,7 @@ xpass_p replica_pass irep VDD VDD sg13_hv_pmos w=0.6u l=2u
 * window comparators
 * The input pairs are 4 fingers against 2, which offsets each trip by
 * n VT ln 2, about 23 mV at 27 C, several times the settled OTA offset
-* (2.9 mV sigma). So wide a window cannot see a 5% tail error at code 16,
+* (about 1.3 mV sigma). So wide a window cannot see a 5% tail error at code 16,
 * and the order there rests on the settle timer as well.
 xupper_plus upper_mirror lb upper_tail VSS sg13_hv_nmos w=24u l=2u ng=4
 xupper_minus upper_out la upper_tail VSS sg13_hv_nmos w=12u l=2u ng=2

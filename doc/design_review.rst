@@ -166,7 +166,8 @@ netlist unless it names the schematic.
        them, and copy and replica grew from 4 to 8 sink units. The OTA's
        input-referred sigma fell from 5.15 to 2.87 mV (16 samples of the OTA
        alone at tt) with an 80 kOhm degeneration and a larger compensation
-       cap. The window comparators' pairs grew eightfold, and the window was
+       cap, and to 1.25 mV (40 samples) once its folding sources and mirror
+       stood on rppd legs for the gain spread. The window comparators' pairs grew eightfold, and the window was
        widened to 4 fingers against 2 (about 23 mV at 27 C), several times
        the settled offset's sigma. Below code 8 the settle timer runs
        about three times longer, so READY order there rests on time.
@@ -262,8 +263,8 @@ netlist unless it names the schematic.
        code 16, fast, and the load-drop threshold passes at only 3.3 sigma at
        code 0, fast.
      - serious
-     - Taken in part. The OTA (measured, 2.87 mV) and window comparators (by
-       hand) together reach about 3.5 mV sigma, not 1.3 mV (three OTA attempts in Attempts at missed limits),
+     - Taken in part. The OTA (measured, 1.25 mV) and window comparators (by
+       hand, about 2 mV) together reach about 2.4 mV sigma, not 1.3 mV (Attempts at missed limits, OTA offset and gain spread),
        so the window accepts 4.5 sigma but cannot reject a 5% error at code
        16. Every code now approaches from below, the replica lags the
        outputs, and the settle timer waits about 1.5 us (about 4.5 us below
@@ -341,8 +342,9 @@ repairs that followed.
      - The proposed OTA budget reached 1.16 mV at fast against 0.9 mV, and the
        degeneration legs' own mismatch was left out.
      - moderate
-     - The built OTA is measured, not budgeted: 2.87 mV sigma at tt with the
-       degeneration included. The window was sized to it (FC9).
+     - The built OTA is measured, not budgeted: 1.25 mV sigma at tt with the
+       degeneration and the rppd legs included. The window was sized to the
+       2.87 mV of the OTA before the legs (FC9).
      - OTA offset run, Attempts at missed limits
    * - V4
      - The OTA breaks the plan's limit of Gm/I_tail of 3 /V from DR1 (about
