@@ -117,7 +117,7 @@ Rows gain_spread (code 16, at most 3%) and gain_spread_low (code 4, at most
    mismatch turned off and 2.47% with that of steer_input and steer_fanout
    turned off. At first not taken, because code 16 was still missed, code
    28 read 5.08% against the 5% of gain_spread_high, and the wake and
-   mismatch benches had not run on these cells. Taken at commit ZZZZ, merged
+   mismatch benches had not run on these cells. Taken at commit 8f27460, merged
    with the headroom sensor of the control block, whose extra devices
    redraw every later device's mismatch. There the spread bench gave 2.81%,
    5.11% and 5.28% at codes 16, 4 and 28, against 3.02%, 7.11% and 5.44%
