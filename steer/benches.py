@@ -254,6 +254,48 @@ def iq(folder):
     return {"idd_ua": supply(folder, "iq", 1e6)}
 
 
+NOISE_CODES = (0, 16, 31)
+
+
+def noise(folder):
+    """Output 0's current noise density at 1 kHz and 100 kHz, and its rms from
+    1 kHz to 1 MHz, at each code the deck ran."""
+    figures = {}
+    for code in NOISE_CODES:
+        events = read_events(folder / f"noise_{code}.events", ["iout0", "ladder"])
+        check_running(events["ladder"], f"noise, code {code}")
+        table = read_table(folder / f"noise_{code}.dat", ["frequency", "density"], stop=1e6, scale="frequency")
+        frequency, density = table["frequency"], table["density"]
+        if frequency[0] > 1e3 or frequency[-1] < 1e6:
+            raise RecordError(f"noise, code {code}: spectrum does not cover 1 kHz to 1 MHz")
+        band = (frequency >= 1e3) & (frequency <= 1e6)
+        power = np.trapezoid(density[band] ** 2, frequency[band])
+        figures[f"code{code}_iout_ua"] = events["iout0"] * 1e6
+        figures[f"code{code}_density_1k_pa"] = float(np.interp(1e3, frequency, density)) * 1e12
+        figures[f"code{code}_density_100k_pa"] = float(np.interp(1e5, frequency, density)) * 1e12
+        figures[f"code{code}_rms_na"] = math.sqrt(power) * 1e9
+    return figures
+
+
+def supply_sweep(folder):
+    """Change of each code's mean output current from 3.0 to 3.6 V of supply,
+    in percent of its value at 3.3 V."""
+    table = read_table(folder / "supply.dat", ["code", "supply", "ladder"] + OUTPUTS, scale="code")
+    check_running(table["ladder"], "supply")
+    figures = {}
+    for code in NOISE_CODES:
+        rows = table["code"] == code
+        levels = {round(float(level), 3): index for index, level in zip(np.nonzero(rows)[0], table["supply"][rows])}
+        if sorted(levels) != [3.0, 3.3, 3.6]:
+            raise RecordError(f"supply, code {code}: expected 3.0, 3.3 and 3.6 V, found {sorted(levels)}")
+        mean = {level: np.mean([table[name][index] for name in OUTPUTS]) for level, index in levels.items()}
+        if min(mean.values()) <= 0:
+            raise RecordError(f"supply, code {code}: output current not positive")
+        figures[f"code{code}_iout_ua"] = mean[3.3] * 1e6
+        figures[f"code{code}_change_pct"] = (mean[3.6] - mean[3.0]) / mean[3.3] * 100
+    return figures
+
+
 BENCHES = {
     "wake": wake,
     "settle": settle,
@@ -265,6 +307,8 @@ BENCHES = {
     "startup": startup,
     "pd": pd,
     "iq": iq,
+    "noise": noise,
+    "supply": supply_sweep,
 }
 
 

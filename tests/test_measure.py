@@ -443,3 +443,60 @@ def test_startup_that_never_settles_fails(tmp_path):
     edit_column(tmp_path / "startup_1u.dat", "ladder", 0.10, lambda time: time > 30.9e-6)
     with pytest.raises(RecordError, match="never settles|settled only"):
         measure("startup", tmp_path)
+
+# datasheet benches: output noise and supply sensitivity
+
+def test_noise_of_a_flat_density():
+    figures = measure("noise", CASES / "noise_flat")
+    assert figures["code16_density_1k_pa"] == pytest.approx(4.0, rel=1e-9)
+    assert figures["code31_density_100k_pa"] == pytest.approx(80.0, rel=1e-9)
+    assert figures["code0_rms_na"] == pytest.approx(1e-3 * math.sqrt(999e3), rel=1e-3)
+
+
+def test_noise_density_twice_as_high_is_seen(tmp_path):
+    copy_case("noise_flat", tmp_path)
+    edit_column(tmp_path / "noise_16.dat", "density", 8e-12, lambda frequency: True)
+    figures = measure("noise", tmp_path)
+    assert figures["code16_density_1k_pa"] == pytest.approx(8.0, rel=1e-9)
+    assert figures["code16_rms_na"] == pytest.approx(2 * 4e-3 * math.sqrt(999e3), rel=1e-3)
+
+
+def test_noise_spectrum_short_of_1_mhz_fails(tmp_path):
+    copy_case("noise_flat", tmp_path)
+    path = tmp_path / "noise_31.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:60]) + "\n")
+    with pytest.raises(RecordError, match="noise_31.dat: truncated"):
+        measure("noise", tmp_path)
+
+
+def test_noise_missing_code_fails(tmp_path):
+    copy_case("noise_flat", tmp_path)
+    (tmp_path / "noise_0.dat").unlink()
+    with pytest.raises(RecordError, match="noise_0.dat: record not found"):
+        measure("noise", tmp_path)
+
+
+@pytest.mark.parametrize("case", ["supply_linear", "supply_reversed"])
+def test_supply_change_in_both_orders(case):
+    figures = measure("supply", CASES / case)
+    assert figures["code0_change_pct"] == pytest.approx(0.004 / 0.312 * 100, rel=1e-6)
+    assert figures["code31_change_pct"] == pytest.approx(1.0 / 66.5 * 100, rel=1e-6)
+    assert figures["code16_iout_ua"] == pytest.approx(4.96, rel=1e-9)
+
+
+def test_supply_missing_level_fails(tmp_path):
+    copy_case("supply_linear", tmp_path)
+    path = tmp_path / "supply.dat"
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("1.600000000e+01 3.600000000e+00")]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(RecordError, match="code 16: expected 3.0, 3.3 and 3.6 V"):
+        measure("supply", tmp_path)
+
+
+def test_supply_garbled_record_fails(tmp_path):
+    copy_case("supply_linear", tmp_path)
+    path = tmp_path / "supply.dat"
+    path.write_text(path.read_text().replace("e-06", "e-O6", 1))
+    with pytest.raises(RecordError, match="not a number"):
+        measure("supply", tmp_path)

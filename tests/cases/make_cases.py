@@ -161,6 +161,29 @@ def startup_folder(name, tau, bump, low, high, ramps=RAMP_END, cut=None, garble=
         (folder / f"startup_{ramp}.events").write_text("\n".join(events) + "\n")
 
 
+# noise: a flat density a code, so the rms from 1 kHz to 1 MHz is density x sqrt(999 kHz)
+NOISE_DENSITY = {0: 1e-12, 16: 4e-12, 31: 80e-12}
+# supply: output current at 3.0, 3.3 and 3.6 V a code
+SUPPLY_CURRENT = {0: (0.310e-6, 0.312e-6, 0.314e-6), 16: (4.95e-6, 4.96e-6, 4.97e-6), 31: (66.0e-6, 66.5e-6, 67.0e-6)}
+
+
+def noise_folder(name, densities):
+    folder = HERE / name
+    frequencies = [100 * 10 ** (index / 20) for index in range(101)]
+    for code, density in densities.items():
+        write(folder / f"noise_{code}.dat", ["frequency", "density"], [[frequency, density] for frequency in frequencies])
+        current = IREF * 2 ** ((code - 16) / 4)
+        (folder / f"noise_{code}.events").write_text(f"{STAMP}\niout0 = {current:.9e}\nladder = 0.142\n")
+
+
+def supply_rows(order):
+    rows = []
+    for code, currents in SUPPLY_CURRENT.items():
+        for level, current in zip((3.0, 3.3, 3.6), currents):
+            rows.append([code, level, IREF, 0.142, current, current, current, current])
+    return rows if order == "up" else rows[::-1]
+
+
 def main():
     header = ["code", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"] + NPN
     codes = list(range(4, 29))
@@ -181,6 +204,11 @@ def main():
     write(HERE / "spread_ideal" / "spread.dat", spread, spread_rows)
     spread_rows[2][3] = -spread_rows[2][3]
     write(HERE / "spread_reversed_sign" / "spread.dat", spread, spread_rows)
+
+    noise_folder("noise_flat", NOISE_DENSITY)
+    supply_header = ["code", "supply", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"]
+    write(HERE / "supply_linear" / "supply.dat", supply_header, supply_rows("up"))
+    write(HERE / "supply_reversed" / "supply.dat", supply_header, supply_rows("down"))
 
     startup_folder("startup_ramps", STARTUP_TAU, STARTUP_BUMP, STARTUP_VCE_LOW, STARTUP_VCE_HIGH)
     startup_folder(
