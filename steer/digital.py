@@ -1,0 +1,122 @@
+"""Icarus testbench of the SystemVerilog pin model, and the counts it prints."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .records import RecordError
+
+SOURCES = ["rtl/binary_steer.sv", "benches/binary_steer_tb.sv"]
+TOP = "binary_steer_tb"
+COUNTS = ["checks", "failures", "samples", "unknown_outputs", "warnings_expected"]
+WARNING = "binary_steer: PD or CODE unknown at"
+FAILED = "failed: "
+TIME_LIMIT_S = 300
+
+
+def read_log(path):
+    """Counts of a finished testbench run.
+
+    The log must hold each count exactly once. A warning count that differs
+    from the testbench's own expectation adds one failure, because the model
+    must report every unknown input it meets.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: log not found")
+
+    counts = {}
+    warnings = 0
+    failed_lines = 0
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if WARNING in text:
+            warnings += 1
+        if text.startswith(FAILED):
+            failed_lines += 1
+        name = text.split("=", 1)[0].strip()
+        if name not in COUNTS:
+            continue
+        match = re.fullmatch(r"(\w+) = (\d+)", text)
+        if not match:
+            raise RecordError(f"{path}:{number}: garbled count: {text!r}")
+        if name in counts:
+            raise RecordError(f"{path}:{number}: {name} printed twice")
+        counts[name] = int(match.group(2))
+
+    missing = [name for name in COUNTS if name not in counts]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)}; the run did not finish")
+    if counts["checks"] == 0 or counts["samples"] == 0:
+        raise RecordError(f"{path}: the testbench checked nothing")
+    if failed_lines != counts["failures"]:
+        raise RecordError(
+            f"{path}: {failed_lines} failure lines against failures = {counts['failures']}"
+        )
+
+    return {
+        "failures": counts["failures"] + (warnings != counts["warnings_expected"]),
+        "unknown_outputs": counts["unknown_outputs"],
+        "checks": counts["checks"],
+        "samples": counts["samples"],
+        "warnings": warnings,
+    }
+
+
+def call(command, folder, log):
+    try:
+        result = subprocess.run(
+            command,
+            cwd=folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=TIME_LIMIT_S,
+        )
+    except FileNotFoundError:
+        raise RecordError(f"{command[0]} not found")
+    except subprocess.TimeoutExpired:
+        raise RecordError(f"{command[0]} ran past {TIME_LIMIT_S} s")
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise RecordError(f"{command[0]} exited with {result.returncode}, see {log}")
+
+
+def run(folder, root=".", sources=SOURCES, top=TOP):
+    """Compile and run the testbench in folder and read its log."""
+    folder = Path(folder).resolve()
+    root = Path(root).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [str(root / source) for source in sources]
+    for file in files:
+        if not Path(file).is_file():
+            raise RecordError(f"{file}: source not found")
+
+    image = folder / f"{top}.vvp"
+    call(["iverilog", "-g2012", "-s", top, "-o", str(image), *files], folder, folder / "compile.log")
+    call(["vvp", "-n", str(image)], folder, folder / "digital.log")
+    return read_log(folder / "digital.log")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m steer.digital")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/digital"))
+    parser.add_argument("--root", default=".")
+    arguments = parser.parse_args(argv)
+
+    try:
+        figures = run(arguments.dir, arguments.root)
+    except RecordError as error:
+        print(f"error: digital: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

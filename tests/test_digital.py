@@ -1,0 +1,38 @@
+from pathlib import Path
+
+import pytest
+
+from steer import RecordError
+from steer.digital import read_log, run
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def test_known_counts():
+    figures = read_log(CASES / "digital_known" / "digital.log")
+    assert figures["failures"] == 2
+    assert figures["unknown_outputs"] == 7
+    assert figures["checks"] == 120
+    assert figures["warnings"] == 2
+
+
+def test_missing_warning_is_a_failure():
+    figures = read_log(CASES / "digital_silent" / "digital.log")
+    assert figures["failures"] == 1
+
+
+@pytest.mark.parametrize("case", ["digital_garbled", "digital_truncated", "digital_miscount"])
+def test_bad_log_fails(case):
+    with pytest.raises(RecordError):
+        read_log(CASES / case / "digital.log")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(RecordError):
+        read_log(tmp_path / "digital.log")
+
+
+def test_compile_error_fails(tmp_path):
+    with pytest.raises(RecordError, match="iverilog exited"):
+        run(tmp_path, CASES / "digital_broken", ["broken_tb.sv"], "broken_tb")
