@@ -15,6 +15,11 @@ COUNTS = ["checks", "failures", "samples", "unknown_outputs", "warnings_expected
 WARNING = "binary_steer: PD or CODE unknown at"
 FAILED = "failed: "
 TIME_LIMIT_S = 300
+# the model keeps READY high through CODE changes because only these reset
+# the macro's READY latch
+LATCH = "ready_q"
+LATCH_FEEDBACK = "ready_qb"
+LATCH_RESETS = {"pd", "por"}
 
 
 def read_log(path):
@@ -66,6 +71,43 @@ def read_log(path):
     }
 
 
+def latch_resets(path, cell="steer_ctrl"):
+    """Gates of the nmos devices that pull the READY latch low, less its own
+    feedback, read from the cell's netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: netlist not found")
+
+    lines = []
+    for line in path.read_text().lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    inside = False
+    found = False
+    gates = set()
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside = found = True
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x") and "sg13_hv_nmos" in fields[1:6]:
+            drain, gate, source = fields[1:4]
+            if {drain, source} == {LATCH, "vss"}:
+                gates.add(gate)
+
+    if not found:
+        raise RecordError(f"{path}: no subcircuit {cell}")
+    if not gates:
+        raise RecordError(f"{path}: no nmos pulls {LATCH} low in {cell}")
+    return gates - {LATCH_FEEDBACK}
+
+
 def call(command, folder, log):
     try:
         result = subprocess.run(
@@ -86,7 +128,7 @@ def call(command, folder, log):
 
 
 def run(folder, root=".", sources=SOURCES, top=TOP):
-    """Compile and run the testbench in folder and read its log."""
+    """Compile and run the testbench in folder and read its counts."""
     folder = Path(folder).resolve()
     root = Path(root).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -105,13 +147,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m steer.digital")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/digital"))
     parser.add_argument("--root", default=".")
+    parser.add_argument(
+        "--netlist", default=os.environ.get("SIGNOFF_NETLIST", "cells/steer_ctrl.spice")
+    )
     arguments = parser.parse_args(argv)
 
     try:
+        resets = latch_resets(arguments.netlist)
         figures = run(arguments.dir, arguments.root)
     except RecordError as error:
         print(f"error: digital: {error}", file=sys.stderr)
         return 1
+
+    if resets != LATCH_RESETS:
+        print(
+            f"error: digital: the READY latch is reset by {', '.join(sorted(resets))}, "
+            f"the model by {', '.join(sorted(LATCH_RESETS))}",
+            file=sys.stderr,
+        )
+        figures["failures"] += 1
 
     for name, value in figures.items():
         print(f"{name} = {value}")

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from steer import RecordError
-from steer.digital import read_log, run
+from steer.digital import LATCH_RESETS, latch_resets, read_log, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -36,3 +36,22 @@ def test_missing_log_fails(tmp_path):
 def test_compile_error_fails(tmp_path):
     with pytest.raises(RecordError, match="iverilog exited"):
         run(tmp_path, CASES / "digital_broken", ["broken_tb.sv"], "broken_tb")
+
+
+def test_latch_resets_of_the_macro():
+    assert latch_resets(ROOT / "cells" / "steer_ctrl.spice") == LATCH_RESETS
+
+
+def test_latch_reset_by_pd_and_por():
+    assert latch_resets(CASES / "digital_latch" / "reset_by_pd_por.spice") == {"pd", "por"}
+
+
+def test_latch_reset_by_code_is_seen():
+    resets = latch_resets(CASES / "digital_latch" / "reset_by_code.spice")
+    assert resets == {"pd", "por", "code_step"}
+
+
+@pytest.mark.parametrize("name", ["other_cell.spice", "missing.spice"])
+def test_latch_without_netlist_fails(name):
+    with pytest.raises(RecordError):
+        latch_resets(CASES / "digital_latch" / name)

@@ -1,0 +1,8 @@
+.subckt steer_ctrl VDD VSS pd por code_step timer_done READY
+xq_n1 ready_q pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xq_n2 ready_q por VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xq_n3 ready_q ready_qb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xq_n4 VSS code_step ready_q VSS
++ sg13_hv_nmos w=0.6u l=0.45u
+xqb_n1 ready_qb timer_done VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+.ends steer_ctrl

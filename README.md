@@ -127,8 +127,8 @@ sets most of it at low codes ([Attempts at missed limits](doc/attempts.rst)).
 
 Missed rows and parts not yet built stand in `signoff/pending`, which CI
 prints: the gain spread at codes 4 and 16, READY during a 1 ms supply ramp,
-the branch stretch row, the Verilog-A model, the SystemVerilog pin model and
-the faults that wait for them.
+the branch stretch row, the Verilog-A model and the circuit fault that waits
+for it.
 
 ![Output current and worst gain error against code](doc/plots/gain.png)
 
@@ -159,10 +159,92 @@ than 0.3 um, limit 0.22 um).
 
 ![steer_core layout](doc/plots/steer_core.png)
 
+## Pin model
+
+`rtl/binary_steer.sv` is the macro's view for a chip's digital and
+mixed-signal simulation. It has no supply pins and no analog behaviour beyond
+the ideal gain and the READY timing of the transistor runs. The corner is
+chosen by the parameter CORNER ("tt", "slow" or "fast", as in the sign-off
+corners), and any other value stops the simulation at time zero.
+
+| Port | Type | Function |
+|---|---|---|
+| PD | input wire | high powers the model down |
+| CODE[4:0] | input wire [4:0] | gain code |
+| IREF | input real | reference current in A, into the pin |
+| IOUT[3:0] | output real [3:0] | output currents in A, sunk into the pins |
+| READY | output logic | high once the wake-up time has passed |
+
+IREF is a real port rather than a parameter, so a chip's reference model can
+drive it and the outputs follow it at once. While PD is high, READY is low
+and the outputs are zero. After PD falls, READY rises once the wake-up time
+of the code and corner has passed, and the outputs step to G x IREF at the
+same moment. The transistor outputs are within 1% of that value before
+READY rises.
+
+READY is cleared at once by PD and by an unknown or floating (x or z) PD or
+CODE bit, which also zeroes the outputs and prints a warning with the time.
+Once the inputs are known again with PD low, a new wake-up count starts. A
+CODE change while READY is high leaves READY high, because the macro's READY
+latch is reset only by PD and at power-on. The outputs take the new gain at
+once, whereas the macro's take a few microseconds, and READY does not flag
+that settling. A CODE change before READY has risen restarts the count with
+the new code's full wake-up time. No transistor run covers a code step during
+the wake-up, so that delay is taken as a full wake-up rather than measured.
+Time zero with PD low counts as a PD fall, because the model has no supply
+ramp.
+
+The wake-up times below are READY after PD falls on the wake bench, the later
+of its warm and cold wake, with steer_core extracted and every other block on
+its schematic. Codes 0, 16, 18 and 31 come from `signoff sim` on the cells of
+commit 8f27460 and the other codes from the same bench on commit 233b242,
+whose cells differ only in a comment. Between measured codes the model
+interpolates linearly in code. Codes 7 and 8 are both measured because the
+settle timer runs about three times longer below code 8.
+
+| Code | tt (us) | slow (us) | fast (us) |
+|---|---|---|---|
+| 0 | 7.127 | 8.759 | 5.443 |
+| 4 | 7.558 | 9.019 | 5.975 |
+| 7 | 7.346 | 8.680 | 6.282 |
+| 8 | 4.123 | 4.880 | 3.571 |
+| 12 | 3.898 | 4.283 | 3.464 |
+| 16 | 4.483 | 4.878 | 4.301 |
+| 18 | 4.586 | 5.257 | 4.221 |
+| 24 | 4.803 | 5.625 | 4.020 |
+| 31 | 5.741 | 6.880 | 4.869 |
+
+The corners are those of the sign-off configuration: tt (3.3 V, 27 C), slow
+(ss, 3.0 V, 0 C, passives and HBT at wcs) and fast (ff, 3.6 V, 100 C, bcs).
+
+The testbench `benches/binary_steer_tb.sv` runs the tt, slow and fast models
+side by side. It checks that READY is low and the outputs zero under PD,
+the READY rise time at codes 0, 10, 16 and 31 within 1 ns, G x IREF on every
+output at all 32 codes, READY cleared at once by PD, a PD pulse and a CODE
+change during the wake-up, and x and z on PD and on CODE bits. With PD high
+from time zero it samples every output every 10 ns and counts those that are
+unknown. `python3 -m steer.digital` compiles and runs it with Icarus Verilog
+13 (`iverilog -g2012`, `vvp`) in `build/digital/`, and `signoff sim
+signoff/binary_steer.toml digital` runs it as the bench digital, which prints
+failures and unknown_outputs. A failed compile or run, a missing count, or a
+warning count other than one for each unknown input in each model, fails the
+bench. The bench also reads the steer_ctrl netlist that signoff passes it,
+and counts a failure when the READY latch is reset by anything other than pd
+and por, because the model's handling of CODE changes rests on that.
+
+The planted logic fault (`tests/faults/logic_pd_keeps_count.patch`) lets a
+wake-up count run on after PD rises, so READY rises with PD still high.
+The bench digital must fail under it.
+
+The kit's stock OpenROAD flow is not run, because the macro's only logic is a
+few hv CMOS gates at VDD, which the transistor benches judge, and the kit's
+standard cells are 1.2 V core cells.
+
 ## Set-up and test
 
 The project needs `signoff`, the sign-off command on this machine, besides
-ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose
+ngspice, Icarus Verilog 13 (iverilog and vvp) and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off.
 
 ```
