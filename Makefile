@@ -9,7 +9,7 @@ LAYOUT := build/layout/steer_core.gds
 export PDK_ROOT PYTHON_EXE
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending sweeps crossings spread schematic-run startup-step cases clean layout rules layout-plot
+.PHONY: sim test pytest signoff pending sweeps crossings spread schematic-run datasheet-benches startup-step cases clean layout rules layout-plot
 
 sim:
 	@case "$(CODE)" in \
@@ -58,6 +58,10 @@ sweeps:
 # process crossings
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# outside CI: the datasheet's noise and supply figures, which no row names
+datasheet-benches:
+	$(PYTHON) tools/datasheet_benches.py
 
 # outside CI: every row with steer_core on its schematic
 schematic-run:
