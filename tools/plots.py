@@ -44,15 +44,18 @@ def gain(spec):
 
 
 def wake(spec):
+    """Cold wake-up at tt at codes 0, 16 and 31, each output over its final value."""
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for corner in CORNERS:
-        table = read_table(spec / "wake" / corner / "wake_cold.dat", ["time", "pd", "ready"] + OUTPUTS)
+    for code, folder in ((0, "tt_code_0"), (16, "tt"), (31, "tt_code_31")):
+        table = read_table(spec / "wake" / folder / "wake_cold.dat", ["time", "pd", "ready"] + OUTPUTS)
         time = table["time"]
         fall = time[np.argmax(table["pd"] < table["pd"][0] / 2)]
         shown = time >= fall - 0.5e-6
-        upper.plot((time[shown] - fall) * 1e6, table["iout0"][shown] * 1e6, label=corner)
-        lower.plot((time[shown] - fall) * 1e6, table["ready"][shown], label=corner)
-    finish(figure, upper, lower, ("IOUT[0] (uA)", "READY (V)", "time after PD falls (us)"), "wake.png")
+        final = table["iout0"][-1]
+        label = f"code {code} ({final * 1e6:.3g} uA)"
+        upper.plot((time[shown] - fall) * 1e6, table["iout0"][shown] / final, label=label)
+        lower.plot((time[shown] - fall) * 1e6, table["ready"][shown], label=label)
+    finish(figure, upper, lower, ("IOUT[0] / final", "READY (V)", "time after PD falls (us)"), "wake.png")
 
 
 def main(arguments):
