@@ -2,8 +2,8 @@ binary_steer start-up on supply ramps of 1 us, 10 us and 1 ms
 .include cells/binary_steer.spice
 .include benches/fixture.spice
 
-.param t_ramp=10u
-.param long_step=0.2u
+.param t_ramp=1m
+.param long_step=0.5u
 .csparam long_step={long_step}
 
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -38,13 +38,18 @@ set wr_singlescale
 set wr_vecnames
 
 * each ramp is followed by 30 us at full supply
-* the 1 ms ramp runs at a maximum step of long_step, because 10 ns there costs about
-* 100,000 time points; make startup-step compares it with 10 ns. At 0.5 us, and at
-* 0.4 or 0.25 us at one corner each, the PTAT cell's Q1 stopped the transient with
-* 'timestep too small' as the cell started, so the step is 0.2 us
-foreach ramp 1u 10u 1m
-  alterparam t_ramp = $ramp
-  reset
+* The 1 ms ramp runs at a maximum step of long_step, because 10 ns there costs about
+* 100,000 time points (make startup-step compares the two). It runs first and in
+* backward Euler: with second-order gear it stopped with 'timestep too small' on the
+* PTAT cell's Q1 as the cell started, at 0.5 us at slow and fast and at 0.2 us at ff,
+* 3.0 V, 100 C. The reset before each short ramp restores the fixture's gear.
+option maxord=1
+foreach ramp 1m 1u 10u
+  strcmp slow $ramp "1m"
+  if $slow ne 0
+    alterparam t_ramp = $ramp
+    reset
+  end
   let ramp_end = $ramp
   let tstop = ramp_end + 30e-6
   if ramp_end > 100e-6
