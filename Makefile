@@ -9,7 +9,7 @@ LAYOUT := build/layout/steer_core.gds
 export PDK_ROOT PYTHON_EXE
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending sweeps crossings spread schematic-run startup-step cases clean layout rules layout-plot
+.PHONY: sim test pytest signoff pending sweeps crossings spread schematic-run startup-step cases clean layout rules layout-plot model
 
 sim:
 	@case "$(CODE)" in \
@@ -17,6 +17,12 @@ sim:
 	  *) echo "CODE must be a whole number from 0 to 31, got '$(CODE)'" >&2; exit 2;; \
 	esac
 	signoff sim signoff/binary_steer.toml wake --corner $(CORNER) --at code=$(CODE)
+
+model: build/binary_steer.osdi
+
+build/binary_steer.osdi: models/binary_steer.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 layout:
 	$(PYTHON_EXE) layout/steer_core.py $(LAYOUT)

@@ -2,18 +2,22 @@ import argparse
 import os
 import sys
 
+from . import model_bench
 from .benches import BENCHES, measure
 from .records import RecordError
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m steer")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted([*BENCHES, "model"]))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
 
     try:
-        figures = measure(arguments.bench, arguments.dir)
+        if arguments.bench == "model":
+            figures = model_bench.run(arguments.dir)
+        else:
+            figures = measure(arguments.bench, arguments.dir)
     except RecordError as error:
         print(f"error: {arguments.bench}: {error}", file=sys.stderr)
         return 1

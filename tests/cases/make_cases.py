@@ -24,6 +24,14 @@ NPN = ["vce_q1", "vce_q2", "vce_a_ref", "vce_a_tap", "vce_b_ref", "vce_b_tap", "
 VCE = [0.70, 0.72, 0.90, 0.95, 1.10, 0.85, 0.80, 0.78]
 STEP = 100e-9
 EDGE = 1e-9
+# model fit: ladder step, offset and tap path, and a 0.05 dB gain difference
+LADDER_STEP = 4.56e-3
+LADDER_OFFSET = 10e-6
+R_TREE = 1500.0
+R_SEGMENT = 450.0
+TAP_LOAD = 50e-9
+MODEL_DIFFERENCE_DB = 0.05
+MODEL_WORST = (20, 2)
 
 
 def write(path, header, rows, comments=()):
@@ -225,6 +233,36 @@ def main():
     branch = ["ladder", "iout0", "iout1", "iout2", "iout3"]
     write(HERE / "branch_high" / "branch.dat", branch, [[0.5, 5.05e-6, 5.0e-6, 5.0e-6, 4.95e-6]])
     write(HERE / "branch_low" / "branch.dat", branch, [[0.5, 4.95e-6, 5.0e-6, 5.0e-6, 5.05e-6]])
+
+    ladder = ["code", "iload", "vc", "ref", "vcc", "vcn", "ladder"]
+    rows = []
+    for load in (0.0, TAP_LOAD):
+        for code in range(32):
+            path = R_TREE + R_SEGMENT * abs(code - 16)
+            control = (code - 16) * LADDER_STEP + LADDER_OFFSET + load * path
+            rows.append([code, load, control, 1.45, 2.64, 1.21, 31 * LADDER_STEP])
+    write(HERE / "model_ladder" / "ladder.dat", ladder, rows)
+    write(HERE / "model_ladder_reversed" / "ladder.dat", ladder, rows[::-1])
+    garbled = HERE / "model_ladder_garbled" / "ladder.dat"
+    write(garbled, ladder, rows)
+    lines = garbled.read_text().splitlines()
+    lines[20] = lines[20].replace("e", "x", 1)
+    garbled.write_text("\n".join(lines) + "\n")
+
+    record = ["code", "iref", "iout0", "iout1", "iout2", "iout3"]
+    model_rows = []
+    transistor_rows = []
+    for code in range(4, 29):
+        current = IREF * 2 ** ((code - 16) / 4)
+        model_rows.append([code, IREF] + [current] * 4)
+        outputs = [current * 1.001] * 4
+        if code == MODEL_WORST[0]:
+            outputs[MODEL_WORST[1]] = current * 10 ** (MODEL_DIFFERENCE_DB / 20)
+        transistor_rows.append([code, IREF] + outputs)
+    write(HERE / "model_gain" / "model.dat", record, model_rows)
+    write(HERE / "model_gain" / "gain.dat", record, transistor_rows)
+    write(HERE / "model_gain_reversed" / "model.dat", record, model_rows)
+    write(HERE / "model_gain_reversed" / "gain.dat", record, transistor_rows[::-1])
 
 
 if __name__ == "__main__":
