@@ -81,3 +81,30 @@ gain_diff_db, the largest difference between the model's and the
 transistors' gain over codes 4 to 28 and the four outputs, and fails when
 any run or fit fails. The fitted parameters are written to
 ``parameters.txt`` in the run folder.
+
+Agreement with the transistors
+------------------------------
+
+Each figure comes from ``signoff sim signoff/binary_steer.toml model --corner
+CORNER`` with steer_core extracted from its layout and every other block on
+its schematic. The slow and fast runs are on the cells and model of commit
+63f4d1e.
+
+======  ============  ==========  =========  =======  ====
+Corner  gain_diff_db  Worst code  Step (mV)  n_pair   beta
+======  ============  ==========  =========  =======  ====
+tt      0.0021        16          4.582      1.0235   599
+slow    0.0021        16          4.147      1.0190   418
+fast    0.0305        4           5.770      1.0361   771
+======  ============  ==========  =========  =======  ====
+
+The tt figure is from a run made just before that commit, whose ladder run
+loaded every code rather than every fourth.
+
+Planted fault
+-------------
+
+``tests/faults/circuit_ptat_resistor.patch`` wires the eleventh unit of
+R_PTAT to VSS, so the PTAT resistor has 11 units. The ladder step rises by
+12/11, which the model follows because it takes the step from the ladder
+run, so the gain error row (at most 0.5 dB over codes 4 to 28) catches it.

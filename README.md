@@ -127,8 +127,8 @@ sets most of it at low codes ([Attempts at missed limits](doc/attempts.rst)).
 
 Missed rows and parts not yet built stand in `signoff/pending`, which CI
 prints: the gain spread at codes 4 and 16, READY during a 1 ms supply ramp,
-the branch stretch row, the Verilog-A model, the SystemVerilog pin model and
-the faults that wait for them.
+the branch stretch row, the Verilog-A model's temperature sweep and yield
+estimate, the SystemVerilog pin model and the faults that wait for them.
 
 ![Output current and worst gain error against code](doc/plots/gain.png)
 
@@ -162,7 +162,7 @@ than 0.3 um, limit 0.22 um).
 ## Set-up and test
 
 The project needs `signoff`, the sign-off command on this machine, besides
-ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose
+ngspice, OpenVAF and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off.
 
 ```
@@ -189,6 +189,9 @@ measures LU.b and the wide-line spacing rule on it with `tools/rules.py`, and
 with `make_rules_cases.py` beside them each time they run, and fail when no
 Python with the klayout module is found.
 
+`make model` compiles the Verilog-A model into `build/binary_steer.osdi`.
+The model bench compiles its own copy in its run folder.
+
 `make sim` runs the wake bench at tt and code 16 and prints its figures
 (`make sim CODE=0 CORNER=fast` for another point). `make sweeps`, outside CI,
 records the wake at codes 0 and 31 beside 16 and the loop at codes 21 and 28.
@@ -207,6 +210,7 @@ After `make test`, `python3 tools/plots.py` redraws the plots in `doc/plots/`
 - [Design failures met on the way](doc/design_notes.rst), each with its cause and fix
 - [steer_core layout](doc/layout.rst), the drawn core with its matching, ties and sign-off figures
 - [Attempts at missed limits](doc/attempts.rst), with their figures
+- [Verilog-A model](doc/model.rst), its equations, parameters and model bench
 - [Bench times](doc/bench_times.rst), each bench's time at each corner in CI
 - `runs/sweeps.txt`: the longer sweeps of `make sweeps`, outside CI
 - `runs/crossings.txt`: the crossing runs of `make crossings`, outside CI
