@@ -87,8 +87,8 @@ Agreement with the transistors
 
 Each figure comes from ``signoff sim signoff/binary_steer.toml model --corner
 CORNER`` with steer_core extracted from its layout and every other block on
-its schematic. The slow and fast runs are on the cells and model of commit
-63f4d1e.
+its schematic. All three runs are on the cells, decks and model of commit
+63f4d1e (the tt run at commit 66f95fe, which changed neither).
 
 ======  ============  ==========  =========  =======  ====
 Corner  gain_diff_db  Worst code  Step (mV)  n_pair   beta
@@ -98,9 +98,6 @@ slow    0.0021        16          4.147      1.0190   418
 fast    0.0305        4           5.770      1.0361   771
 ======  ============  ==========  =========  =======  ====
 
-The tt figure is from a run made just before that commit, whose ladder run
-loaded every code rather than every fourth.
-
 Planted fault
 -------------
 
@@ -108,3 +105,6 @@ Planted fault
 R_PTAT to VSS, so the PTAT resistor has 11 units. The ladder step rises by
 12/11, which the model follows because it takes the step from the ladder
 run, so the gain error row (at most 0.5 dB over codes 4 to 28) catches it.
+``signoff run signoff/binary_steer.toml --only faults`` at commit 5b5bd79
+measured 1.667 to 1.680 dB on that row at the three corners with the patch
+applied.
