@@ -186,6 +186,15 @@ Timestep too small on the 1 ms start-up ramp
    fast, while 0.2 us and 0.1 us ran at both corners. Fix: the 1 ms ramp runs
    at a maximum step of 0.2 us, and ``make startup-step`` compares it with a
    10 ns step.
+   That fix held at the three corners but not at the crossings. After the
+   OTA's rppd legs and the headroom sensor were added, ``make crossings`` at
+   commit 233b242 stopped the 1 ms ramp with timestep too small at ff, 3.0 V,
+   100 C (PTAT Q1 at 698 us), ff, 3.6 V, 0 C (the ladder's upper REF diode at
+   356 us) and tt with the passives at wcs (PTAT Q2). Fix: the 1 ms ramp runs
+   first and in backward Euler (maxord 1) at a maximum step of 0.5 us, and
+   the reset before each short ramp restores the second-order gear of the
+   fixture. ``signoff sim`` of the startup bench at those three crossings on
+   the cells of commit 9b1f909 then met every start-up row there.
 
 Code 0 overshoots on the extracted core
    Wake at code 0, slow corner, in the first clean-clone CI run on the drawn
