@@ -3,7 +3,7 @@ binary_steer start-up on supply ramps of 1 us, 10 us and 1 ms
 .include benches/fixture.spice
 
 .param t_ramp=1m
-.param long_step=0.5u
+.param long_step=0.2u
 .csparam long_step={long_step}
 
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -40,9 +40,10 @@ set wr_vecnames
 * each ramp is followed by 30 us at full supply
 * The 1 ms ramp runs at a maximum step of long_step, because 10 ns there costs about
 * 100,000 time points (make startup-step compares the two). It runs first and in
-* backward Euler: with second-order gear it stopped with 'timestep too small' on the
-* PTAT cell's Q1 as the cell started, at 0.5 us at slow and fast and at 0.2 us at ff,
-* 3.0 V, 100 C. The reset before each short ramp restores the fixture's gear.
+* backward Euler: with second-order gear it stopped with 'timestep too small' on an
+* npn of the PTAT cell or the ladder at three crossings, and at 0.5 us in backward
+* Euler it stopped at tt as the ladder's REF diodes turned on. The reset before each
+* short ramp restores the fixture's gear.
 option maxord=1
 foreach ramp 1m 1u 10u
   strcmp slow $ramp "1m"
