@@ -291,13 +291,15 @@ netlist unless it names the schematic.
    * - FC13
      - A 1 ms start-up ramp at a 10 ns step takes 14 to 40 minutes a corner.
      - serious
-     - The 1 ms ramp runs with a maximum step of 0.2 us. At 0.5 us the
-       transient stopped as the PTAT cell started, at a step that changed
-       from corner to corner.
-     - ``make startup-step`` (``runs/startup_step.txt``, tt, commit dec85d5):
-       every figure of the three ramps agreed between 0.2 us and 10 ns, the
-       10 ns run taking 997 s against 161 s; CI time in
-       Bench times
+     - The 1 ms ramp runs first, in backward Euler with a maximum step of
+       0.2 us. In second-order gear, and at 0.5 us in backward Euler, the
+       transient stopped on an npn as the PTAT cell or the ladder started, at
+       a step and place that changed from corner to corner (design notes,
+       timestep too small on the 1 ms start-up ramp).
+     - ``make startup-step`` (``runs/startup_step.txt``, tt, commit 36ca6d4):
+       every figure of the three ramps and every event of the 1 ms ramp
+       agreed between 0.2 us and 10 ns, the 10 ns run taking 933 s against
+       209 s; CI time in Bench times
 
 Review of the repairs
 ---------------------
