@@ -189,9 +189,12 @@ netlist unless it names the schematic.
        5%) and gain_spread_high (code 28, 5%), 20 samples at tt. On the
        schematic (commit d532738): 3.09%, 5.91% and 4.43%; codes 0 and 31
        gave 6.1% and 5.0%. On the drawn core in the clean-clone CI run at
-       commit 1c7795f: 3.31%, 7.39% and 4.85%. The rows of codes 16 and 4
-       are missed and stand in ``signoff/pending``; the attempts are in
-       Attempts at missed limits.
+       commit 1c7795f: 3.31%, 7.39% and 4.85%. With the OTA's folding
+       sources and mirror on rppd legs (``make spread``, ``runs/spread.txt``,
+       commit aef3962, drawn core): 2.81%, 5.11% and 5.28%, and 6.17% and
+       6.34% at codes 0 and 31. The rows of codes 4 and 28 are missed and
+       stand in ``signoff/pending``; three attempts are in Attempts at
+       missed limits.
    * - FC3
      - Started in power-down at tt, code 16, 6 of 16 mismatch samples had no
        operating point (timestep too small).
