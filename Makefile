@@ -9,7 +9,7 @@ LAYOUT := build/layout/steer_core.gds
 export PDK_ROOT PYTHON_EXE
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending sweeps crossings spread schematic-run datasheet-benches startup-step cases clean layout rules layout-plot model
+.PHONY: sim test pytest signoff pending sweeps crossings spread schematic-run datasheet-benches startup-step cases clean layout rules layout-plot model model-temperature model-yield
 
 sim:
 	@case "$(CODE)" in \
@@ -76,6 +76,14 @@ schematic-run:
 # outside CI: IOUT[0] spread under mismatch at every code of the spread bench
 spread:
 	$(PYTHON) tools/spread.py
+
+# outside CI: the model fitted at each corner, every code from 0 to 100 C
+model-temperature:
+	$(PYTHON) tools/model_temperature.py
+
+# outside CI: 500 mismatch samples of the model against the binding rows
+model-yield:
+	$(PYTHON) tools/model_yield.py $(CORNER)
 
 # outside CI: the 1 ms start-up ramp at a 10 ns step against its 0.2 us step
 startup-step:
