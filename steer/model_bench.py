@@ -66,20 +66,20 @@ class Runs:
         self.temperature = float(environment("SIGNOFF_TEMP"))
         self.osdi = kit_osdi(self.header)
 
-    def prepare(self, name, values, osdi=()):
+    def prepare(self, name, values, osdi=(), deck=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         mapping = {"ROOT": str(ROOT), "SIGNOFF_HEADER": self.header, "SIGNOFF_NETLIST": self.netlist}
         mapping.update(values)
-        deck = Template((DECKS / f"{name}.sp").read_text()).safe_substitute(mapping)
+        deck = Template((DECKS / f"{deck or name}.sp").read_text()).safe_substitute(mapping)
         (folder / "run.sp").write_text(deck)
         init = ["set num_threads=1", "set ng_nomodcheck"]
         init += [f"osdi {path}" for path in [*self.osdi, *osdi]]
         (folder / ".spiceinit").write_text("\n".join(init) + "\n")
         return folder
 
-    def start(self, name, values=None, osdi=()):
-        folder = self.prepare(name, values or {}, osdi)
+    def start(self, name, values=None, osdi=(), deck=None):
+        folder = self.prepare(name, values or {}, osdi, deck)
         process = subprocess.Popen(
             ["ngspice", "-b", "run.sp", "-o", "run.log"],
             cwd=folder,
@@ -102,8 +102,8 @@ class Runs:
             raise RecordError(f"{folder.name}: ngspice failed: {detail}")
         return folder
 
-    def run(self, name, values=None, osdi=()):
-        return self.finish(*self.start(name, values, osdi))
+    def run(self, name, values=None, osdi=(), deck=None):
+        return self.finish(*self.start(name, values, osdi, deck))
 
 
 def read_wrdata(path, names):

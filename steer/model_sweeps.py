@@ -1,6 +1,8 @@
 """Figures of the model's own sweeps outside CI: gain error against
 temperature, mismatch draws and wake-up times."""
 
+import re
+
 import numpy as np
 
 from .measure import gain_error_db
@@ -183,3 +185,33 @@ def fit_wake(codes, settle, ready):
     parameters = {name: float(value) for name, value in unpack(point).items()}
     parameters["rms_error"] = float(np.sqrt(value))
     return parameters
+
+
+def read_wake_figures(lines, corner):
+    """Settle and READY times in seconds by code from the wake bench's printed
+    lines at one corner ("wake tt code=4.0: settle_us=..., ready_us=...")."""
+    pattern = re.compile(rf"^wake {re.escape(corner)} code=(\S+): (.*)$")
+    times = {}
+    for line in lines:
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        figures = {}
+        for item in match[2].split(", "):
+            name, equals, value = item.partition("=")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise RecordError(f"unparsed wake figure {item!r}") from None
+            if not equals:
+                raise RecordError(f"unparsed wake figure {item!r}")
+        try:
+            code = int(round(float(match[1])))
+        except ValueError:
+            raise RecordError(f"unparsed code in {line.strip()!r}") from None
+        if code in times:
+            raise RecordError(f"code {code} appears twice at {corner}")
+        if "settle_us" not in figures or "ready_us" not in figures:
+            raise RecordError(f"no settle_us or ready_us at code {code}, {corner}")
+        times[code] = (figures["settle_us"] * 1e-6, figures["ready_us"] * 1e-6)
+    return times

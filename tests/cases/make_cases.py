@@ -32,6 +32,9 @@ R_SEGMENT = 450.0
 TAP_LOAD = 50e-9
 MODEL_DIFFERENCE_DB = 0.05
 MODEL_WORST = (20, 2)
+# model temperature sweep: output 2 off by 0.001 dB a code and 0.0002 dB a degree
+TEMPERATURES = range(0, 101, 10)
+TEMPERATURE_SLOPES = (1e-3, 2e-4)
 
 
 def write(path, header, rows, comments=()):
@@ -291,6 +294,17 @@ def main():
     write(HERE / "model_gain" / "gain.dat", record, transistor_rows)
     write(HERE / "model_gain_reversed" / "model.dat", record, model_rows)
     write(HERE / "model_gain_reversed" / "gain.dat", record, transistor_rows[::-1])
+
+    sweep = ["temp", "code", "iref", "iout0", "iout1", "iout2", "iout3"]
+    rows = []
+    for temperature in TEMPERATURES:
+        for code in range(32):
+            current = IREF * 2 ** ((code - 16) / 4)
+            error_db = TEMPERATURE_SLOPES[0] * code + TEMPERATURE_SLOPES[1] * temperature
+            rows.append([temperature, code, IREF, current, current, current * 10 ** (error_db / 20), current])
+    write(HERE / "model_temperature" / "temperature.dat", sweep, rows)
+    write(HERE / "model_temperature_reversed" / "temperature.dat", sweep, rows[::-1])
+    write(HERE / "model_temperature_short" / "temperature.dat", sweep, rows[:-1])
 
 
 if __name__ == "__main__":
