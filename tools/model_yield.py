@@ -129,10 +129,10 @@ def wake_run(runs, name, entries, half, values, osdi):
         for output in range(4):
             current = f"i(vm{output}_{index})"
             lines += [
-                f"meas tran final{output}_{index} find {current} at=21u",
+                f"meas tran final{output}_{index} find {current} at=41u",
                 f"let level = {1 - SETTLE_BAND:g} * final{output}_{index}",
                 f"meas tran settle{output}_{index} when {current}=$&level cross=last",
-                f"meas tran peak{output}_{index} max {current} from=1u to=21u",
+                f"meas tran peak{output}_{index} max {current} from=1u to=41u",
                 f"let ratio{output}_{index} = peak{output}_{index} / final{output}_{index}",
             ]
         settles = " ".join(f"$&settle{output}_{index}" for output in range(4))

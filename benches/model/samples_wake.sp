@@ -14,8 +14,8 @@ $INSTANCES
 
 .control
 set num_threads=1
-tran 10n 21u
-echo "sample code ready iout0 iout1 iout2 iout3 settle0 settle1 settle2 settle3 peak0 peak1 peak2 peak3" > wake.dat
+tran 10n 41u
+echo "sample code ready settle0 settle1 settle2 settle3 peak0 peak1 peak2 peak3" > wake.dat
 $MEASURES
 .endc
 .end
