@@ -37,7 +37,7 @@ Wake-up is continuous in time. A bias state follows PD with the time
 constant tau_bias, and a settle state follows the bias state with
 tau_loop + tau_low (31 - code) / 31, so low codes settle later. The outputs
 scale with the settle state, and READY is VDD times a tanh step of that
-state around 0.985.
+state around ready_level (0.985 by default).
 
 Parameters
 ----------
@@ -52,9 +52,10 @@ n_pair, v_offset, r_emitter    divider law                       core run
 beta                           tap base current IREF/beta        core run
 gain_in                        pair A tail over IREF             mirror run
 out_a0, out_a1, out_a2         outputs over pair B tail          mirror run
-vos (instance)                 OTA input offset                  mismatch draw
-mismatch0 to 3 (instance)      output error of one die           mismatch draw
-tau_bias, tau_loop, tau_low    wake-up time constants            defaults
+vos (instance)                 OTA input offset                  model yield draw
+mismatch0 to 3 (instance)      output error of one die           model yield draw
+tau_bias, tau_loop, tau_low    wake-up time constants            defaults, or the wake fit
+ready_level                    settle state at READY's rise      of the model yield run
 =============================  ================================  ==========================
 
 Model bench
@@ -108,3 +109,173 @@ run, so the gain error row (at most 0.5 dB over codes 4 to 28) catches it.
 ``signoff run signoff/binary_steer.toml --only faults`` at commit 5b5bd79
 measured 1.667 to 1.680 dB on that row at the three corners with the patch
 applied.
+
+Temperature sweep
+-----------------
+
+``make model-temperature`` runs ``tools/model_temperature.py`` outside CI. At
+each corner it runs the model bench, takes the parameters fitted there and
+runs the model at all 32 codes from 0 to 100 C in steps of 10 C, in a run
+folder of its own under ``build/model_temperature/``. The temperature is set
+with ``option temp`` before each operating point, and tfit stays the corner's
+temperature of the block runs. ``runs/model_temperature.txt`` gives the
+worst output's gain error against G x IREF at every code and temperature. The
+worst over codes 4 to 28 is judged against the specification's gain error
+limit of 0.5 dB and its 0.2 dB stretch goal, and a corner whose bench or sweep
+fails is written as FAIL.
+
+The figures below come from ``make model-temperature`` at commit c883192 (the
+model view, steer_core extracted in the model bench's macro run).
+
+======  ============  =============================  ===============================  ============
+Corner  gain_diff_db  Worst, codes 4 to 28           Worst, all codes                 Verdict
+======  ============  =============================  ===============================  ============
+tt      0.0021        0.0752 dB (code 4, 0 C)        0.0878 dB (code 0, 0 C)          met, stretch met
+slow    0.0021        0.1036 dB (code 4, 0 C)        0.1250 dB (code 0, 0 C)          met, stretch met
+fast    0.0305        0.0700 dB (code 4, 0 C)        0.0789 dB (code 0, 0 C)          met, stretch met
+======  ============  =============================  ===============================  ============
+
+The error moves by at most 0.012 dB over the range at any code, because the
+model's control voltage and its thermal voltage both scale with absolute
+temperature. Only the tap path resistance carries a temperature coefficient
+of its own (the pair A loads count only with an offset drawn), whereas beta,
+n_pair and the mirror terms keep their values from the fit temperature. The sweep therefore shows
+how the model extrapolates from its fit and is no check of the transistors
+away from the corner's temperature.
+
+.. figure:: plots/model_temperature.png
+
+   Worst gain error against temperature at codes 0, 4, 16, 28 and 31, model
+   view at the tt, slow and fast corners, ``make model-temperature`` at commit
+   c883192. Drawn by ``tools/model_temperature.py`` when matplotlib is
+   installed.
+
+Mismatch and wake-up yield
+--------------------------
+
+``make model-yield`` runs ``tools/model_yield.py`` at CORNER (tt by default)
+outside CI and writes ``runs/model_yield_CORNER.txt``. It draws 500 samples
+of the model with numpy's default_rng and seed 1, one model instance per
+sample with its own reference, code pins and loads, all in one deck. The
+sigmas and the wake-up time constants come from transistor runs, each in its
+own folder under ``build/model_yield/``:
+
+* branch, 100 samples at code 16, for the per-output sigma
+  (``signoff sim signoff/binary_steer.toml branch --samples 100``)
+* spread, 20 samples, for IOUT[0] sigma/mean at codes 0, 4, 16, 28 and 31
+  (``signoff sim signoff/binary_steer.toml spread --samples 20``)
+* wake at the corner, codes 0, 16, 18 and 31, for the settle and READY times
+  (``signoff sim signoff/binary_steer.toml wake --corner CORNER --at
+  code=0,16,18,31``), with codes 4, 7, 8, 12 and 24 from
+  ``runs/wake_codes.txt``
+* model at the corner, for the model's other parameters
+
+``--reuse`` reads a finished run folder again rather than rerunning it, and
+the record names the commit at which each run was made. The mismatch runs
+are at tt, as signoff runs every sample there, so the other corners use the
+same sigmas.
+
+Each die draws one error common to its four outputs, one error of its own
+for each output, and vos. The four sums go to mismatch0 to 3, because the
+model has no other place for a gain error that all outputs share. The
+per-output sigma is pooled from the branch run, where each output's
+deviation from its die mean counts three quarters of its variance. The
+common sigma and the vos sigma then solve
+
+   spread(code)^2 = common^2 + per_output^2 + (S(code) vos)^2
+
+at code 4 and at code 16, where S is the model's own relative change of
+IOUT[0] per volt of offset, taken from a probe instance with vos = 1 mV.
+The other codes of the spread run serve as a check.
+
+The wake-up fit takes, at every code with a transistor figure, the later of
+the warm and cold wake's settle and READY times and minimizes the squared
+difference of both with a simplex search over tau_bias, tau_loop, tau_low
+and ready_level, the last kept between 0.99 and 1 so that READY follows the
+1% settling as on transistors. The model's settle time changes smoothly with
+the code, so it cannot follow the step in READY time between codes 7 and 8,
+where the macro's settle timer runs three times longer below code 8. The fit
+spreads that step over all codes, and the model's READY at code 16 comes out
+0.7 us late at tt.
+
+Every sample is judged against the binding rows that the model carries:
+
+* gain error, the worst output within 0.5 dB of G over codes 4 to 28. The
+  specification's row excludes mismatch, so this yield is a stricter test
+  than the row.
+* branch sigma, per die. One die has no sigma over samples, so a die passes
+  when the sample standard deviation of its four outputs at code 16 (n - 1
+  in the denominator) over their mean is at most 1%. The row's own figure,
+  the sigma over all samples of the first output's scaled deviation, is
+  given beside it.
+* wake-up at code 16, every output within 1% by 10 us and READY before
+  10 us.
+
+The gain spread (IOUT[0] sigma/mean over the 500 samples) is a figure of the
+whole set and is given at codes 0, 4, 16, 28 and 31.
+
+The figures below come from ``make model-yield`` at commit 4b5d44d, model
+view at tt, with the branch run made at commit 332f7e0 and the spread, wake
+and model bench runs at commit 4b5d44d, whose cells are the same. steer_core
+is extracted in every transistor run.
+
+==========================  ============
+Quantity                    tt
+==========================  ============
+per-output sigma            0.823%
+common sigma                2.507%
+vos sigma                   3.63 mV
+tau_bias                    0.697 us
+tau_loop                    0.000 us
+tau_low                     0.767 us
+ready_level                 0.99881
+wake fit rms error          1.08 us
+==========================  ============
+
+====  ===========  ============  ============  ================
+Code  Transistor   Model spread  Spread row    Model against
+      spread                                   the row
+====  ===========  ============  ============  ================
+0     6.17%        9.01%         none
+4     5.11%        5.27%         at most 5%    missed (fitted)
+16    2.81%        2.85%         at most 3%    met (fitted)
+28    5.28%        2.73%         at most 5%    met
+31    6.34%        2.73%         none
+====  ===========  ============  ============  ================
+
+The model overstates the spread at code 0 and understates it at codes 28 and
+31, because its only code-dependent term is the offset, which weighs most at
+low codes. The transistor spread at high codes has another source that the
+model lacks, so the model's figure at code 28 is no evidence for the spread
+row there.
+
+====  ==================  =============  =================  ============
+Code  Settle, transistor  Settle, model   READY, transistor  READY, model
+====  ==================  =============  =================  ============
+0     5.681 us            4.866 us       7.128 us           6.634 us
+4     4.156 us            4.532 us       7.558 us           6.175 us
+7     3.397 us            4.300 us       7.346 us           5.874 us
+8     3.180 us            4.228 us       4.123 us           5.783 us
+12    2.309 us            3.961 us       3.898 us           5.467 us
+16    4.436 us            3.736 us       4.485 us           5.225 us
+18    4.303 us            3.640 us       4.587 us           5.127 us
+24    4.143 us            3.409 us       4.803 us           4.895 us
+31    4.755 us            3.210 us       5.742 us           4.696 us
+====  ==================  =============  =================  ============
+
+==============================================================  =======  ==============================
+Row, judged per sample                                          Yield    Detail
+==============================================================  =======  ==============================
+gain error within 0.5 dB, codes 4 to 28                         61.8%    worst sample 1.417 dB
+branch sigma at most 1%, per die                                78.6%    median die 0.711%,
+                                                                         worst 1.945%
+every output within 1% by 10 us, code 16                        100%     3.736 us on every sample
+READY before 10 us, code 16                                     100%     5.225 us on every sample
+==============================================================  =======  ==============================
+
+Only 61.8% of the samples hold the gain error within 0.5 dB, because a
+die's common error and offset move its four outputs together, by up to
+1.4 dB. The branch row as the
+row judges it gives 0.792% on the model's samples (met, at most 1%) against
+0.834% on the 100 transistor samples. The slow and fast corners have not been
+run with ``make model-yield``.

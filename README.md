@@ -127,8 +127,7 @@ sets most of it at low codes ([Attempts at missed limits](doc/attempts.rst)).
 
 Missed rows and parts not yet built stand in `signoff/pending`, which CI
 prints: the gain spread at codes 4 and 16, READY during a 1 ms supply ramp,
-the branch stretch row and the Verilog-A model's temperature sweep and yield
-estimate.
+and the branch stretch row.
 
 ![Output current and worst gain error against code](doc/plots/gain.png)
 
@@ -273,6 +272,9 @@ Python with the klayout module is found.
 
 `make model` compiles the Verilog-A model into `build/binary_steer.osdi`.
 The model bench compiles its own copy in its run folder.
+`make model-temperature` and `make model-yield`, outside CI, record the
+model's 32-code sweep from 0 to 100 C at each corner and its 500-sample
+yield at a corner (see the [Verilog-A model](doc/model.rst) manual).
 
 `make sim` runs the wake bench at tt and code 16 and prints its figures
 (`make sim CODE=0 CORNER=fast` for another point). `make sweeps`, outside CI,
@@ -297,3 +299,5 @@ After `make test`, `python3 tools/plots.py` redraws the plots in `doc/plots/`
 - `runs/sweeps.txt`: the longer sweeps of `make sweeps`, outside CI
 - `runs/crossings.txt`: the crossing runs of `make crossings`, outside CI
 - `runs/startup_step.txt`: the step comparison of `make startup-step`, outside CI
+- `runs/model_temperature.txt`: the model's 32-code sweep from 0 to 100 C at each corner, `make model-temperature`, outside CI
+- `runs/model_yield_tt.txt`: the model's 500-sample yield at tt against the binding rows it carries, `make model-yield`, outside CI
