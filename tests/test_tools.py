@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import os
 import shutil
 from pathlib import Path
 
@@ -127,3 +128,25 @@ def test_tolerance_by_unit():
     assert startup_step.tolerance("ramp_1ms_time_us") == 0.2
     assert startup_step.tolerance("vce_max_v") == 0.01
     assert startup_step.tolerance("worst_code") is None
+
+
+bench_times = load("bench_times")
+
+
+def touched(path, moment):
+    path.write_text("")
+    os.utime(path, (moment, moment))
+
+
+@pytest.mark.parametrize("kind", ["run", "command"])
+def test_bench_time_of_a_deck_and_of_a_command(tmp_path, kind):
+    touched(tmp_path / f"{kind}.log.cmd", 1000.0)
+    touched(tmp_path / f"{kind}.log", 1030.0)
+    touched(tmp_path / "post.log", 1042.0)
+    assert bench_times.run_seconds(tmp_path) == pytest.approx(42.0)
+
+
+def test_bench_time_without_a_start_fails(tmp_path):
+    touched(tmp_path / "run.log", 1030.0)
+    with pytest.raises(SystemExit, match="no command or log to time"):
+        bench_times.run_seconds(tmp_path)

@@ -9,11 +9,13 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    start = folder / "run.log.cmd"
-    ends = [folder / name for name in ("post.log", "run.log") if (folder / name).is_file()]
-    if not start.is_file() or not ends:
+    """A deck's run starts with run.log.cmd, a command bench's with
+    command.log.cmd, and either ends with the last log written."""
+    starts = [folder / name for name in ("run.log.cmd", "command.log.cmd") if (folder / name).is_file()]
+    ends = [folder / name for name in ("post.log", "run.log", "command.log") if (folder / name).is_file()]
+    if len(starts) != 1 or not ends:
         raise SystemExit(f"{folder}: no command or log to time")
-    return max(path.stat().st_mtime for path in ends) - start.stat().st_mtime
+    return max(path.stat().st_mtime for path in ends) - starts[0].stat().st_mtime
 
 
 def main(names):

@@ -51,97 +51,68 @@ only connects them.
 
 ## Results
 
-Every figure below comes from the `signoff run` that `bash .ci/run` made on a
-clean clone with an empty HOME and a bare PATH (the distribution's python3)
-at commit de61d55. The divider core `steer_core` is simulated from its
-extracted layout, capacitance only, and every other block from its schematic
-with estimated wire loads; signoff's table still writes "on the schematic"
-for every row. No mismatch is applied except in the rows that give a sample
-count. The run ended in SIGNOFF OPEN for binary_steer (every failure stands in
-`signoff/pending`) and SIGNOFF PASS for steer_core, and the whole of
-`.ci/run` took 16 min 43 s. Nothing in binary_steer is signed off: only a run
-that ends in SIGNOFF PASS is. The earlier clean-clone run at commit 1c7795f,
-whose circuits and benches were the same, gave the same figures.
+The [datasheet](doc/datasheet.rst) gives every row with its least, typical
+and greatest value over the corners for the schematic and the drawn core,
+the gain spread under mismatch, the model's agreement and yield, the noise,
+the supply sensitivity, the curves and the open items. The table below is the
+specification's binding rows and the model's and pin model's rows, worst over
+tt, slow and fast.
 
-| Row (about) | Limit | Worst | Where | Range over runs | Status |
-|---|---|---|---|---|---|
-| worst output against G x IREF at code 16 after wake-up, whole macro on transistors | at most 0.5 dB | 0.033196 dB | tt | 0.033196 to 0.033196 | met on the schematic |
-| worst output against G x IREF at code 16 after wake-up, whole macro on transistors | at most 0.5 dB | 0.041287 dB | fast | 0.033196 to 0.041287 | met on the schematic |
-| worst output against G = 2^((code-16)/4) over codes 4 to 28, no mismatch | at most 0.5 dB | 0.10434 dB | slow | 0.072656 to 0.10434 | met on the schematic |
-| stretch goal of the gain error row | at most 0.2 dB | 0.10434 dB | slow | 0.072656 to 0.10434 | met on the schematic (stretch) |
-| branch-to-branch IOUT sigma/mean at code 16 | at most 1 % | 0.74784 % | tt, sigma of 100 samples | 0.74784 to 0.74784 | met on the schematic |
-| stretch goal of the branch matching row | at most 0.5 % | 0.74784 % | tt, sigma of 100 samples | 0.74784 to 0.74784 | missed on the schematic (stretch) |
-| IOUT change for output voltages from 0.6 V to VDD-0.8 V | at most 1 % | 0.29777 % | fast code=31 | 0.089698 to 0.29777 | met on the schematic |
-| phase margin of the OTA loop through the divider core | at least 50 deg | 53.995 deg | slow code=16 | 53.995 to 98.352 | met on the schematic |
-| PTAT current within 1% of its final value after VDD ramps up with PD low | at most 10 us | 0.81965 us | slow | 0.44066 to 0.81965 | met on the schematic |
-| every output within 1% of its final value after PD falls, code 16 | at most 10 us | 5.2233 us | slow | 4.7243 to 5.2233 | met on the schematic |
-| READY rises after PD falls, code 16 | at most 10 us | 5.4445 us | slow | 4.6712 to 5.4445 | met on the schematic |
-| READY rise time less the time when every output has stayed within 5%, code 16 | at least 0 us | 2.0413 us | fast | 2.0413 to 2.7323 | met on the schematic |
-| VDD current with PD high, IREF excluded | at most 300 nA | 38.815 nA | fast | 38.815 to 38.815 | met on the schematic |
-| VDD current at code 16, IREF and outputs excluded | at most 100 uA | 87.578 uA | tt | 87.578 to 87.578 | met on the schematic |
-| Verilog-A model against transistors on gain, codes 4 to 28 | at most 0.1 dB |  |  |  | not measured |
-| self-checking Icarus bench around the SystemVerilog pin model: checks that failed | at most 0 checks |  |  |  | not measured |
-| reset test in Icarus: output samples that are unknown or floating from time zero with PD asserted | at most 0 samples |  |  |  | not measured |
-| READY rise time less the time when every output has stayed within 5%, codes 0, 18 and 31 | at least 0 us | 0.43367 us | fast code=0 | 0.43367 to 4.7594 | met on the schematic |
-| largest 100 ns average of any output after PD falls, above its final value, warm and cold wake, code 16 | at most 10 % | 7.118e-06 % | fast | -3.1811e-09 to 7.118e-06 | met on the schematic |
-| largest 100 ns average of any output after PD falls, above its final value, codes 0 and 31 | at most 10 % | 2.5216 % | slow code=0 | -3.8078e-06 to 2.5216 | met on the schematic |
-| every output within 1% of its final value, codes 0 and 31 | at most 10 us | 6.7231 us | fast code=0 | 5.0428 to 6.7231 | met on the schematic |
-| READY rise after PD falls, codes 0 and 31 | at most 10 us | 8.9138 us | slow code=0 | 5.4798 to 8.9138 | met on the schematic |
-| READY rise after PD falls on a short wake run, cold and after a 100 ns PD pulse | at most 10 us | 8.4676 us | tt code=0 sample 5 | 4.6966 to 8.4676 | met on the schematic |
-| READY rise less the time when every output has stayed within 5%, short wake run | at least 0 us | 2.2801 us | tt code=16 sample 7 | 2.2801 to 3.5296 | met on the schematic |
-| every output within 1% of its final value, short wake run | at most 10 us | 7.2382 us | tt code=0 sample 1 | 4.6682 to 7.2382 | met on the schematic |
-| IOUT[0] sigma over mean at code 16 | at most 0.03  | 0.033067 | tt, sigma/mean of 20 samples | 0.033067 to 0.033067 | missed on the schematic |
-| IOUT[0] sigma over mean at code 4 | at most 0.05  | 0.073912 | tt, sigma/mean of 20 samples | 0.073912 to 0.073912 | missed on the schematic |
-| IOUT[0] sigma over mean at code 28 | at most 0.05  | 0.048527 | tt, sigma/mean of 20 samples | 0.048527 to 0.048527 | met on the schematic |
-| highest READY voltage from the start of the VDD ramp until the PTAT current is within 1%, PD low, worst of 1 us, 10 us and 1 ms ramps | at most 0.3 V | 3.6 V | fast | 3 to 3.6 | missed on the schematic |
-| largest npn collector-emitter voltage through warm and cold wake-up, code 16 | at most 1.5 V | 1.0828 V | slow | 0.99165 to 1.0828 | met on the schematic |
-| largest npn collector-emitter voltage through warm and cold wake-up, codes 0, 18 and 31 | at most 1.5 V | 1.0453 V | slow code=18 | 0.90515 to 1.0453 | met on the schematic |
-| largest npn collector-emitter voltage over codes 4 to 28 | at most 1.5 V | 0.91779 V | fast | 0.86246 to 0.91779 | met on the schematic |
-| largest npn collector-emitter voltage over the output sweeps from 0.6 V to VDD-0.8 V, codes 16 and 31 | at most 1.5 V | 0.93546 V | fast code=31 | 0.8262 to 0.93546 | met on the schematic |
-| largest npn collector-emitter voltage through the 1 us, 10 us and 1 ms supply ramps | at most 1.5 V | 0.93163 V | slow | 0.89699 to 0.93163 | met on the schematic |
-| worst output against G = 2^((code-16)/4) over codes 4 to 28, no mismatch, drawn steer_core extracted and every other block on its schematic | at most 0.5 dB | 0.10434 dB | slow | 0.072656 to 0.10434 | met |
+| Row | Limit | Schematic | Extracted core |
+|---|---|---|---|
+| gain error over codes 4 to 28 | within 0.5 dB | 0.104 dB (slow) | 0.104 dB (slow) |
+| branch IOUT sigma/mean at code 16, 100 samples | at most 1% | 0.89% | 0.83% |
+| IOUT change, output at 0.6 V to VDD-0.8 V | under 1% | 0.30% (fast, code 31) | 0.30% (fast, code 31) |
+| loop phase margin, codes 0, 16 and 31 | at least 50 deg | 61.0 deg (slow, code 16) | 59.7 deg (slow, code 16) |
+| PTAT start-up after the supply ramp | at most 10 us | 0.82 us (slow) | 0.82 us (slow) |
+| outputs within 1% after PD falls, code 16 | by 10 us | 4.79 us (slow) | 4.76 us (slow) |
+| READY after PD falls, code 16 | before 10 us | 4.93 us (slow) | 4.88 us (slow) |
+| READY less the time all outputs are within 5% | at least 0 | 2.09 us (fast) | 2.09 us (fast) |
+| VDD current with PD high, code 31, fast | at most 300 nA | 39.1 nA | 39.1 nA |
+| quiescent VDD current, code 16, tt | at most 100 uA | 88.1 uA | 88.1 uA |
+| Verilog-A model against transistors, codes 4 to 28 | at most 0.1 dB | | 0.030 dB (fast) |
+| pin model testbench failures, and unknown outputs from time zero | 0 and 0 | | 0 and 0 |
 
-Rows not named in the specification are the project's own. The wake figures
-are the worse of two runs, a warm one that settles, pulses PD for 2 us and
-wakes, and a cold one that starts from the power-down operating point. The
-short wake bench (`settle`) does the same in 30 us, cold and after a 100 ns PD
-pulse, for the mismatch samples. The overshoot figure is the largest 100 ns
-average of any output after PD falls, so the nanosecond feedthrough of the PD
-edge is averaged out. The power-down figure counts the current that the four
-output loads draw from VDD.
+The extracted-core column is the `signoff run` that `bash .ci/run` made on a
+clean clone at commit 2997a8b, with an empty HOME and a bare PATH (the
+distribution's python3). steer_core is simulated from its extracted layout,
+capacitance only, and every other block from its schematic with estimated
+wire loads, so the DC figures of the two columns agree and only the dynamic
+ones move. signoff's own table still writes "on the schematic" for every row.
+The schematic column is `make schematic-run`, started at commit 233b242,
+whose circuits differ from 2997a8b only in the startup bench's integration of
+the 1 ms ramp (`runs/schematic.txt`). The run ended in SIGNOFF OPEN for
+binary_steer, every failure standing in `signoff/pending`, and SIGNOFF PASS
+for steer_core, and the faults check caught all three planted faults of
+binary_steer and the layout fault of steer_core. `make test` then stopped
+with an error in `tools/bench_times.py`, which did not yet time a command
+bench (fixed after the run). The whole of `.ci/run` took 27 min 17 s. Nothing in binary_steer is signed off: only a run that
+ends in SIGNOFF PASS is.
 
-In power-down and for about 1 us after the bias starts, the gate lines are
-held on a pre-charge level under the code-0 gate voltage, so every code wakes
-from below. READY waits for a lagging replica to pass 95% of a copy of the
-core tail current at full current, for the OTA inputs to sit inside a window
-of about 23 mV a side, and for a settle timer that runs about three times
-longer below code 8, where no window resolves 5% of the load drop.
+The project's own rows (READY order, overshoot and timing at codes 0, 18 and
+31, the wake-up over 20 mismatch samples, READY during 1 us, 10 us and 1 ms
+supply ramps, npn VCE on every bench, and the gain spread) are in the
+datasheet. All are met except two gain-spread rows. The untrimmed IOUT[0]
+sigma over mean, 20 fixed-seed samples at tt, is 2.81% at code 16 against 3%,
+5.11% at code 4 and 5.28% at code 28 against 5%, and 6.17% and 6.34% at codes
+0 and 31 (`make spread`, `runs/spread.txt`). A 20-sample sigma is uncertain
+by about a sixth, and three attempts are on file
+([Attempts at missed limits](doc/attempts.rst)).
 
-The untrimmed gain spread (IOUT[0] sigma over mean, 20 fixed-seed samples at
-tt) is 3.31% at code 16, 7.39% at code 4 and 4.85% at code 28 in the run
-above, against 3%, 5% and 5%. An earlier clean-clone run at commit df98e21,
-whose OTA degeneration was one resistor a leg, gave 3.15%, 4.91% and 5.01%,
-so 20 samples leave these figures uncertain by about a sixth. Codes 0 and 31 gave 6.1% and
-5.0% on the schematic at commit d532738. The OTA offset, about 2.9 mV sigma,
-sets most of it at low codes ([Attempts at missed limits](doc/attempts.rst)).
-
-Missed rows and parts not yet built stand in `signoff/pending`, which CI
-prints: the gain spread at codes 4 and 16, READY during a 1 ms supply ramp,
-and the branch stretch row.
+Missed rows stand in `signoff/pending`, which CI prints: the gain spread at
+codes 4 and 28 and the branch stretch row (0.83% against 0.5%).
 
 ![Output current and worst gain error against code](doc/plots/gain.png)
 
-![Cold wake-up at code 16](doc/plots/wake.png)
+![Cold wake-up at codes 0, 16 and 31](doc/plots/wake.png)
 
-The plots are drawn by `tools/plots.py` from the folders of the run at commit
-1c7795f.
+The plots are drawn by `tools/plots.py` from the run folders of the CI run at
+commit 2997a8b.
 
 `make crossings`, outside CI, runs each block's shortest bench at ss, 3.0 V,
 100 C, ff, 3.0 V, 100 C, ff, 3.6 V, 0 C, and tt with resistors and capacitors
 at wcs against HBT at bcs and the reverse (`runs/crossings.txt`, commit
-4a842d7). Every bench met its rows there except the startup bench, where
-READY rises during the 1 ms ramp as at the corners and the ff, 3.6 V, 0 C run
-stopped with timestep too small.
+d5e127e, drawn core). Every bench met its rows at every crossing.
 
 ## Layout
 
@@ -149,8 +120,8 @@ The divider core `steer_core` is drawn by `layout/steer_core.py`
 (`make layout`, see the [steer_core layout](doc/layout.rst) manual), and every row of
 `signoff/binary_steer.toml` now runs on its extracted netlist. Its own
 configuration `signoff/steer_core.toml` ended in SIGNOFF PASS in the same
-clean-clone run: zero DRC violations, an LVS match, and core_gain_error as in
-the table above, and its planted layout fault (a unit of pair A drawn on the
+clean-clone run: zero DRC violations, an LVS match, and core_gain_error of
+0.074, 0.104 and 0.096 dB at tt, slow and fast, and its planted layout fault (a unit of pair A drawn on the
 wrong side) is caught by LVS. `make rules` on the same layout measured the
 worst N+ point 13.200 um from a substrate tie (LU.b, limit 20 um) and a worst
 wide-line spacing margin of +0.310 um (0.530 um beside a Metal1 line wider
@@ -284,12 +255,17 @@ of the PTAT cell, ladder and tree, which no row names. `make crossings`, also
 outside CI, runs each block's shortest bench at the crossings of process,
 supply and temperature that the corners leave out, and `make startup-step`
 runs the startup bench with the 1 ms ramp at a 10 ns step beside its 0.2 us
-step.
+step. `make spread`, `make schematic-run` and `make datasheet-benches`, also
+outside CI, record the gain spread at every code, every row with the core on
+its schematic, and the noise and supply figures of the datasheet, and
+`python3 tools/datasheet_table.py` writes the datasheet's row table from the
+schematic record and a CI run's values.
 After `make test`, `python3 tools/plots.py` redraws the plots in `doc/plots/`
 (it needs matplotlib, listed in `tools/requirements.txt`).
 
 ## Documents
 
+- [binary-steer datasheet](doc/datasheet.rst), the reference manual with every row, curve and open item
 - [Design review](doc/design_review.rst), with the run or row that covers each finding
 - [Design failures met on the way](doc/design_notes.rst), each with its cause and fix
 - [steer_core layout](doc/layout.rst), the drawn core with its matching, ties and sign-off figures
@@ -298,6 +274,11 @@ After `make test`, `python3 tools/plots.py` redraws the plots in `doc/plots/`
 - [Bench times](doc/bench_times.rst), each bench's time at each corner in CI
 - `runs/sweeps.txt`: the longer sweeps of `make sweeps`, outside CI
 - `runs/crossings.txt`: the crossing runs of `make crossings`, outside CI
+- `runs/schematic.txt` and `runs/schematic_values.csv`: every row with the core on its schematic (`make schematic-run`)
+- `runs/extracted_values.csv`: each row's value at each corner in the clean-clone CI run at commit 2997a8b, copied from its run folder
+- `runs/spread.txt`: the gain spread at every code of the spread bench (`make spread`)
+- `runs/noise_supply.txt`: the datasheet's noise and supply figures (`make datasheet-benches`)
+- `runs/wake_codes.txt`: the wake bench at codes 4, 7, 8, 12 and 24, behind the pin model's table
 - `runs/startup_step.txt`: the step comparison of `make startup-step`, outside CI
 - `runs/model_temperature.txt`: the model's 32-code sweep from 0 to 100 C at each corner, `make model-temperature`, outside CI
 - `runs/model_yield_tt.txt`: the model's 500-sample yield at tt against the binding rows it carries, `make model-yield`, outside CI
