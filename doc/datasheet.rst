@@ -68,7 +68,9 @@ the corners. The schematic column has every block on its schematic with
 estimated wire loads. The extracted-core column has steer_core extracted
 from its layout (capacitance only) and every other block on its schematic,
 which is what CI signs off. The extraction is capacitance only, so the DC
-figures of the two columns agree and only the dynamic ones move. The
+figures without mismatch agree between the two columns, and the mismatch
+rows differ because the two netlists draw their devices' mismatch in a
+different order. The
 schematic column is ``make schematic-run`` started at commit 233b242, before
 the model and pin model benches existed, and the extracted-core column is the
 clean-clone CI run at commit 2997a8b. Rows with a sample count are judged at

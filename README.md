@@ -70,15 +70,16 @@ tt, slow and fast.
 | READY less the time all outputs are within 5% | at least 0 | 2.09 us (fast) | 2.09 us (fast) |
 | VDD current with PD high, code 31, fast | at most 300 nA | 39.1 nA | 39.1 nA |
 | quiescent VDD current, code 16, tt | at most 100 uA | 88.1 uA | 88.1 uA |
-| Verilog-A model against transistors, codes 4 to 28 | at most 0.1 dB | | 0.030 dB (fast) |
-| pin model testbench failures, and unknown outputs from time zero | 0 and 0 | | 0 and 0 |
+| Verilog-A model against transistors, codes 4 to 28 | at most 0.1 dB | not run | 0.030 dB (fast) |
+| pin model testbench failures, and unknown outputs from time zero | 0 and 0 | not run | 0 and 0 |
 
 The extracted-core column is the `signoff run` that `bash .ci/run` made on a
 clean clone at commit 2997a8b, with an empty HOME and a bare PATH (the
 distribution's python3). steer_core is simulated from its extracted layout,
 capacitance only, and every other block from its schematic with estimated
-wire loads, so the DC figures of the two columns agree and only the dynamic
-ones move. signoff's own table still writes "on the schematic" for every row.
+wire loads, so the DC figures without mismatch agree between the two
+columns, the mismatch rows differ by their draws, and the dynamic ones move
+a little. signoff's own table still writes "on the schematic" for every row.
 The schematic column is `make schematic-run`, started at commit 233b242,
 whose circuits differ from 2997a8b only in the startup bench's integration of
 the 1 ms ramp (`runs/schematic.txt`). The run ended in SIGNOFF OPEN for
