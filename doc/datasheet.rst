@@ -69,8 +69,7 @@ estimated wire loads. The extracted-core column has steer_core extracted
 from its layout (capacitance only) and every other block on its schematic,
 which is what CI signs off. The extraction is capacitance only, so the DC
 figures without mismatch agree between the two columns, and the mismatch
-rows differ because the two netlists draw their devices' mismatch in a
-different order. The
+rows differ, each netlist having its own draws. The
 schematic column is ``make schematic-run`` started at commit 233b242, before
 the model and pin model benches existed, and the extracted-core column is the
 clean-clone CI run at commit 2997a8b. Rows with a sample count are judged at
