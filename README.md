@@ -87,7 +87,10 @@ binary_steer, every failure standing in `signoff/pending`, and SIGNOFF PASS
 for steer_core, and the faults check caught all three planted faults of
 binary_steer and the layout fault of steer_core. `make test` then stopped
 with an error in `tools/bench_times.py`, which did not yet time a command
-bench (fixed after the run). The whole of `.ci/run` took 27 min 17 s. Nothing in binary_steer is signed off: only a run that
+bench (fixed after the run). The whole of `.ci/run` took 27 min 17 s. The
+clean-clone run at commit c7db644, with that fix, gave the same value for
+every row at every corner, the same verdicts and caught faults, and ended
+without error in 25 min 8 s. Nothing in binary_steer is signed off: only a run that
 ends in SIGNOFF PASS is.
 
 The project's own rows (READY order, overshoot and timing at codes 0, 18 and
