@@ -47,8 +47,8 @@ capacitors and HBT at wcs) and fast (ff, 3.6 V, 100 C, bcs).
 Operation
 ---------
 
-With PD low the outputs follow G x IREF. A change of CODE moves the outputs
-within a few microseconds. READY is set by the first wake-up and stays set
+With PD low the outputs follow G x IREF. A change of CODE while awake moves
+the outputs to the new gain, and no bench times that step. READY is set by the first wake-up and stays set
 through code changes, because its latch is cleared only by PD and by the
 power-on reset. After PD falls the gate lines start from a pre-charge below
 the code-0 level, so every code approaches its final value from below, and
