@@ -18,13 +18,18 @@ Pins
 Pin        Direction       Function
 =========  ==============  ================================================
 VDD, VSS   supply          3.0 to 3.6 V, ground and substrate
-IREF       current input   5 uA sourced into the pin, at about 1.0 to 1.3 V
+IREF       current input   5 uA sourced into the pin, at about 1.17 V at
+                           tt (note 1)
 PD         input           high powers the macro down
 CODE[4:0]  input           static gain code, CMOS levels at VDD
 IOUT[3:0]  current sink    G x IREF each, from 0.6 V to VDD-0.8 V
 READY      output          high once every output has settled, low in
                            power-down and during power-up
 =========  ==============  ================================================
+
+Note 1: the supply bench of ``make datasheet-benches`` (commit aef3962) lost
+58 nA of the 5 uA reference in its 20 MOhm source impedance at tt, so the
+pin sat at 1.17 V.
 
 Operating conditions
 --------------------

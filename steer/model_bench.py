@@ -9,7 +9,7 @@ from string import Template
 
 import numpy as np
 
-from .benches import OUTPUTS, check_running
+from .benches import NF, OUTPUTS, check_running
 from .model import (
     balance_point,
     fit_beta,
@@ -132,7 +132,7 @@ def core_sweeps(ladder, temperature):
     vt = thermal_voltage(temperature)
     for code in CORE_CODES:
         control = (code - 16) * ladder["step"] + ladder["ladder_offset"]
-        expected = IREF * np.exp(control / (1.018 * vt))
+        expected = IREF * np.exp(control / (NF * vt))
         low, high = expected * (1 - SWEEP_SPAN), expected * (1 + SWEEP_SPAN)
         lines += [
             f"alterparam vc = {control:.9e}",

@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from .measure import gain_error_db
-from .records import RecordError, read_table
+from .records import RecordError, printed_figures, read_table
 
 CODES = list(range(32))
 
@@ -196,15 +196,7 @@ def read_wake_figures(lines, corner):
         match = pattern.match(line.strip())
         if not match:
             continue
-        figures = {}
-        for item in match[2].split(", "):
-            name, equals, value = item.partition("=")
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise RecordError(f"unparsed wake figure {item!r}") from None
-            if not equals:
-                raise RecordError(f"unparsed wake figure {item!r}")
+        figures = printed_figures(match[2])
         try:
             code = int(round(float(match[1])))
         except ValueError:

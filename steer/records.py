@@ -89,3 +89,19 @@ def read_events(path, names):
     if missing:
         raise RecordError(f"{path}: events missing: {', '.join(missing)}")
     return events
+
+
+def printed_figures(text):
+    """Figures of one line that signoff sim prints for a run ("name=value,
+    name=value"). A range from several runs ("0.5..0.93") gives its last
+    value; anything else that is not a number is an error."""
+    figures = {}
+    for item in text.split(", "):
+        name, equals, value = item.partition("=")
+        try:
+            if not equals:
+                raise ValueError
+            figures[name.strip()] = float(value.split("..")[-1])
+        except ValueError:
+            raise RecordError(f"unparsed figure {item!r}") from None
+    return figures

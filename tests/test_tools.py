@@ -37,14 +37,14 @@ def test_run_line_and_figures():
     match = crossings.RUN_LINE.match("wake slow_hot code=18: ready_margin_us=1.25, vce_max_v=0.5..0.93")
     assert (match["bench"], match["point"]) == ("wake", "slow_hot")
     assert crossings.parse_at(match["at"]) == {"code": 18.0}
-    assert crossings.parse_figures(match["figures"]) == {"ready_margin_us": 1.25, "vce_max_v": 0.93}
+    assert crossings.printed_figures(match["figures"]) == {"ready_margin_us": 1.25, "vce_max_v": 0.93}
 
 
 def test_garbled_figures_fail():
-    with pytest.raises(ValueError):
-        crossings.parse_figures("pm_deg=88.2, crossover_mhz")
-    with pytest.raises(ValueError):
-        crossings.parse_figures("pm_deg=eighty")
+    with pytest.raises(RecordError, match="unparsed figure"):
+        crossings.printed_figures("pm_deg=88.2, crossover_mhz")
+    with pytest.raises(RecordError, match="unparsed figure"):
+        crossings.printed_figures("pm_deg=eighty")
 
 
 def test_rows_judge_only_their_own_codes(rows):

@@ -11,6 +11,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from steer.records import RecordError, printed_figures  # noqa: E402
+
 CONFIG = Path("signoff/binary_steer.toml")
 # throwaway copy with the crossing corners; it stays out of signoff/ because
 # make test runs every configuration there
@@ -80,16 +83,6 @@ def load_rows():
     return rows
 
 
-def parse_figures(text):
-    figures = {}
-    for item in text.split(", "):
-        name, equals, value = item.partition("=")
-        if not equals:
-            raise ValueError(f"not 'name=value': {item!r}")
-        figures[name.strip()] = float(value.split("..")[-1])
-    return figures
-
-
 def parse_at(text):
     values = {}
     for item in text.split():
@@ -147,8 +140,8 @@ def run_bench(point, bench, rows):
         match = RUN_LINE.match(line)
         if match and match["bench"] == bench and match["point"] == point:
             try:
-                runs.append((parse_at(match["at"]), parse_figures(match["figures"])))
-            except ValueError as error:
+                runs.append((parse_at(match["at"]), printed_figures(match["figures"])))
+            except RecordError as error:
                 runs.append((parse_at(match["at"]), error))
 
     lines = [f"{point} {bench}: exit {result.returncode}, {seconds:.0f} s"]

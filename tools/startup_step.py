@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from steer.measure import crossing_time  # noqa: E402
-from steer.records import RecordError, read_table  # noqa: E402
+from steer.records import RecordError, printed_figures, read_table  # noqa: E402
 
 CONFIG = "signoff/binary_steer.toml"
 OUT = Path("build/startup_step")
@@ -38,15 +38,11 @@ def run(corner, label, step):
     for line in result.stdout.splitlines():
         match = re.match(rf"^startup {corner}(?: \S+=\S+)*: (.*)$", line)
         if match:
-            figures = {}
-            for item in match[1].split(", "):
-                name, _, value = item.partition("=")
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    # an ngspice error line in place of figures
-                    return None, seconds, result
-            return figures, seconds, result
+            try:
+                return printed_figures(match[1]), seconds, result
+            except RecordError:
+                # an ngspice error line in place of figures
+                return None, seconds, result
     return None, seconds, result
 
 

@@ -43,7 +43,7 @@ only connects them.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V, ground and substrate |
-| IREF | current input | 5 uA sourced into the pin, at about 1.0 to 1.3 V |
+| IREF | current input | 5 uA sourced into the pin, at about 1.17 V at tt (supply bench, `make datasheet-benches` at aef3962) |
 | PD | input | high powers the macro down |
 | CODE[4:0] | input | static gain code |
 | IOUT[3:0] | current sink | G x IREF each, 0.6 V to VDD-0.8 V |
