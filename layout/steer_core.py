@@ -55,7 +55,9 @@ RIGHT_TRUNKS = ["ref", "tap", "taila", "tailb"]
 TRUNK_X = [-2.25, -0.75, 0.75, 2.25]
 
 # lower strip: buses at the bottom, devices above them, tie bar on top
-BUS_Y = {"vcc": 1.8, "la": 3.0, "lb": 4.2, "VDD": 5.4}
+# lb sits 1 um above la so that the two load exits, one row and one column
+# apart, have the same length
+BUS_Y = {"vcc": 1.8, "la": 3.0, "lb": 4.0, "VDD": 5.4}
 STRIP_TIE_Y = 27.0
 ARRAY_Y = 32.5
 ARRAY_X = 1.6
@@ -76,10 +78,23 @@ INPUT_SIDES = {"P": ("dp", "lb", "sp"), "M": ("dn", "la", "sn")}
 INPUT_Y, INPUT_PITCH = 8.0, 10.0
 INPUT_TRACK_Y = {"sp": 21.0, "sn": 22.0, "dp": 23.0, "dn": 24.0}
 
-# loads: rhigh segments across, A and B alternating, a dummy at each end
-LOAD_PATTERN = ["D", "a1", "b1", "a2", "b2", "a3", "b3", "a4", "b4", "D"]
+# loads: rhigh segments across in common centroid, a b b a a b b a from the
+# bottom, numbered from VDD along each chain, with a dummy at each end
+LOAD_PATTERN = ["D", "a4", "b4", "b1", "a2", "a3", "b3", "b2", "a1", "D"]
 LOAD_Y, LOAD_PITCH = 7.2, 2.0
 LOAD_LENGTH = 26.5
+# (first, second, side, column): each chain has two right joins four rows long
+# and one left join of one row; the right columns pair up so that both chains
+# carry the same length of first metal
+LOAD_JOINS = [
+    ("a1", "a2", 1, 4), ("a2", "a3", 0, 1), ("a3", "a4", 1, 1),
+    ("b1", "b2", 1, 3), ("b2", "b3", 0, 1), ("b3", "b4", 1, 2),
+]
+# left columns, counted outwards from the pads: joins, lb exit, la exit, the
+# VDD spine that feeds both first segments from its middle, and its riser
+LOAD_EXITS = {"lb": 2, "la": 3}
+SPINE, RISER, LEFT_TIE, RIGHT_TIE = 4, 5, 6, 5
+COLUMN_PITCH = 1.0
 
 
 def um(value):
@@ -111,9 +126,10 @@ class Canvas:
         for metal in METALS[METALS.index(low):METALS.index(high) + 1]:
             self.box(metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
-    def drop(self, net, x, y):
-        """From first metal at (x, y) down to the net's bus in the lower strip."""
-        self.via(x, y, "m1", "m2")
+    def drop(self, net, x, y, start="m1"):
+        """From first metal (or second) at (x, y) down to the net's bus in the lower strip."""
+        if start == "m1":
+            self.via(x, y, "m1", "m2")
         self.vwire("m2", x, y, BUS_Y[net], 0.3)
         self.via(x, BUS_Y[net], "m2", "m3")
         self.drops[net].append(x)
@@ -339,35 +355,48 @@ def draw_loads(canvas, layout, start):
     ends = {}
     for row, name in enumerate(LOAD_PATTERN):
         y = LOAD_Y + row * LOAD_PITCH
-        move = canvas.place(segment, start + 5.0 + LOAD_LENGTH, y - 0.5, rotation=90)
+        move = canvas.place(segment, start + 0.8 + COLUMN_PITCH * LEFT_TIE + LOAD_LENGTH, y - 0.5, rotation=90)
         left, right = shapes_of(segment, "m1", move)
         ends[name] = (left.center(), right.center())
 
     left_x = ends["a1"][0].x
     right_x = ends["a1"][1].x
-    # A segments join through first-metal detours, B segments through second metal
-    for first, second, side in (("a1", "a2", 1), ("a3", "a4", 1), ("a2", "a3", 0)):
-        turn = right_x + 1.2 if side else left_x - 1.2
-        for name in (first, second):
-            canvas.hwire("m1", ends[name][side].x, turn, ends[name][side].y, 0.3)
-        canvas.vwire("m1", turn, ends[first][side].y, ends[second][side].y, 0.3)
-    for first, second, side in (("b1", "b2", 1), ("b3", "b4", 1), ("b2", "b3", 0)):
-        for name in (first, second):
-            canvas.via(ends[name][side].x, ends[name][side].y, "m1", "m2")
-        canvas.vwire("m2", ends[first][side].x, ends[first][side].y, ends[second][side].y, 0.3)
 
-    canvas.via(left_x, ends["a1"][0].y, "m1", "m2")
-    canvas.drop("VDD", left_x, ends["b1"][0].y)
-    for name, net, x in (("a4", "la", left_x - 2.4), ("b4", "lb", left_x - 3.4)):
-        canvas.hwire("m1", left_x, x, ends[name][0].y, 0.3)
-        canvas.drop(net, x, ends[name][0].y)
+    def column(side, number):
+        return right_x + 0.2 + number * COLUMN_PITCH if side else left_x - 0.2 - number * COLUMN_PITCH
+
+    def stub(name, side, x):
+        canvas.hwire("m1", ends[name][side].x, x, ends[name][side].y, 0.3)
+
+    # joins: a first-metal stub from each end to the column, then second metal
+    for first, second, side, number in LOAD_JOINS:
+        x = column(side, number)
+        for name in (first, second):
+            stub(name, side, x)
+            canvas.via(x, ends[name][side].y, "m1", "m2")
+        canvas.vwire("m2", x, ends[first][side].y, ends[second][side].y, 0.3)
+
+    # VDD reaches both chains from the middle of a spine, so each path is the same length
+    spine, riser = column(0, SPINE), column(0, RISER)
+    middle = (ends["a1"][0].y + ends["b1"][0].y) / 2
+    for name in ("a1", "b1"):
+        stub(name, 0, spine)
+        canvas.via(spine, ends[name][0].y, "m1", "m2")
+    canvas.vwire("m2", spine, ends["a1"][0].y, ends["b1"][0].y, 0.3)
+    canvas.hwire("m2", riser, spine, middle, 0.3)
+    canvas.drop("VDD", riser, middle, start="m2")
+
+    for net, number in LOAD_EXITS.items():
+        name = f"{net[1]}4"
+        stub(name, 0, column(0, number))
+        canvas.drop(net, column(0, number), ends[name][0].y)
 
     dummies = [LOAD_Y, LOAD_Y + (len(LOAD_PATTERN) - 1) * LOAD_PITCH]
-    for x, tie_x in ((left_x, left_x - 4.4), (right_x, right_x + 2.4)):
+    for x, tie_x in ((left_x, column(0, LEFT_TIE)), (right_x, column(1, RIGHT_TIE))):
         for y in dummies:
             canvas.hwire("m1", x, tie_x, y, 0.3)
         canvas.vwire("m1", tie_x, dummies[0], STRIP_TIE_Y + RING / 2, 0.3)
-    return right_x + 2.4
+    return column(1, RIGHT_TIE)
 
 
 # ties and ports
