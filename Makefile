@@ -9,7 +9,7 @@ LAYOUT := build/layout/steer_core.gds
 export PDK_ROOT PYTHON_EXE
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending sweeps crossings spread schematic-run datasheet-benches startup-step cases clean layout rules layout-plot model model-temperature model-yield
+.PHONY: sim test pytest signoff pending sweeps crossings spread schematic-run datasheet-benches startup-step cases clean layout rules matching layout-plot model model-temperature model-yield
 
 sim:
 	@case "$(CODE)" in \
@@ -29,6 +29,11 @@ layout:
 
 rules: layout
 	$(PYTHON_EXE) tools/rules.py $(LAYOUT)
+
+# the matching bench's command: centroid offsets and series via cuts of the
+# freshly built core
+matching: layout
+	$(PYTHON_EXE) tools/matching.py $(LAYOUT)
 
 # writes doc/plots/steer_core.png from the built layout
 layout-plot: layout
@@ -92,6 +97,7 @@ startup-step:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 	$(PYTHON_EXE) tests/cases/rules/make_rules_cases.py
+	$(PYTHON_EXE) tests/cases/matching/make_matching_cases.py
 
 clean:
 	rm -rf build spec

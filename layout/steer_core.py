@@ -450,8 +450,12 @@ def build(path):
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     options.gds2_write_timestamps = False
+    options.format = "GDS2"
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path), options)
+    # written beside and renamed, so a sign-off step reading the GDS never sees half a file
+    partial = f"{path}.part"
+    layout.write(partial, options)
+    os.replace(partial, path)
 
 
 if __name__ == "__main__":
