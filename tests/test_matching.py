@@ -1,5 +1,6 @@
 """tools/matching.py on the small layouts of tests/cases/matching/."""
 
+import os
 import re
 import subprocess
 
@@ -11,9 +12,10 @@ CASES = ROOT / "tests" / "cases" / "matching"
 FIGURE = re.compile(r"^(\w+) = (-?[\d.]+)$", re.M)
 
 
-def run(python, name):
-    done = subprocess.run([python, str(ROOT / "tools" / "matching.py"), str(CASES / f"{name}.gds")],
-                          capture_output=True, text=True, cwd=ROOT)
+def run(python, name, *options):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_NETLIST"}
+    done = subprocess.run([python, str(ROOT / "tools" / "matching.py"), str(CASES / f"{name}.gds"), *options],
+                          capture_output=True, text=True, cwd=ROOT, env=environment)
     return done.returncode, done.stdout + done.stderr
 
 
@@ -26,7 +28,7 @@ def figures(output):
 def test_cases_equal_their_generator(klayout_python, tmp_path):
     subprocess.run([klayout_python, str(CASES / "make_matching_cases.py"), str(tmp_path)], check=True)
     written = sorted(path.name for path in tmp_path.iterdir())
-    committed = sorted(path.name for path in CASES.glob("*.gds"))
+    committed = sorted(path.name for path in CASES.iterdir() if path.suffix in (".gds", ".spice"))
     assert written == committed
     for name in written:
         assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
@@ -78,6 +80,22 @@ def test_series_cuts_worst_group_either_way(klayout_python, name, loads, input_p
     assert found["pair_a_via_difference"] == 0
     assert found["via_difference"] == 4
     assert found["centroid_um"] == 0
+
+
+def test_halves_agree_with_the_netlist(klayout_python):
+    status, output = run(klayout_python, "equal", "--netlist", str(CASES / "equal.spice"))
+    assert status == 0, output
+    assert figures(output)["centroid_um"] == 0
+
+
+@pytest.mark.parametrize("netlist, says", [
+    ("equal_short.spice", "pair_a ref has 2 devices in the layout and 1 in"),
+    ("no_such.spice", "no such netlist"),
+])
+def test_halves_that_differ_from_the_netlist_fail(klayout_python, netlist, says):
+    status, output = run(klayout_python, "equal", "--netlist", str(CASES / netlist))
+    assert status == 2, output
+    assert says in output
 
 
 @pytest.mark.parametrize("name, says", [

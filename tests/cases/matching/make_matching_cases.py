@@ -138,8 +138,23 @@ class Case:
         self.layout.write(str(OUT / f"{self.name}.gds"), options)
 
 
+def netlist(name, skip=()):
+    """The extracted netlist of the equal case, less the devices named in skip."""
+    lines = [f"* {STAMP}", ".subckt steer_core VDD VSS ref tap taila tailb la lb dp dn sp sn"]
+    for number, (base, tail, collector, *_) in enumerate(NPN):
+        lines.append(f"xq{number} {collector} {base} {tail} VSS npn13g2 nx=1")
+    for number, (gate, drain, source, _) in enumerate(INPUT):
+        lines.append(f"xm{number} {drain} {gate} {source} VSS sg13_hv_nmos w=2u l=1u")
+    for port in LOADS:
+        lines += [f"xr{port}1 VDD join_{port} VSS rhigh w=1u l=10u", f"xr{port}2 join_{port} {port} VSS rhigh w=1u l=10u"]
+    lines.append(".ends steer_core")
+    (OUT / f"{name}.spice").write_text("\n".join(line for line in lines if line.split()[0] not in skip) + "\n")
+
+
 def main():
     Case("equal").draw().write()
+    netlist("equal")
+    netlist("equal_short", skip={"xq3"})
 
     # one side of pair A moved right, then the other, with the input pair off less, then more
     Case("offset_ref_right").move(("npn", 3), 0.6).move(("input", 0), 0.2).draw().write()
