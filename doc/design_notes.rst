@@ -214,3 +214,17 @@ Operating points of the extracted core
    capacitors only (the rhigh bodies that Magic extracts as nets of their
    own), so every operating point needs gmin stepping. Fix: 1 TOhm from
    every node to ground in the bench fixture, about 1 pA a node.
+
+Drawn core
+----------
+
+Load chains unmatched
+   Layout review of the drawn core, checked with ``tools/matching.py`` on the
+   GDS. The loads were drawn ``D a b a b a b a b D``, which left the
+   centroids of the two chains 2.0 um apart, and the ``lb`` joins went
+   through second metal (6 Via1 cuts in series, about 50 Ohm) where the
+   ``la`` joins stayed on first metal. LVS compares counts only and the
+   extraction carries no via resistance, so no check saw either. Fix: the
+   loads are drawn ``D a b b a a b b a D`` with the same joins, via counts
+   and exit lengths on both chains, and the ``matching`` bench holds every
+   matched group's centroid offset and via difference.
