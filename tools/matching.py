@@ -52,11 +52,6 @@ def read(path, name):
     return layout, cell, flat
 
 
-def shapes(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    return cell.shapes(index) if index is not None else db.Shapes()
-
-
 class Wiring:
     """Merged conductor polygons joined by cuts, and the names that labels give their nets."""
 
@@ -64,7 +59,7 @@ class Wiring:
         self.nodes, self.grids, self.devices = [], {}, []
         for name, spec in CONDUCTORS.items():
             self.grids[name] = defaultdict(list)
-            for polygon in db.Region(shapes(layout, cell, spec)).merged().each():
+            for polygon in db.Region(cell.shapes(layout.layer(*spec))).merged().each():
                 box = polygon.bbox()
                 for gx in range(box.left // GRID, box.right // GRID + 1):
                     for gy in range(box.bottom // GRID, box.top // GRID + 1):
@@ -73,7 +68,7 @@ class Wiring:
 
         self.edges = defaultdict(list)
         for spec, low, high in zip(CUTS.values(), CONDUCTORS, list(CONDUCTORS)[1:]):
-            for shape in shapes(layout, cell, spec).each():
+            for shape in cell.shapes(layout.layer(*spec)).each():
                 ends = self.find(low, shape.bbox().center()), self.find(high, shape.bbox().center())
                 if None not in ends:
                     self.edges[ends[0]].append(ends[1])
@@ -88,7 +83,7 @@ class Wiring:
         self.labels, self.names = defaultdict(set), defaultdict(set)
         for name, (number, _) in CONDUCTORS.items():
             for datatype in LABEL_DATATYPES:
-                for shape in shapes(layout, cell, (number, datatype)).each():
+                for shape in cell.shapes(layout.layer(number, datatype)).each():
                     if shape.is_text():
                         node = self.find(name, shape.text_pos)
                         if node is None:
