@@ -6,10 +6,24 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/layout/steer_core.gds
 
+# record targets outside CI; each writes one record in runs/ whole
+RECORD := tools/record.sh
+EXTRACTED := steer_core extracted, every other block on its schematic
+JOBS ?= 2
+CORNERS ?= tt,slow,fast
+CROSSING_BENCHES ?= pd startup gain loop compliance wake ptat
+CROSSING_CORNERS ?= slow_hot,fast_hot_low,fast_cold,passives_wcs,passives_bcs
+SCHEMATIC_BENCHES ?= wake gain branch compliance loop startup pd iq settle spread model
+SAMPLES ?= 100
+STARTUP_STEPS ?= 0.2u,10n
+SWEEP_WAKE_CODES ?= 0,16,31
+SWEEP_LOOP_CODES ?= 21,28
+WAKE_CODES ?= 4,7,8,12,24
+
 export PDK_ROOT PYTHON_EXE
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending sweeps crossings spread schematic-run datasheet-benches startup-step cases clean layout rules matching layout-plot model model-temperature model-yield
+.PHONY: sim test pytest signoff pending sweeps wake-codes crossings spread schematic-run datasheet-benches code-step startup-step cases clean layout rules matching layout-plot model model-temperature model-yield
 
 sim:
 	@case "$(CODE)" in \
@@ -63,24 +77,50 @@ pending:
 
 # outside CI: wake at codes 0 and 31 beside 16, loop at codes 21 and 28
 sweeps:
-	$(PYTHON) tools/sweeps.py
+	$(RECORD) sweeps runs/sweeps.txt "$(EXTRACTED)" \
+	  "signoff sim signoff/binary_steer.toml wake --corner $(CORNERS) --at code=$(SWEEP_WAKE_CODES) -j $(JOBS) --out build/records/sweeps/wake" \
+	  "signoff sim signoff/binary_steer.toml loop --corner $(CORNERS) --at code=$(SWEEP_LOOP_CODES) -j $(JOBS) --out build/records/sweeps/loop"
+
+# outside CI: the wake bench at the codes between the rows' codes, which the
+# pin model and the model's wake-up fit read
+wake-codes:
+	$(RECORD) wake-codes runs/wake_codes.txt "$(EXTRACTED)" \
+	  "signoff sim signoff/binary_steer.toml wake --corner $(CORNERS) --at code=$(WAKE_CODES) -j $(JOBS) --out build/records/wake-codes"
 
 # outside CI: each block's shortest bench at the supply, temperature and
-# process crossings
+# process crossings of benches/crossings.toml. pd holds steer_ctrl, startup
+# steer_ptat, gain the ladder, tree and IREF copy, loop the core, OTA and
+# bias, compliance the output sinks and wake the READY detector; ptat is the
+# block bench of the PTAT cell, ladder and tree.
 crossings:
-	$(PYTHON) tools/crossings.py
+	$(RECORD) crossings runs/crossings.txt "$(EXTRACTED), no mismatch" \
+	  "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/records/crossings"
 
 # outside CI: the datasheet's noise and supply figures, which no row names
 datasheet-benches:
-	$(PYTHON) tools/datasheet_benches.py
+	$(RECORD) datasheet-benches runs/noise_supply.txt "$(EXTRACTED)" \
+	  "signoff sim signoff/binary_steer.toml noise --corner tt -j $(JOBS) --out build/records/datasheet-benches/noise" \
+	  "signoff sim signoff/binary_steer.toml supply --corner $(CORNERS) -j $(JOBS) --out build/records/datasheet-benches/supply"
 
-# outside CI: every row with steer_core on its schematic
+# outside CI: a CODE step from 31 to 0 and from 0 to 31 while awake
+code-step:
+	$(RECORD) code-step runs/code_step.txt "$(EXTRACTED)" \
+	  "signoff sim signoff/binary_steer.toml code_step --corner $(CORNERS) -j $(JOBS) --out build/records/code-step"
+
+# outside CI: every row's bench with steer_core on its schematic; the pin
+# model and the matching measurement do not depend on the view and are left out
 schematic-run:
-	$(PYTHON) tools/schematic_run.py
+	$(RECORD) --copy build/records/schematic-run/spec/values.csv runs/schematic_values.csv \
+	  schematic-run runs/schematic.txt "every block on its schematic" \
+	  "signoff sim signoff/binary_steer.toml $(SCHEMATIC_BENCHES) --schematic -j $(JOBS) --out build/records/schematic-run"
 
-# outside CI: IOUT[0] spread under mismatch at every code of the spread bench
+# outside CI: IOUT[0] spread under mismatch at every code of the spread bench;
+# signoff gives sigma over mean only for the codes with a row, so
+# steer.spread_sigma prints it for every code
 spread:
-	$(PYTHON) tools/spread.py
+	$(RECORD) spread runs/spread.txt "$(EXTRACTED), fixed-seed mismatch samples at tt" \
+	  "signoff sim signoff/binary_steer.toml spread --samples $(SAMPLES) -j $(JOBS) --out build/records/spread" \
+	  "$(PYTHON) -m steer.spread_sigma build/records/spread/spec/spread --samples $(SAMPLES)"
 
 # outside CI: the model fitted at each corner, every code from 0 to 100 C
 model-temperature:
@@ -92,7 +132,8 @@ model-yield:
 
 # outside CI: the 1 ms start-up ramp at a 10 ns step against its 0.2 us step
 startup-step:
-	$(PYTHON) tools/startup_step.py $(CORNER)
+	$(RECORD) startup-step runs/startup_step.txt "$(EXTRACTED)" \
+	  "signoff sim signoff/binary_steer.toml startup --corner $(CORNER) --at long_step=$(STARTUP_STEPS) -j $(JOBS) --out build/records/startup-step"
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
