@@ -6,6 +6,7 @@ module binary_steer_tb;
   localparam realtime SAMPLE_NS = 10.0;
   localparam realtime TOLERANCE_NS = 1.0;
   localparam realtime LONGEST_WAKE_NS = 12000.0;
+  localparam realtime LONGEST_STEP_NS = 6000.0;
 
   logic PD = 1'b1;
   logic [4:0] CODE = 5'd16;
@@ -94,6 +95,24 @@ module binary_steer_tb;
     return $pow(2.0, (code - 16) / 4.0);
   endfunction
 
+  // code-change time on the code_step bench, in us, 31 to 0 and 0 to 31
+  function automatic real step_us(input int corner, input bit down);
+    case (corner)
+      0: return down ? 3.934 : 3.622;
+      1: return down ? 3.766 : 3.818;
+      default: return down ? 5.182 : 3.696;
+    endcase
+  endfunction
+
+  function automatic bit shows(input int corner, input int code);
+    real expected;
+    expected = expected_gain(code) * IREF;
+    for (int branch = 0; branch < 4; branch++)
+      if ($abs(iout_of(corner, branch) - expected) > 1e-9 * expected)
+        return 1'b0;
+    return 1'b1;
+  endfunction
+
   task automatic check(input bit pass, input string what);
     checks++;
     if (!pass) begin
@@ -143,6 +162,24 @@ module binary_steer_tb;
   always @(posedge ready_slow) begin rises[1]++; rise[1] = $realtime - origin; end
   always @(posedge ready_fast) begin rises[2]++; rise[2] = $realtime - origin; end
 
+  // READY falls while awake
+  int falls [CORNERS];
+
+  task automatic clear_falls();
+    for (int corner = 0; corner < CORNERS; corner++)
+      falls[corner] = 0;
+  endtask
+
+  task automatic check_no_falls(input string where);
+    for (int corner = 0; corner < CORNERS; corner++)
+      check(falls[corner] == 0,
+            $sformatf("%s: READY fell %0d times at %s", where, falls[corner], corner_name(corner)));
+  endtask
+
+  always @(negedge ready_tt) falls[0]++;
+  always @(negedge ready_slow) falls[1]++;
+  always @(negedge ready_fast) falls[2]++;
+
   // the count starts at the last PD fall or code change, which the caller
   // makes at the time of clear_rises
   task automatic check_wake(input int code, input string where);
@@ -157,6 +194,43 @@ module binary_steer_tb;
             $sformatf("%s: READY rose %0.3f ns after the start at %s, expected %0.3f ns", where,
                       rise[corner], corner_name(corner), expected_ns));
     end
+    check_outputs(where);
+  endtask
+
+  // the outputs hold the old code until the code-change time after the
+  // last change, then show the new one
+  task automatic check_step(input int corner, input int old_code, input int new_code, input bit down,
+                            input string where);
+    realtime step_ns;
+    step_ns = 1000.0 * step_us(corner, down);
+    #(step_ns - TOLERANCE_NS);
+    check(shows(corner, old_code),
+          $sformatf("%s: outputs left code %0d before %0.3f ns at %s", where, old_code, step_ns,
+                    corner_name(corner)));
+    #(2 * TOLERANCE_NS);
+    check(shows(corner, new_code),
+          $sformatf("%s: outputs not at code %0d %0.3f ns after the change at %s", where, new_code,
+                    step_ns, corner_name(corner)));
+  endtask
+
+  task automatic check_steps(input int old_code, input int new_code, input string where);
+    fork
+      check_step(0, old_code, new_code, new_code < old_code, where);
+      check_step(1, old_code, new_code, new_code < old_code, where);
+      check_step(2, old_code, new_code, new_code < old_code, where);
+    join
+  endtask
+
+  task automatic code_step(input int old_code, input int new_code);
+    string where;
+    where = $sformatf("code %0d to %0d while awake", old_code, new_code);
+    CODE = old_code[4:0];
+    #(LONGEST_STEP_NS);
+    clear_falls();
+    CODE = new_code[4:0];
+    check_steps(old_code, new_code, where);
+    #(LONGEST_STEP_NS);
+    check_no_falls(where);
     check_outputs(where);
   endtask
 
@@ -209,21 +283,35 @@ module binary_steer_tb;
     wake_at(10);
     wake_at(16);
 
+    // code steps while awake, and a second change during the count
+    code_step(31, 0);
+    code_step(0, 31);
+    clear_falls();
+    #2000;
+    CODE = 5'd0;
+    #2000;
+    CODE = 5'd16;
+    check_steps(31, 16, "code 31 to 0, then to 16 at 2 us");
+    #(LONGEST_STEP_NS);
+    check_no_falls("code 31 to 0, then to 16 at 2 us");
+
     // every code while awake; READY stays high through code changes
+    clear_falls();
     for (int code = 0; code < 32; code++) begin
       CODE = code[4:0];
-      #20;
+      #(LONGEST_STEP_NS);
       check_outputs($sformatf("awake at code %0d", code));
     end
     IREF = 4e-6;
     #20;
     check_outputs("awake at IREF 4 uA");
     CODE = 5'd0;
-    #20;
+    #(LONGEST_STEP_NS);
     check_outputs("awake at IREF 4 uA, code 0");
     IREF = 5e-6;
     CODE = 5'd16;
-    #20;
+    #(LONGEST_STEP_NS);
+    check_no_falls("every code while awake");
 
     // PD clears READY at once
     PD = 1'b1;

@@ -77,6 +77,20 @@ module binary_steer #(
     endcase
   endfunction
 
+  // code-change table
+  // Time in us from a CODE step while awake until every output is within 1%
+  // of its new value, 31 to 0 and 0 to 31, from make code-step (the code_step
+  // bench, steer_core extracted and every other block on its schematic) on
+  // the cells of commit 7663ae1. Smaller steps take the same time here, as
+  // no bench has timed them.
+  function automatic real step_us(input bit down);
+    case (CORNER_INDEX)
+      1: return down ? 3.766 : 3.818;  // slow
+      2: return down ? 5.182 : 3.696;  // fast
+      default: return down ? 3.934 : 3.622;  // tt
+    endcase
+  endfunction
+
   // linear in code between neighbouring measured codes
   function automatic real wake_us(input int code);
     int upper;
@@ -100,13 +114,18 @@ module binary_steer #(
   event restart;
   logic waking = 1'b0;
   realtime wake_ns;
+  event change;
+  logic changing = 1'b0;
+  realtime step_ns;
+  int shown_code = 0;
 
   // pin decode
   // The reduction is used because $isunknown of a concatenation reads as
   // true inside an if in Icarus 13, whatever the bits.
   // Once READY is high a known CODE change leaves it high, as in the macro,
-  // whose READY latch is reset only by PD and power-on. The outputs then take
-  // the new gain at once, although the macro's take a few us to settle.
+  // whose READY latch is reset only by PD and power-on. The outputs keep the
+  // old gain for the code-change time and then step to the new one, and a
+  // further change restarts that count.
   // Before READY rises a code step can drop the window flag and clear the
   // settle timer, so the count restarts from the change with the new code's
   // full wake-up time. No transistor run covers a code step during the
@@ -126,6 +145,10 @@ module binary_steer #(
       wake_ns = 1000.0 * wake_us(CODE);
       waking = 1'b1;
       -> restart;
+    end else begin
+      step_ns = 1000.0 * step_us(CODE < shown_code);
+      changing = 1'b1;
+      -> change;
     end
     @(PD, CODE);
   end
@@ -136,6 +159,7 @@ module binary_steer #(
     fork : count
       begin
         #(wake_ns);
+        shown_code = CODE;
         READY = 1'b1;
         waking = 1'b0;
       end
@@ -144,10 +168,24 @@ module binary_steer #(
     disable count;
   end
 
+  // code-change count
+  always begin
+    wait (changing);
+    fork : step
+      begin
+        #(step_ns);
+        shown_code = CODE;
+        changing = 1'b0;
+      end
+      @(change);
+    join_any
+    disable step;
+  end
+
   // output sinks
   // the outputs step to their value as READY rises; the macro's are within
   // 1% of it before then
   always @*
     foreach (IOUT[branch])
-      IOUT[branch] = READY ? gain(CODE) * IREF : 0.0;
+      IOUT[branch] = READY ? gain(shown_code) * IREF : 0.0;
 endmodule

@@ -296,6 +296,49 @@ def supply_sweep(folder):
     return figures
 
 
+CODE_PINS = ["c4", "c3", "c2", "c1", "c0"]
+
+
+def code_step_run(folder, run):
+    """Time from the first CODE pin edge until every output stays within 1% of
+    its final value, and the lowest READY voltage from that edge on."""
+    where = f"code step, {run} run"
+    events = read_events(folder / f"code_step_{run}.events", ["stop", "code_from", "code_to"])
+    table = read_table(
+        folder / f"code_step_{run}.dat", ["time", "vdd", "ready"] + CODE_PINS + OUTPUTS, stop=events["stop"]
+    )
+    time = table["time"]
+    vdd = table["vdd"][-1]
+    start, stop = int(events["code_from"]), int(events["code_to"])
+    if (start > stop) != (run == "down"):
+        raise RecordError(f"{where}: code {start} to {stop} is not a step {run}")
+
+    edges = []
+    for bit, pin in zip(range(4, -1, -1), CODE_PINS):
+        rising = bool(stop >> bit & 1)
+        if rising != bool(start >> bit & 1):
+            edges.append(crossing_time(time, table[pin], vdd / 2, rising=rising, after=0.0))
+    if not edges:
+        raise RecordError(f"{where}: no CODE pin changes")
+    edge = min(edges)
+
+    before = time < edge
+    if not before.any() or table["ready"][before][-1] < vdd / 2:
+        raise RecordError(f"{where}: READY is low before the step, so the macro is not awake")
+    for name in OUTPUTS:
+        if (table[name][-1] < table[name][before][-1]) != (run == "down"):
+            raise RecordError(f"{where}: {name} does not move {run}")
+
+    settle = max(settle_time(time, table[name], edge, 0.01) for name in OUTPUTS)
+    return settle * 1e6, float(table["ready"][time >= edge].min())
+
+
+def code_step(folder):
+    down, ready_down = code_step_run(folder, "down")
+    up, ready_up = code_step_run(folder, "up")
+    return {"step_down_us": down, "step_up_us": up, "ready_min_v": min(ready_down, ready_up)}
+
+
 BENCHES = {
     "wake": wake,
     "settle": settle,
@@ -309,6 +352,7 @@ BENCHES = {
     "iq": iq,
     "noise": noise,
     "supply": supply_sweep,
+    "code_step": code_step,
 }
 
 

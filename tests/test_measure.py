@@ -500,3 +500,74 @@ def test_supply_garbled_record_fails(tmp_path):
     path.write_text(path.read_text().replace("e-06", "e-O6", 1))
     with pytest.raises(RecordError, match="not a number"):
         measure("supply", tmp_path)
+
+
+# code step while awake
+
+STEP_DOWN = (5e-6 * 2 ** (15 / 4), 5e-6 * 2 ** -4)
+
+
+def step_settle_us(tau_us, before, after):
+    return tau_us * math.log(abs(before - after) / (0.01 * after))
+
+
+@pytest.mark.parametrize("case", ["code_step_exponential", "code_step_reversed"])
+def test_code_step_known_answer_with_the_slowest_output_first_and_last(case):
+    # slowest output: 0.40 us going down and 0.80 us going up, first in one case and last in the other
+    figures = measure("code_step", CASES / case)
+    high, low = STEP_DOWN
+    assert figures["step_down_us"] == pytest.approx(step_settle_us(0.40, high, low), abs=0.01)
+    assert figures["step_up_us"] == pytest.approx(step_settle_us(0.80, low, high), abs=0.01)
+    assert figures["ready_min_v"] == pytest.approx(3.3, abs=1e-9)
+
+
+def test_code_step_truncated_record_fails():
+    with pytest.raises(RecordError, match="truncated"):
+        measure("code_step", CASES / "code_step_truncated")
+
+
+def test_code_step_missing_record_fails(tmp_path):
+    copy_case("code_step_exponential", tmp_path)
+    (tmp_path / "code_step_up.dat").unlink()
+    with pytest.raises(RecordError, match="code_step_up.dat: record not found"):
+        measure("code_step", tmp_path)
+
+
+def test_code_step_garbled_record_fails(tmp_path):
+    copy_case("code_step_exponential", tmp_path)
+    path = tmp_path / "code_step_down.dat"
+    path.write_text(path.read_text().replace("e-05", "e-O5", 1))
+    with pytest.raises(RecordError, match="not a number"):
+        measure("code_step", tmp_path)
+
+
+def test_code_step_swapped_runs_fail(tmp_path):
+    copy_case("code_step_exponential", tmp_path)
+    for kind in ("dat", "events"):
+        shutil.copy(CASES / "code_step_exponential" / f"code_step_up.{kind}", tmp_path / f"code_step_down.{kind}")
+    with pytest.raises(RecordError, match="code 0 to 31 is not a step down"):
+        measure("code_step", tmp_path)
+    # the other run's record under this run's codes
+    shutil.copy(CASES / "code_step_exponential" / "code_step_down.events", tmp_path)
+    with pytest.raises(RecordError, match="no falling crossing"):
+        measure("code_step", tmp_path)
+
+
+def test_code_step_output_moving_the_wrong_way_fails(tmp_path):
+    copy_case("code_step_exponential", tmp_path)
+    edit_column(tmp_path / "code_step_down.dat", "iout2", 100e-6, lambda time: time > 20.001e-6)
+    with pytest.raises(RecordError, match="iout2 does not move down"):
+        measure("code_step", tmp_path)
+
+
+def test_code_step_without_ready_before_the_step_fails(tmp_path):
+    copy_case("code_step_exponential", tmp_path)
+    edit_column(tmp_path / "code_step_up.dat", "ready", 0.0, lambda time: time <= 20e-6)
+    with pytest.raises(RecordError, match="READY is low before the step"):
+        measure("code_step", tmp_path)
+
+
+def test_code_step_ready_dip_after_the_step(tmp_path):
+    copy_case("code_step_exponential", tmp_path)
+    edit_column(tmp_path / "code_step_down.dat", "ready", 0.4, lambda time: 21e-6 < time < 21.3e-6)
+    assert measure("code_step", tmp_path)["ready_min_v"] == pytest.approx(0.4, abs=1e-9)

@@ -195,6 +195,60 @@ def supply_rows(order):
     return rows if order == "up" else rows[::-1]
 
 
+# code step while awake: each run settles exponentially from its first code's
+# current to its second's, with the slowest output first going down and last going up
+STEP_AT = 20e-6
+STEP_STOP = 50e-6
+STEP_TAU = {"down": [0.40e-6, 0.30e-6, 0.35e-6, 0.25e-6], "up": [0.5e-6, 0.6e-6, 0.7e-6, 0.8e-6]}
+STEP_CODES = {"down": (31, 0), "up": (0, 31)}
+
+
+def code_step_rows(run, taus):
+    start, stop = STEP_CODES[run]
+    before, after = (IREF * 2 ** ((code - 16) / 4) for code in (start, stop))
+    middle = STEP_AT + EDGE / 2
+    count = int(round(STEP_STOP / STEP))
+    grid = sorted(set([index * STEP for index in range(count + 1)] + [STEP_AT + EDGE]))
+    rows = []
+    for time in grid:
+        pins = [ramp(time, STEP_AT, VDD * (start >> bit & 1), VDD * (stop >> bit & 1)) for bit in range(4, -1, -1)]
+        if time <= middle:
+            outputs = [before] * 4
+        else:
+            outputs = [after + (before - after) * math.exp(-(time - middle) / tau) for tau in taus]
+        rows.append([time, VDD, VDD] + pins + outputs)
+    return rows
+
+
+def code_step_folder(name, taus, cut=None):
+    folder = HERE / name
+    header = ["time", "vdd", "ready", "c4", "c3", "c2", "c1", "c0", "iout0", "iout1", "iout2", "iout3"]
+    for run in ("down", "up"):
+        rows = code_step_rows(run, taus[run])
+        if cut is not None and run == "down":
+            rows = rows[:cut]
+        write(folder / f"code_step_{run}.dat", header, rows)
+        start, stop = STEP_CODES[run]
+        events = [STAMP, f"stop = {STEP_STOP:.9e}", f"code_from = {start}", f"code_to = {stop}"]
+        (folder / f"code_step_{run}.events").write_text("\n".join(events) + "\n")
+
+
+# spread samples: IOUT[0] in uA at each code of four mismatch samples
+SPREAD_SAMPLES = {
+    0: (0.30, 0.32, 0.31, 0.33),
+    16: (4.9, 5.0, 5.1, 5.0),
+    31: (64.0, 66.0, 68.0, 70.0),
+}
+
+
+def spread_samples(name):
+    for index in range(len(SPREAD_SAMPLES[0])):
+        folder = HERE / name / f"tt_sample_{index + 1}"
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = [f"iout{code}_ua = {values[index]}" for code, values in SPREAD_SAMPLES.items()]
+        (folder / "post.log").write_text("\n".join([STAMP, *lines]) + "\n")
+
+
 def main():
     header = ["code", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"] + NPN
     codes = list(range(4, 29))
@@ -305,6 +359,12 @@ def main():
     write(HERE / "model_temperature" / "temperature.dat", sweep, rows)
     write(HERE / "model_temperature_reversed" / "temperature.dat", sweep, rows[::-1])
     write(HERE / "model_temperature_short" / "temperature.dat", sweep, rows[:-1])
+
+    code_step_folder("code_step_exponential", STEP_TAU)
+    code_step_folder("code_step_reversed", {run: taus[::-1] for run, taus in STEP_TAU.items()})
+    code_step_folder("code_step_truncated", STEP_TAU, cut=250)
+
+    spread_samples("spread_samples")
 
 
 if __name__ == "__main__":
