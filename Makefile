@@ -88,10 +88,10 @@ wake-codes:
 	  "signoff sim signoff/binary_steer.toml wake --corner $(CORNERS) --at code=$(WAKE_CODES) -j $(JOBS) --out build/records/wake-codes"
 
 # outside CI: each block's shortest bench at the supply, temperature and
-# process crossings of benches/crossings.toml. pd holds steer_ctrl, startup
-# steer_ptat, gain the ladder, tree and IREF copy, loop the core, OTA and
-# bias, compliance the output sinks and wake the READY detector; ptat is the
-# block bench of the PTAT cell, ladder and tree.
+# process crossings of benches/crossings.toml. pd exercises steer_ctrl,
+# startup steer_ptat, gain the ladder, tree and IREF copy, loop the core, OTA
+# and bias, compliance the output sinks and wake the READY detector. ptat is
+# the block bench of the PTAT cell, ladder and tree.
 crossings:
 	$(RECORD) crossings runs/crossings.txt "$(EXTRACTED), no mismatch" \
 	  "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/records/crossings"
@@ -114,9 +114,9 @@ schematic-run:
 	  schematic-run runs/schematic.txt "every block on its schematic" \
 	  "signoff sim signoff/binary_steer.toml $(SCHEMATIC_BENCHES) --schematic -j $(JOBS) --out build/records/schematic-run"
 
-# outside CI: IOUT[0] spread under mismatch at every code of the spread bench;
+# outside CI: IOUT[0] spread under mismatch at every code of the spread bench.
 # signoff gives sigma over mean only for the codes with a row, so
-# steer.spread_sigma prints it for every code
+# steer.spread_sigma prints it for every code.
 spread:
 	$(RECORD) spread runs/spread.txt "$(EXTRACTED), fixed-seed mismatch samples at tt" \
 	  "signoff sim signoff/binary_steer.toml spread --samples $(SAMPLES) -j $(JOBS) --out build/records/spread" \
