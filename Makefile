@@ -23,7 +23,7 @@ WAKE_CODES ?= 4,7,8,12,24
 export PDK_ROOT PYTHON_EXE
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending sweeps wake-codes crossings spread schematic-run datasheet-benches code-step startup-step cases clean layout rules matching layout-plot model model-temperature model-yield
+.PHONY: bench-times sim test pytest signoff pending sweeps wake-codes crossings spread schematic-run datasheet-benches code-step startup-step cases clean layout rules matching layout-plot model model-temperature model-yield
 
 sim:
 	@case "$(CODE)" in \
@@ -70,6 +70,11 @@ test: pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# writes doc/bench_times.rst from the last signoff run and the CPU time that
+# .ci/run took of make test
+bench-times:
+	$(PYTHON) tools/bench_times.py --rst doc/bench_times.rst --cpu build/make_test.time $(notdir $(basename $(CONFIGS)))
 
 pending:
 	@echo "pending (signoff/pending):"
