@@ -1,6 +1,7 @@
-binary_steer quiescent supply current at code 16
+binary_steer quiescent supply current
 .include cells/binary_steer.spice
 .include benches/fixture.spice
+.param code=16
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
@@ -10,7 +11,7 @@ vmref reference iref_pin 0
 
 vpd pd_source 0 0
 rpd pd_source pd_pin 1k
-xcode c4 c3 c2 c1 c0 bench_code code=16 supply={vdd}
+xcode c4 c3 c2 c1 c0 bench_code code={code} supply={vdd}
 
 xdut vdd 0 iref_pin pd_pin c4 c3 c2 c1 c0 out3 out2 out1 out0 ready binary_steer
 cready ready 0 50f
@@ -21,7 +22,7 @@ xload1 out1 vload bench_load
 xload2 out2 vload bench_load
 xload3 out3 vload bench_load
 
-.save i(vdd) v(xdut.t0) v(xdut.t31)
+.save v(vdd) i(vdd) v(ready) v(xdut.t0) v(xdut.t31)
 
 .control
 set num_threads=1
@@ -31,7 +32,7 @@ let idd = -i(vdd)
 let ladder = v(xdut.t0) - v(xdut.t31)
 set wr_singlescale
 set wr_vecnames
-wrdata iq.dat idd ladder
+wrdata iq.dat idd ladder vdd ready
 echo "window = 5e-6" > iq.events
 echo "stop = $&tstop" >> iq.events
 .endc

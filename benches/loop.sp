@@ -15,7 +15,7 @@ xcode code4 code3 code2 code1 code0 bench_code code={code} supply={vdd}
 
 * the leaves as in binary_steer, with a Tian probe between the OTA output and the tail gate line
 xctrl vdd 0 pd_pin code4 code3 code2 code1 code0 bg iok wok rok
-+ pd_buf pdb_buf c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost ready t0 steer_ctrl
++ pd_buf pdb_buf c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost ready cut t0 steer_ctrl
 xptat vdd 0 pd_buf pdb_buf bg t0 isnk ref ibias iota irdy steer_ptat
 xladder vdd 0 isnk
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
@@ -27,8 +27,8 @@ xbias vdd 0 pd_buf pdb_buf ibias ref vcc vcn hold steer_bias
 xcore vdd 0 ref tap taila tailb vcc la lb dp dn sp sn steer_core
 xota vdd 0 pd_buf pdb_buf iota boost dp dn sp sn vg_ota steer_ota
 xinput vdd 0 iref_pin hold pdb_buf vcn vg vgo vgr taila steer_input
-xfanout vdd 0 vg vgo vgr vcn tailb icopy irep out3 out2 out1 out0 steer_fanout
-xready vdd 0 pd_buf pdb_buf irdy la lb icopy irep iok wok rok steer_ready
+xfanout vdd 0 vg vgo vgr vcn vcd cut tailb icopy irep out3 out2 out1 out0 steer_fanout
+xready vdd 0 pd_buf pdb_buf irdy la lb icopy irep vcd cut iok wok rok steer_ready
 cready ready 0 50f
 
 vprobe vg_ota vg dc 0 ac {voltage_probe}

@@ -2,7 +2,7 @@ binary_steer wake-up from power-down
 .include cells/binary_steer.spice
 .include benches/fixture.spice
 .param code=16
-.param pd_start=0 t_rise=25u t_fall=27u
+.param pd_start=0 t_rise=2u t_fall=4u
 .include benches/wake_circuit.spice
 
 .control
@@ -10,12 +10,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* warm wake: settled run, power-down pulse, release
+* warm wake: settled run, 2 us power-down pulse, release, then on until the
+* detector cut that follows READY is through
 * cold wake: from the power-down operating point, where leakage has set every stored node
 foreach run warm cold
   strcmp warm $run "warm"
   if $warm = 0
-    let tstop = 42e-6
+    let tstop = 76e-6
   else
     alterparam pd_start=1
     alterparam t_rise=0.5u
@@ -31,6 +32,7 @@ foreach run warm cold
   let iout1 = i(vm1)
   let iout2 = i(vm2)
   let iout3 = i(vm3)
+  let idd = -i(vdd)
   let vce_q1 = v(xdut.xptat.collector1)
   let vce_q2 = v(xdut.xptat.collector2) - v(xdut.xptat.emitter2)
   let vce_a_ref = v(xdut.xcore.collect_a_ref) - v(xdut.taila)
@@ -39,7 +41,7 @@ foreach run warm cold
   let vce_b_tap = v(xdut.xcore.collect_b_tap) - v(xdut.tailb)
   let vce_ref_upper = v(xdut.xladder.ref_upper) - v(xdut.xladder.ref_middle)
   let vce_ref_lower = v(xdut.xladder.ref_middle)
-  wrdata wake_{$run}.dat vdd pd ready iref iout0 iout1 iout2 iout3 vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap vce_ref_upper vce_ref_lower
+  wrdata wake_{$run}.dat vdd pd ready iref iout0 iout1 iout2 iout3 idd vce_q1 vce_q2 vce_a_ref vce_a_tap vce_b_ref vce_b_tap vce_ref_upper vce_ref_lower
   let code = v(code_mark)[0]
   echo "stop = $&tstop" > wake_{$run}.events
   echo "code = $&code" >> wake_{$run}.events

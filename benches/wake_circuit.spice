@@ -21,7 +21,7 @@ xload1 load1 vload bench_load
 xload2 load2 vload bench_load
 xload3 load3 vload bench_load
 
-.save v(vdd) v(pd_pin) v(ready) v(code_mark) i(vmref) i(vm0) i(vm1) i(vm2) i(vm3)
+.save v(vdd) v(pd_pin) v(ready) v(code_mark) i(vdd) i(vmref) i(vm0) i(vm1) i(vm2) i(vm3)
 * npn collectors and emitters, for the collector-emitter voltages
 .save v(xdut.xptat.collector1) v(xdut.xptat.collector2) v(xdut.xptat.emitter2) v(xdut.xcore.collect_a_ref) v(xdut.xcore.collect_a_tap) v(xdut.xcore.collect_b_ref) v(xdut.xcore.collect_b_tap) v(xdut.taila) v(xdut.tailb)
 .save v(xdut.xladder.ref_upper) v(xdut.xladder.ref_middle)

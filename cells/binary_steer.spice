@@ -5,7 +5,7 @@
 
 * control logic and READY latch
 xctrl VDD VSS PD CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] bg iok wok rok
-+ pd_buf pdb_buf c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY t0 steer_ctrl
++ pd_buf pdb_buf c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY cut t0 steer_ctrl
 
 * ptat reference and its current outputs
 xptat VDD VSS pd_buf pdb_buf bg t0 isnk ref ibias iota irdy steer_ptat
@@ -23,9 +23,9 @@ xbias VDD VSS pd_buf pdb_buf ibias ref vcc vcn hold steer_bias
 xcore VDD VSS ref tap taila tailb vcc la lb dp dn sp sn steer_core
 xota VDD VSS pd_buf pdb_buf iota boost dp dn sp sn vg steer_ota
 xinput VDD VSS IREF hold pdb_buf vcn vg vgo vgr taila steer_input
-xfanout VDD VSS vg vgo vgr vcn tailb icopy irep IOUT[3] IOUT[2] IOUT[1] IOUT[0] steer_fanout
+xfanout VDD VSS vg vgo vgr vcn vcd cut tailb icopy irep IOUT[3] IOUT[2] IOUT[1] IOUT[0] steer_fanout
 
 * settling detector
-xready VDD VSS pd_buf pdb_buf irdy la lb icopy irep iok wok rok steer_ready
+xready VDD VSS pd_buf pdb_buf irdy la lb icopy irep vcd cut iok wok rok steer_ready
 
 .ends binary_steer

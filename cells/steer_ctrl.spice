@@ -1,5 +1,5 @@
 .subckt steer_ctrl VDD VSS PD_PIN CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] bg iok wok rok
-+ pd pdb c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY t0
++ pd pdb c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY cut t0
 
 * power-down buffer
 * the input port is not called PD because ngspice folds case and would merge
@@ -138,13 +138,23 @@ xpor_cap por_sense VSS cap_cmim w=15u l=15u
 xpor_n por por_sense VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xpor_p por por_sense VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 
+* bias-good complement
+xbg_bar_n bg_bar bg VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xbg_bar_p bg_bar bg VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+
 * ready latch, reset dominant
+* a supply dip that stops the ptat cell or takes the ladder's headroom clears
+* it like pd, so READY sets again only through the whole wake-up order
 xq_n1 ready_q pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xq_n2 ready_q por VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xq_n3 ready_q ready_qb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xq_n4 ready_q hok_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xq_n5 ready_q bg_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xq_p1 ready_q_p1 pd VDD VDD sg13_hv_pmos w=3u l=0.4u
 xq_p2 ready_q_p2 por ready_q_p1 VDD sg13_hv_pmos w=3u l=0.4u
-xq_p3 ready_q ready_qb ready_q_p2 VDD sg13_hv_pmos w=3u l=0.4u
+xq_p4 ready_q_p4 hok_bar ready_q_p2 VDD sg13_hv_pmos w=3u l=0.4u
+xq_p5 ready_q_p5 bg_bar ready_q_p4 VDD sg13_hv_pmos w=3u l=0.4u
+xq_p3 ready_q ready_qb ready_q_p5 VDD sg13_hv_pmos w=3u l=0.4u
 xqb_n1 ready_qb timer_done VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xqb_n2 ready_qb ready_q VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xqb_p1 ready_qb_p1 timer_done VDD VDD sg13_hv_pmos w=2u l=0.4u
@@ -157,6 +167,11 @@ xready2_n READY ready_bar VSS VSS sg13_hv_nmos w=2u l=0.45u
 xready2_p READY ready_bar VDD VDD sg13_hv_pmos w=5u l=0.4u
 xready_wire READY VSS cparasitic c=30f
 
+* detector cut, high while the latch is set
+xcut_n cut ready_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xcut_p cut ready_bar VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+xcut_wire cut VSS cparasitic c=20f
+
 * internal wire loads
 * a few fF on each node of the timer, reset and latch; without them the latch
 * regenerates with no capacitance and the transient step collapses as it sets
@@ -165,6 +180,9 @@ xtimer_bar_wire timer_bar VSS cparasitic c=5f
 xtimer_done_wire timer_done VSS cparasitic c=5f
 xpor_wire por VSS cparasitic c=5f
 xready_q_wire ready_q VSS cparasitic c=5f
+xready_q_p4_wire ready_q_p4 VSS cparasitic c=5f
+xready_q_p5_wire ready_q_p5 VSS cparasitic c=5f
+xbg_bar_wire bg_bar VSS cparasitic c=5f
 xready_qb_wire ready_qb VSS cparasitic c=5f
 xready_bar_wire ready_bar VSS cparasitic c=5f
 xpd_stage1_wire pd_stage1 VSS cparasitic c=5f

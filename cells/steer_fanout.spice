@@ -1,6 +1,6 @@
 * steer_fanout
 
-.subckt steer_fanout VDD VSS vg vgo vgr vcn tailb icopy irep IOUT[3] IOUT[2] IOUT[1] IOUT[0]
+.subckt steer_fanout VDD VSS vg vgo vgr vcn vcd cut tailb icopy irep IOUT[3] IOUT[2] IOUT[1] IOUT[0]
 
 * pair B tail
 xtail1 tail_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
@@ -10,6 +10,8 @@ xtail4 tail_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xtail_cascode tailb vcn tail_drain VSS sg13_hv_nmos w=80u l=1u ng=8
 
 * copy for the settling detector
+* its cascode and the replica's sit on vcd, which the detector lowers once
+* READY has set
 * eight units against the replica's eight hold the pair to about 1.1% at
 * code 0, where both run in weak inversion
 xcopy1 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
@@ -20,7 +22,7 @@ xcopy5 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy6 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy7 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy8 copy_drain vg VSS VSS sg13_hv_nmos w=24u l=3u ng=4
-xcopy_cascode icopy vcn copy_drain VSS sg13_hv_nmos w=80u l=1u ng=8
+xcopy_cascode icopy vcd copy_drain VSS sg13_hv_nmos w=80u l=1u ng=8
 
 * output gate line
 xline vg vgo VSS rppd w=0.5u l=96u
@@ -66,6 +68,12 @@ xreplica5 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xreplica6 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xreplica7 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xreplica8 replica_drain vgr VSS VSS sg13_hv_nmos w=24u l=3u ng=4
-xreplica_cascode irep vcn replica_drain VSS sg13_hv_nmos w=80u l=1u ng=8
+xreplica_cascode irep vcd replica_drain VSS sg13_hv_nmos w=80u l=1u ng=8
+
+* replica bypass
+* The replica runs in triode at about 0.1 V and its gate charge grows as its
+* drain falls in the cut. Through the lines that charge would pull vgo, so
+* vgr is tied to vg for the cut and the loop supplies it.
+xbypass vgr cut vg VSS sg13_hv_nmos w=1u l=0.45u
 
 .ends steer_fanout

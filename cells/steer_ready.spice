@@ -1,4 +1,4 @@
-.subckt steer_ready VDD VSS pd pdb irdy la lb icopy irep iok wok rok
+.subckt steer_ready VDD VSS pd pdb irdy la lb icopy irep vcd cut iok wok rok
 
 * comparator bias
 xbias irdy irdy VSS VSS sg13_hv_nmos w=8u l=4u ng=8
@@ -23,6 +23,33 @@ xreplica_wire irep VSS cparasitic c=10f
 xsource95_wire source95 VSS cparasitic c=5f
 xcascode95_wire icopy_cascode VSS cparasitic c=5f
 xcascode95_top_wire VDD_cascode VSS cparasitic c=5f
+
+* detector cascode gate
+* vcd is made here like vcn in the bias block, at a quarter of its current:
+* the diode runs at vcn's density over four times the rhigh drop. It has no
+* switch to vcn, which would tie the latch to every cascode of the macro.
+xvcd_feed vcd_feed VDD_cascode VDD VDD sg13_hv_pmos w=8u l=1u
+xvcd_feed_off vcd_diode cut vcd_feed VDD sg13_hv_pmos w=2u l=0.4u
+xvcd_diode vcd_diode vcd_diode vcd_source VSS sg13_hv_nmos w=8u l=1u
+xvcd_drop vcd_source VSS VSS rhigh w=1u l=640u
+xvcd_pass vcd_diode detect vcd VSS sg13_hv_nmos w=1u l=0.45u
+
+* detector cut
+* Once READY has set, vcd leaves its diode and a 1/25 copy of one irdy
+* finger lowers it, which turns off the copy, the replica and with the copy
+* the 95% source. The copy and replica drains then fall at the slope of vcd;
+* faster, their gate-drain charge would pull the gate lines and move the
+* outputs.
+xdetect_n detect cut VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xdetect_p detect cut VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+xcut_enable vcd cut ramp VSS sg13_hv_nmos w=0.6u l=0.45u
+xcut_sink ramp irdy VSS VSS sg13_hv_nmos w=0.3u l=30u
+xdetect_wire detect VSS cparasitic c=5f
+xramp_wire ramp VSS cparasitic c=5f
+xvcd_wire vcd VSS cparasitic c=20f
+xvcd_diode_wire vcd_diode VSS cparasitic c=5f
+xvcd_feed_wire vcd_feed VSS cparasitic c=5f
+xvcd_source_wire vcd_source VSS cparasitic c=5f
 
 * replica flag
 * irep falls towards the replica cascode once the replica carries more than
@@ -79,8 +106,12 @@ xlower_fail_off lower_fail pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xdrop_pass_off drop_pass pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 
 * rok driver
-xrok_bar_n rok_bar replica_pass VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xrok_bar_p rok_bar replica_pass VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+* rok holds true through the cut, so the set latch and its timer keep one
+* state and the operating point has a single solution
+xrok_bar_n1 rok_bar replica_pass VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xrok_bar_n2 rok_bar cut VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xrok_bar_p1 rok_bar_p replica_pass VDD VDD sg13_hv_pmos w=3u l=0.4u
+xrok_bar_p2 rok_bar cut rok_bar_p VDD sg13_hv_pmos w=3u l=0.4u
 xrok_n rok rok_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xrok_p rok rok_bar VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 
@@ -115,6 +146,7 @@ xlower_fail_wire lower_fail VSS cparasitic c=5f
 xdrop_pass_wire drop_pass VSS cparasitic c=5f
 xdrop_fail_wire drop_fail VSS cparasitic c=5f
 xrok_bar_wire rok_bar VSS cparasitic c=5f
+xrok_bar_p_wire rok_bar_p VSS cparasitic c=5f
 xreplica_pass_wire replica_pass VSS cparasitic c=5f
 
 .ends steer_ready

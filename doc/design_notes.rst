@@ -43,10 +43,13 @@ READY detector and control logic
 --------------------------------
 
 Replica trip offset
-   READY block run. The hv devices' output conductance moved the 95% and
-   105% trips, because the compare nodes tripped far from the diode's drain
-   voltage. Fix: one turnaround finger loaded by one copy finger runs at the
-   diode's density, so each compare node trips near v(turn).
+   READY block run of a first detector with a 95% and a 105% trip. The hv
+   devices' output conductance moved both trips, because the compare nodes
+   tripped far from the diode's drain voltage. Fix: one turnaround finger
+   loaded by one copy finger runs at the diode's density, so each compare
+   node trips near v(turn). The detector of the macro compares the replica
+   with 95% of the copy at full current and has no 105% side (design review,
+   R1 and FC1).
 
 False replica pass from turnaround lag
    READY block run, wake-up. A lagging turnaround read as a replica that
@@ -214,3 +217,41 @@ Operating points of the extracted core
    capacitors only (the rhigh bodies that Magic extracts as nets of their
    own), so every operating point needs gmin stepping. Fix: 1 TOhm from
    every node to ground in the bench fixture, about 1 pA a node.
+
+Supply dips and detector cut
+----------------------------
+
+READY high through a supply dip
+   Dip bench, tt, code 16, on the cells of commit 83337c3: with VDD at
+   1.0 V for 5 us the PTAT cell stopped and the outputs fell to a few
+   percent, and at 1.5 V they rose to 127%, while READY stayed high, because
+   the latch was reset only by PD and the power-on reset. The headroom flag
+   and bias-good both fell within 0.2 us of the dip's start there, pulled
+   down by the collapse of t0 and of the PTAT mirror. Fix: the complements
+   of both flags clear the latch, reset-dominant like PD. At 1.0 V the
+   ladder top falls to about 0.25 V and the headroom flag comes back during
+   the dip, but bias-good stays low until the supply returns.
+
+Outputs move as the replica drain falls
+   Wake bench, tt, code 16, with the copy and replica cascodes on a gate
+   line lowered at about 15 mV/us once READY had set: the outputs moved by
+   0.52% as the replica drain fell from 0.1 V to zero. The replica runs in
+   triode, because 95% of the copy feeds it, and its gate charge grows as
+   its drain falls. That charge reached the replica's gate through the two
+   series lines, whose drop moves vgo. Fix: once the latch has set, the
+   replica gate is tied to vg, where the loop supplies the charge.
+
+No operating point with the cut gate line switched from vcn
+   Every bench, tt, codes 16 and 31: with an nmos switch between vcn and
+   the detector's cascode gate line, the operating point failed in gmin
+   stepping, source stepping and the transient start alike. The latch then
+   reached every cascode of the macro through vcn. Removing the switch alone
+   let the operating point converge, and a series resistor or a
+   transmission gate did not. Fix: the detector makes its own cascode gate
+   line from a quarter-size copy of the vcn replica, fed from the READY bias,
+   and only that line is switched.
+
+Timestep too small in the 1.5 V dip
+   Dip bench, tt, code 16: the transient stopped 0.17 us into the 1.5 V
+   dip on the PTAT cell's Q1, as the READY latch cleared. Fix: the dip
+   bench integrates in backward Euler (maxord 1).

@@ -100,10 +100,13 @@ that covers it.
        exceed 95% of the copy always passes, and the 10 mV window alone
        accepts a core current 36% high.
      - serious
-     - The replica test is a window, between 95% and 105% of the copy.
-       Scaling the load-drop window with pair A's drop was not built, because
-       READY already rises 4.4, 5.2 and 2.2 us after the outputs are within
-       5% at code 0 (tt, slow and fast; CI run at commit b6a3036).
+     - The replica is compared with 95% of the copy only. A 105% side was
+       planned but not built, because the pre-charge of FC4 makes every code
+       approach its final current from below, so the outputs no longer
+       settle from above. Scaling the load-drop window with pair A's drop was
+       not built either, because READY already rises 4.4, 5.2 and 2.2 us
+       after the outputs are within 5% at code 0 (tt, slow and fast; CI run
+       at commit b6a3036).
      - own row ready_order_codes, wake at codes 0, 18 and 31 at every corner
    * - R2
      - Wake at code 18: as the pairs turn on, both load drops pass through a

@@ -11,9 +11,12 @@ from .measure import (
     compliance_shift_pct,
     crossing_time,
     gain_error_db,
+    largest_move_pct,
+    last_rise,
     mean_over,
     overshoot_pct,
     phase_margin_deg,
+    ready_while_unsettled,
     settle_time,
 )
 from .records import RecordError, read_events, read_table
@@ -37,6 +40,12 @@ ACTIVE_NPN = NPN[:-2]
 RAMPS = {"1u": "1us", "10u": "10us", "1m": "1ms"}
 # the macro has woken up this long after a ramp, so the smallest VCE is read from here on
 SETTLED_AFTER_RAMP = 20e-6
+# the detector cut is read from this long after READY rises, when the
+# wake-up's own settling is over
+CUT_READ_AFTER = 2e-6
+# the supply current must have stayed within 1% of its final value this long
+# before the warm run ends, so that the whole cut lies inside the record
+CUT_HOLD = 2e-6
 BOLTZMANN_OVER_Q = 8.617333262e-5
 NF = 1.018
 
@@ -50,6 +59,7 @@ def ladder_floor(temperature):
 
 def run_temperature():
     return float(os.environ.get("SIGNOFF_TEMP", "27"))
+
 
 
 def check_running(ladder, where):
@@ -81,11 +91,21 @@ def vce_min(table, rows=None):
     return float(npn_vce(table, rows, ACTIVE_NPN).min())
 
 
-def wake_run(folder, run, prefix="wake"):
+def cut_figures(time, table, ready_at):
+    """The detector cut that follows READY: its length, read on the supply
+    current, the outputs' largest move from their final values once the
+    wake-up itself has settled, and the supply current after the cut."""
+    idd = table["idd"]
+    cut = settle_time(time, idd, ready_at, 0.01, hold=CUT_HOLD)
+    move = max(largest_move_pct(time, table[name], ready_at + CUT_READ_AFTER) for name in OUTPUTS)
+    return {"cut_us": cut * 1e6, "cut_move_pct": move, "idd_ua": idd[-1] * 1e6}
+
+
+def wake_run(folder, run, prefix="wake", cut=False):
     events = read_events(folder / f"{prefix}_{run}.events", ["stop", "code"])
     table = read_table(
         folder / f"{prefix}_{run}.dat",
-        ["time", "vdd", "pd", "ready", "iref"] + OUTPUTS + NPN,
+        ["time", "vdd", "pd", "ready", "iref"] + OUTPUTS + NPN + (["idd"] if cut else []),
         stop=events["stop"],
     )
     time = table["time"]
@@ -100,7 +120,7 @@ def wake_run(folder, run, prefix="wake"):
     settle_5 = max(settle_time(time, table[name], fall, 0.05) for name in OUTPUTS)
     ready = crossing_time(time, table["ready"], vdd / 2, rising=True, after=fall) - fall
     overshoot = max(overshoot_pct(time, table[name], fall) for name in OUTPUTS)
-    return {
+    figures = {
         "error_db": error,
         "overshoot_pct": overshoot,
         "settle_us": settle_1 * 1e6,
@@ -109,6 +129,9 @@ def wake_run(folder, run, prefix="wake"):
         "vce_max_v": vce_max(table),
         "vce_min_v": vce_min(table, time >= fall + settle_1),
     }
+    if cut:
+        figures.update(cut_figures(time, table, fall + ready))
+    return figures
 
 
 def worst_of(runs, label, highest, lowest):
@@ -124,18 +147,86 @@ def worst_of(runs, label, highest, lowest):
     return figures
 
 
-def wake(folder, prefix="wake"):
-    runs = {run: wake_run(folder, run, prefix) for run in ("warm", "cold")}
-    return worst_of(
+def wake(folder, prefix="wake", cut=True):
+    """Warm and cold wake-up with the worst of the two; the warm run goes on
+    through the detector cut, whose figures it alone gives."""
+    runs = {run: wake_run(folder, run, prefix, cut and run == "warm") for run in ("warm", "cold")}
+    figures = worst_of(
         runs,
         lambda run: run,
         ["error_db", "settle_us", "ready_us", "vce_max_v", "overshoot_pct"],
         ["ready_margin_us", "vce_min_v"],
     )
+    if cut:
+        figures.update({name: runs["warm"][name] for name in ("cut_us", "cut_move_pct", "idd_ua")})
+    return figures
 
 
 def settle(folder):
-    return wake(folder, "settle")
+    return wake(folder, "settle", cut=False)
+
+
+def dip_label(level):
+    return f"{level:.1f}".replace(".", "v")
+
+
+def dip_run(table, events, number, stop):
+    """Figures of one supply dip, read from its start to stop, where the
+    outputs have come back to their final values."""
+    where = f"dip {number}"
+    supply = events["supply"]
+    level = events[f"level_{number}"]
+    start = events[f"start_{number}"]
+    back = start + events["fall"] + events["hold"] + events["rise"]
+    time = table["time"]
+    if not start < back < stop <= time[-1] * (1 + 1e-9):
+        raise RecordError(f"{where}: schedule does not fit the record")
+
+    # the record's supply must follow the schedule that the events give
+    expected = {start: supply, start + events["fall"] + events["hold"] / 2: level, back: supply}
+    for moment, value in expected.items():
+        found = float(np.interp(moment, time, table["vdd"]))
+        if abs(found - value) > 0.02 * value:
+            raise RecordError(f"{where}: supply {found:.3g} V at {moment:.3g} s where the schedule has {value:.3g} V")
+
+    span = time <= stop
+    time = time[span]
+    vdd = table["vdd"][span]
+    ready = table["ready"][span]
+    outputs = [table[name][span] for name in OUTPUTS]
+    check_running(table["ladder"][span][-1], where)
+    finals = [output[-1] for output in outputs]
+
+    ready_high = ready_while_unsettled(time, vdd, ready, outputs, finals, start, stop)
+    rise = last_rise(time, vdd, ready, start, stop) - back
+    settle_5 = max(settle_time(time, output, back, 0.05, final) for output, final in zip(outputs, finals))
+    settle_1 = max(settle_time(time, output, back, 0.01, final) for output, final in zip(outputs, finals))
+    return {
+        "ready_high_us": ready_high * 1e6,
+        "ready_us": rise * 1e6,
+        "ready_margin_us": (rise - settle_5) * 1e6,
+        "settle_us": settle_1 * 1e6,
+    }
+
+
+def dip(folder):
+    events = read_events(
+        folder / "dip.events",
+        ["stop", "supply", "fall", "hold", "rise", "start_1", "level_1", "start_2", "level_2"],
+    )
+    table = read_table(folder / "dip.dat", ["time", "vdd", "ready", "ladder"] + OUTPUTS, stop=events["stop"])
+    if not events["start_1"] < events["start_2"]:
+        raise RecordError("dip: the second dip starts before the first")
+    runs = {
+        events["level_1"]: dip_run(table, events, 1, events["start_2"]),
+        events["level_2"]: dip_run(table, events, 2, events["stop"]),
+    }
+    return worst_of(
+        runs,
+        lambda level: f"dip{dip_label(level)}",
+        ["ready_high_us", "ready_us", "settle_us"],
+        ["ready_margin_us"],
+    )
 
 
 def spread(folder):
@@ -249,8 +340,12 @@ def pd(folder):
 
 
 def iq(folder):
-    table = read_table(folder / "iq.dat", ["time", "ladder"])
+    """Supply current of the settled macro. READY must be high at the end, so
+    that the figure is the current after the detector cut."""
+    table = read_table(folder / "iq.dat", ["time", "ladder", "vdd", "ready"])
     check_running(table["ladder"][-1], "iq")
+    if table["ready"][-1] < table["vdd"][-1] / 2:
+        raise RecordError("iq: READY is low at the end of the run")
     return {"idd_ua": supply(folder, "iq", 1e6)}
 
 
@@ -299,6 +394,7 @@ def supply_sweep(folder):
 BENCHES = {
     "wake": wake,
     "settle": settle,
+    "dip": dip,
     "spread": spread,
     "gain": gain,
     "branch": branch,

@@ -15,11 +15,13 @@ COUNTS = ["checks", "failures", "samples", "unknown_outputs", "warnings_expected
 WARNING = "binary_steer: PD or CODE unknown at"
 FAILED = "failed: "
 TIME_LIMIT_S = 300
-# the model keeps READY high through CODE changes because only these reset
-# the macro's READY latch
+# the model keeps READY high through CODE changes because only power-down,
+# the power-on reset and the two supply flags (through their complements)
+# reset the macro's READY latch
 LATCH = "ready_q"
 LATCH_FEEDBACK = "ready_qb"
-LATCH_RESETS = {"pd", "por"}
+LATCH_RESETS = {"pd", "por", "hok_bar", "bg_bar"}
+FLAG_COMPLEMENTS = {"hok": "hok_bar", "bg": "bg_bar"}
 
 
 def read_log(path):
@@ -71,9 +73,8 @@ def read_log(path):
     }
 
 
-def latch_resets(path, cell="steer_ctrl"):
-    """Gates of the nmos devices that pull the READY latch low, less its own
-    feedback, read from the cell's netlist."""
+def cell_devices(path, cell="steer_ctrl"):
+    """Drain, gate, source and kind of each hv MOS device of one subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: netlist not found")
@@ -87,7 +88,7 @@ def latch_resets(path, cell="steer_ctrl"):
 
     inside = False
     found = False
-    gates = set()
+    devices = []
     for line in lines:
         fields = line.split()
         if not fields:
@@ -96,16 +97,46 @@ def latch_resets(path, cell="steer_ctrl"):
             inside = found = True
         elif fields[0] == ".ends":
             inside = False
-        elif inside and fields[0].startswith("x") and "sg13_hv_nmos" in fields[1:6]:
-            drain, gate, source = fields[1:4]
-            if {drain, source} == {LATCH, "vss"}:
-                gates.add(gate)
+        elif inside and fields[0].startswith("x"):
+            for kind in ("sg13_hv_nmos", "sg13_hv_pmos"):
+                if kind in fields[1:6]:
+                    devices.append((kind[-4:], *fields[1:4]))
 
     if not found:
         raise RecordError(f"{path}: no subcircuit {cell}")
+    return devices
+
+
+def latch_resets(path, cell="steer_ctrl"):
+    """Gates of the nmos devices that pull the READY latch low, less its own
+    feedback, read from the cell's netlist."""
+    gates = set()
+    for kind, drain, gate, source in cell_devices(path, cell):
+        if kind == "nmos" and {drain, source} == {LATCH, "vss"}:
+            gates.add(gate)
     if not gates:
         raise RecordError(f"{path}: no nmos pulls {LATCH} low in {cell}")
     return gates - {LATCH_FEEDBACK}
+
+
+def inverters(path, cell="steer_ctrl"):
+    """(input, output) of every static inverter in the cell: an nmos to vss and
+    a pmos to vdd that share their gate and drain."""
+    devices = cell_devices(path, cell)
+    pulls = {
+        kind: {(gate, drain if source == rail else source) for k, drain, gate, source in devices
+               if k == kind and rail in (drain, source)}
+        for kind, rail in (("nmos", "vss"), ("pmos", "vdd"))
+    }
+    return pulls["nmos"] & pulls["pmos"]
+
+
+def missing_complements(path, cell="steer_ctrl"):
+    """Supply flags whose latch reset is not their complement through an inverter."""
+    pairs = inverters(path, cell)
+    return {
+        flag for flag, bar in FLAG_COMPLEMENTS.items() if (flag, bar) not in pairs and (bar, flag) not in pairs
+    }
 
 
 def call(command, folder, log):
@@ -154,6 +185,7 @@ def main(argv=None):
 
     try:
         resets = latch_resets(arguments.netlist)
+        missing = missing_complements(arguments.netlist)
         figures = run(arguments.dir, arguments.root)
     except RecordError as error:
         print(f"error: digital: {error}", file=sys.stderr)
@@ -163,6 +195,12 @@ def main(argv=None):
         print(
             f"error: digital: the READY latch is reset by {', '.join(sorted(resets))}, "
             f"the model by {', '.join(sorted(LATCH_RESETS))}",
+            file=sys.stderr,
+        )
+        figures["failures"] += 1
+    if missing:
+        print(
+            f"error: digital: no inverter between {', '.join(sorted(missing))} and the latch reset",
             file=sys.stderr,
         )
         figures["failures"] += 1

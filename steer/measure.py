@@ -136,6 +136,76 @@ def overshoot_pct(time, value, start, window=100e-9, final=None):
     return float(100 * (averages.max() / final - 1))
 
 
+def window_averages(time, value, centres, window=100e-9):
+    """Average of value over the window centred on each of the given times."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    if time.size < 2 or centres.size == 0:
+        raise RecordError("no samples to average")
+    if centres.min() - window / 2 < time[0] or centres.max() + window / 2 > time[-1] * (1 + 1e-9):
+        raise RecordError("averaging window reaches past the record")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    return (np.interp(centres + window / 2, time, area) - np.interp(centres - window / 2, time, area)) / window
+
+
+def largest_move_pct(time, value, start, stop=None, window=100e-9, final=None):
+    """Largest distance of the window average from final, in percent of final,
+    over windows that lie between start and stop (final defaults to the last
+    sample, stop to the end of the record)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    stop = time[-1] if stop is None else stop
+    if stop - start < window:
+        raise RecordError("stretch to read is shorter than the averaging window")
+    if final is None:
+        final = value[-1]
+    if final <= 0:
+        raise RecordError("final value is not positive")
+    centres = np.arange(start + window / 2, stop - window / 2, window / 20)
+    averages = window_averages(time, value, centres, window)
+    return float(100 * np.abs(averages / final - 1).max())
+
+
+def ready_while_unsettled(time, vdd, ready, outputs, finals, start, stop, tolerance=0.05, window=100e-9):
+    """Time between start and stop during which READY stands above half the
+    instantaneous supply while the window average of any output lies more
+    than tolerance x final from its final value."""
+    time = np.asarray(time, dtype=float)
+    step = window / 20
+    centres = np.arange(start + window / 2, stop - window / 2, step)
+    if centres.size < 2:
+        raise RecordError("stretch to read is shorter than the averaging window")
+    high = np.interp(centres, time, ready) > np.interp(centres, time, vdd) / 2
+    outside = np.zeros(centres.size, dtype=bool)
+    for value, final in zip(outputs, finals):
+        if final <= 0:
+            raise RecordError("final value is not positive")
+        outside |= np.abs(window_averages(time, value, centres, window) - final) > tolerance * final
+    return float(np.count_nonzero(high & outside) * step)
+
+
+def last_rise(time, vdd, ready, start, stop):
+    """Time at which READY last rose through half the instantaneous supply
+    between start and stop, or start when it never fell there. READY must be
+    high at stop."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise RecordError("no samples between start and stop")
+    t = time[inside]
+    margin = np.asarray(ready, dtype=float)[inside] - np.asarray(vdd, dtype=float)[inside] / 2
+    if margin[-1] <= 0:
+        raise RecordError(f"READY is low at {stop:.6g} s")
+    low = np.nonzero(margin <= 0)[0]
+    if low.size == 0:
+        return float(start)
+    index = int(low[-1])
+    t0, t1 = t[index], t[index + 1]
+    m0, m1 = margin[index], margin[index + 1]
+    return float(t0 + (t1 - t0) * (-m0) / (m1 - m0))
+
+
 def mean_over(time, value, start, stop):
     """Time average of value over [start, stop]."""
     time = np.asarray(time, dtype=float)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from steer import RecordError
-from steer.digital import LATCH_RESETS, latch_resets, read_log, run
+from steer.digital import LATCH_RESETS, latch_resets, missing_complements, read_log, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -40,10 +40,25 @@ def test_compile_error_fails(tmp_path):
 
 def test_latch_resets_of_the_macro():
     assert latch_resets(ROOT / "cells" / "steer_ctrl.spice") == LATCH_RESETS
+    assert missing_complements(ROOT / "cells" / "steer_ctrl.spice") == set()
+
+
+def test_latch_reset_by_the_supply_flags():
+    netlist = CASES / "digital_latch" / "reset_by_flags.spice"
+    assert latch_resets(netlist) == {"pd", "por", "hok_bar", "bg_bar"}
+    assert missing_complements(netlist) == set()
+
+
+def test_latch_reset_by_a_flag_that_is_not_the_complement_is_seen():
+    # bg_bar there is the complement of hok, so bias-good falling leaves the latch set
+    assert missing_complements(CASES / "digital_latch" / "reset_by_wrong_flag.spice") == {"bg"}
 
 
 def test_latch_reset_by_pd_and_por():
-    assert latch_resets(CASES / "digital_latch" / "reset_by_pd_por.spice") == {"pd", "por"}
+    netlist = CASES / "digital_latch" / "reset_by_pd_por.spice"
+    assert latch_resets(netlist) == {"pd", "por"}
+    assert latch_resets(netlist) != LATCH_RESETS
+    assert missing_complements(netlist) == {"hok", "bg"}
 
 
 def test_latch_reset_by_code_is_seen():
@@ -55,3 +70,5 @@ def test_latch_reset_by_code_is_seen():
 def test_latch_without_netlist_fails(name):
     with pytest.raises(RecordError):
         latch_resets(CASES / "digital_latch" / name)
+    with pytest.raises(RecordError):
+        missing_complements(CASES / "digital_latch" / name)

@@ -17,6 +17,7 @@ from steer import (
     settle_time,
 )
 from steer.benches import measure
+from steer.measure import largest_move_pct, last_rise, ready_while_unsettled
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -322,7 +323,10 @@ def test_wake_from_below_has_no_overshoot():
 # short wake run and gain spread (FC1, FC2)
 
 def test_settle_bench_reads_its_own_records():
-    assert measure("settle", CASES / "settle_exponential") == measure("wake", CASES / "wake_exponential")
+    settle = measure("settle", CASES / "settle_exponential")
+    wake = measure("wake", CASES / "wake_exponential")
+    assert settle == {name: wake[name] for name in settle}
+    assert "cut_move_pct" not in settle
 
 
 def test_settle_bench_does_not_read_wake_records():
@@ -500,3 +504,157 @@ def test_supply_garbled_record_fails(tmp_path):
     path.write_text(path.read_text().replace("e-06", "e-O6", 1))
     with pytest.raises(RecordError, match="not a number"):
         measure("supply", tmp_path)
+
+
+# supply dips
+
+DIP_WORST = {"dip_recovers": "dip1v5", "dip_swapped": "dip1v0"}
+
+
+@pytest.mark.parametrize("case", sorted(DIP_WORST))
+def test_dip_worst_in_both_orders(case):
+    figures = measure("dip", CASES / case)
+    worst = DIP_WORST[case]
+    assert figures["ready_high_us"] == pytest.approx(0.5 - 0.3 + 0.04375, abs=0.015)
+    assert figures["ready_high_us"] == figures[f"{worst}_ready_high_us"]
+    assert figures["settle_us"] == pytest.approx(0.7 * math.log(80), abs=0.02)
+    assert figures["settle_us"] == figures[f"{worst}_settle_us"]
+    assert figures["ready_margin_us"] == pytest.approx(2.2 - 0.7 * math.log(16), abs=0.02)
+    assert figures["ready_margin_us"] == figures[f"{worst}_ready_margin_us"]
+
+
+def test_dip_figures_of_each_dip():
+    figures = measure("dip", CASES / "dip_recovers")
+    assert figures["dip1v0_ready_high_us"] == pytest.approx(0.4 - 0.3 + 0.04375, abs=0.015)
+    assert figures["dip1v0_ready_us"] == pytest.approx(3.0, abs=0.02)
+    assert figures["dip1v0_settle_us"] == pytest.approx(0.6 * math.log(80), abs=0.02)
+    assert figures["dip1v0_ready_margin_us"] == pytest.approx(3.0 - 0.6 * math.log(16), abs=0.02)
+
+
+def test_dip_ready_at_the_low_supply_counts_as_high(tmp_path):
+    # READY kept at the instantaneous supply throughout: at 1.0 V it sits
+    # below half the nominal supply and must still count as high
+    copy_case("dip_recovers", tmp_path)
+    record = tmp_path / "dip.dat"
+    lines = record.read_text().splitlines()
+    header = lines[1].split()
+    for index in range(2, len(lines)):
+        fields = lines[index].split()
+        fields[header.index("ready")] = fields[header.index("vdd")]
+        lines[index] = " ".join(fields)
+    record.write_text("\n".join(lines) + "\n")
+    figures = measure("dip", tmp_path)
+    # the 1.0 V dip: out of band from 0.3 us into the dip until 0.6 ln 16 us after the return
+    out_of_band = 0.1 + 2.0 + 0.5 - 0.3 + 0.04375 + 0.6 * math.log(16)
+    assert figures["dip1v0_ready_high_us"] == pytest.approx(out_of_band, abs=0.03)
+    assert figures["dip1v0_ready_us"] == pytest.approx(-2.6, abs=1e-6)
+    assert figures["ready_margin_us"] < -3
+
+
+def test_dip_ready_low_at_the_end_fails(tmp_path):
+    copy_case("dip_recovers", tmp_path)
+    edit_column(tmp_path / "dip.dat", "ready", 0.0, lambda time: time > 18e-6)
+    with pytest.raises(RecordError, match="READY is low"):
+        measure("dip", tmp_path)
+
+
+def test_dip_schedule_that_disagrees_with_the_record_fails(tmp_path):
+    copy_case("dip_recovers", tmp_path)
+    events = tmp_path / "dip.events"
+    events.write_text(events.read_text().replace("level_2 = 1.5", "level_2 = 1.0"))
+    with pytest.raises(RecordError, match="supply 1.5 V"):
+        measure("dip", tmp_path)
+
+
+def test_dip_truncated_or_garbled_record_fails(tmp_path):
+    copy_case("dip_recovers", tmp_path)
+    record = tmp_path / "dip.dat"
+    lines = record.read_text().splitlines()
+    record.write_text("\n".join(lines[:-100]) + "\n")
+    with pytest.raises(RecordError, match="truncated"):
+        measure("dip", tmp_path)
+    lines[500] = lines[500].replace("e-0", "e-O", 1)
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError, match="not a number"):
+        measure("dip", tmp_path)
+
+
+def test_dip_without_events_fails(tmp_path):
+    shutil.copy(CASES / "dip_recovers" / "dip.dat", tmp_path)
+    with pytest.raises(RecordError, match="not found"):
+        measure("dip", tmp_path)
+
+
+def test_ready_while_unsettled_reads_both_conditions():
+    time = np.linspace(0, 10e-6, 10001)
+    vdd = np.full(time.size, 3.3)
+    output = np.where((time > 2e-6) & (time < 6e-6), 0.5, 1.0)
+    ready = np.where(time < 3e-6, 3.3, 0.0)
+    assert ready_while_unsettled(time, vdd, ready, [output], [1.0], 0.0, 10e-6) == pytest.approx(
+        1e-6 + 43.75e-9, abs=10e-9
+    )
+    # the same READY a microsecond later overlaps twice as long
+    later = np.where(time < 4e-6, 3.3, 0.0)
+    assert ready_while_unsettled(time, vdd, later, [output], [1.0], 0.0, 10e-6) == pytest.approx(
+        2e-6 + 43.75e-9, abs=10e-9
+    )
+    with pytest.raises(RecordError, match="not positive"):
+        ready_while_unsettled(time, vdd, ready, [output], [0.0], 0.0, 10e-6)
+
+
+def test_last_rise_of_ready():
+    time = np.linspace(0, 10e-6, 1001)
+    vdd = np.full(time.size, 3.0)
+    ready = np.where((time < 2e-6) | (time > 7e-6), 3.0, 0.0)
+    assert last_rise(time, vdd, ready, 1e-6, 10e-6) == pytest.approx(7.005e-6, abs=10e-9)
+    assert last_rise(time, vdd, np.full(time.size, 3.0), 1e-6, 10e-6) == pytest.approx(1e-6)
+    with pytest.raises(RecordError, match="READY is low"):
+        last_rise(time, vdd, ready, 1e-6, 5e-6)
+
+
+# detector cut after READY (review of the drawn core, RV2)
+
+def test_cut_figures_of_the_warm_run():
+    figures = measure("wake", CASES / "wake_exponential")
+    assert figures["cut_us"] == pytest.approx(10 * (1 - 0.69 / 19), abs=0.02)
+    assert figures["cut_move_pct"] == pytest.approx(0.3, abs=0.015)
+    assert figures["idd_ua"] == pytest.approx(69, abs=1e-6)
+
+
+def test_cut_move_counts_a_rise_as_well_as_a_fall(tmp_path):
+    copy_case("wake_exponential", tmp_path)
+    edit_column(tmp_path / "wake_warm.dat", "iout2", 5.0e-6 * 1.006, lambda time: 25e-6 <= time < 26e-6)
+    assert measure("wake", tmp_path)["cut_move_pct"] == pytest.approx(0.6, abs=0.005)
+
+
+def test_cut_move_leaves_out_the_wake_up_before_it(tmp_path):
+    # a 2% step 1 us after READY belongs to the wake-up's own settling
+    copy_case("wake_exponential", tmp_path)
+    edit_column(tmp_path / "wake_warm.dat", "iout0", 5.05e-6 * 0.98, lambda time: 18.5e-6 <= time < 19e-6)
+    assert measure("wake", tmp_path)["cut_move_pct"] == pytest.approx(0.3, abs=0.015)
+
+
+def test_cut_that_has_not_ended_fails(tmp_path):
+    copy_case("wake_exponential", tmp_path)
+    edit_column(tmp_path / "wake_warm.dat", "idd", 80e-6, lambda time: time > 31e-6)
+    with pytest.raises(RecordError, match="settle"):
+        measure("wake", tmp_path)
+
+
+def test_wake_without_supply_current_fails(tmp_path):
+    copy_case("wake_exponential", tmp_path)
+    record = tmp_path / "wake_warm.dat"
+    record.write_text(record.read_text().replace(" idd ", " isupply ", 1))
+    with pytest.raises(RecordError, match="columns missing: idd"):
+        measure("wake", tmp_path)
+
+
+def test_largest_move_in_both_directions():
+    time = np.linspace(0, 10e-6, 10001)
+    low = np.where((time > 3e-6) & (time < 4e-6), 0.99, 1.0)
+    high = np.where((time > 3e-6) & (time < 4e-6), 1.02, 1.0)
+    assert largest_move_pct(time, low, 1e-6) == pytest.approx(1.0, abs=1e-6)
+    assert largest_move_pct(time, high, 1e-6) == pytest.approx(2.0, abs=1e-6)
+    assert largest_move_pct(time, high, 5e-6) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(RecordError, match="not positive"):
+        largest_move_pct(time, -low, 1e-6)

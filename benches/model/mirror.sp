@@ -15,7 +15,7 @@ vmref reference iref_pin 0
 xinput vdd 0 iref_pin hold pdb vcn vg vgo vgr taila steer_input
 vtaila taila 0 $TAILA
 
-xfanout vdd 0 vg vgo vgr vcn tailb icopy irep out3 out2 out1 out0 steer_fanout
+xfanout vdd 0 vg vgo vgr vcn vcn 0 tailb icopy irep out3 out2 out1 out0 steer_fanout
 vtailb tailb 0 $TAILB
 vcopy icopy vload 0
 vreplica irep vload 0

@@ -17,6 +17,12 @@ WAKE_READY = {"warm": 6.0e-6, "cold": 8.0e-6}
 WAKE_FALL = {"warm": 12.0e-6, "cold": 1.0e-6}
 WAKE_STOP = {"warm": 32.0e-6, "cold": 21.0e-6}
 WAKE_FINAL = [5.05e-6, 5.0e-6, 5.0e-6, 5.0e-6]
+# supply current: settled after the detector cut, in power-down, awake before
+# READY; after READY it falls linearly to the settled value over WAKE_CUT,
+# and output 1 sits WAKE_CUT_DIP low from 4 to 7 us after READY in the warm run
+WAKE_IDD = {"settled": 69e-6, "off": 0.05e-6, "awake": 88e-6}
+WAKE_CUT = 10e-6
+WAKE_CUT_DIP = 0.003
 VDD = 3.3
 NPN = ["vce_q1", "vce_q2", "vce_a_ref", "vce_a_tap", "vce_b_ref", "vce_b_tap", "vce_ref_upper", "vce_ref_lower"]
 # one collector-emitter voltage a device group; the tests expect the largest
@@ -88,14 +94,28 @@ def wake_rows(run):
                 outputs.append(final if settled else 0.0)
             else:
                 outputs.append(final * (1 - math.exp(-(time - middle) / tau)))
-        ready = ramp(time, middle + WAKE_READY[run] - EDGE / 2, 0.0, VDD)
-        rows.append([time, VDD, pd, ready, IREF] + outputs + VCE)
+        ready_at = middle + WAKE_READY[run]
+        ready = ramp(time, ready_at - EDGE / 2, 0.0, VDD)
+        if run == "warm" and ready_at + 4e-6 <= time < ready_at + 7e-6:
+            outputs[1] *= 1 - WAKE_CUT_DIP
+        rows.append([time, VDD, pd, ready, IREF] + outputs + [wake_idd(run, time, fall, ready_at)] + VCE)
     return rows
+
+
+def wake_idd(run, time, fall, ready_at):
+    if run == "warm" and time < fall - 2e-6:
+        return WAKE_IDD["settled"]
+    if time < fall:
+        return WAKE_IDD["off"]
+    if time < ready_at:
+        return WAKE_IDD["awake"]
+    share = min((time - ready_at) / WAKE_CUT, 1.0)
+    return WAKE_IDD["awake"] + (WAKE_IDD["settled"] - WAKE_IDD["awake"]) * share
 
 
 def wake_folder(name, runs, cut=None, garble=None, prefix="wake"):
     folder = HERE / name
-    header = ["time", "vdd", "pd", "ready", "iref", "iout0", "iout1", "iout2", "iout3"] + NPN
+    header = ["time", "vdd", "pd", "ready", "iref", "iout0", "iout1", "iout2", "iout3", "idd"] + NPN
     for run in ("warm", "cold"):
         rows = runs[run]
         if cut is not None and run == "warm":
@@ -195,6 +215,61 @@ def supply_rows(order):
     return rows if order == "up" else rows[::-1]
 
 
+# supply dips: the schedule, then each dip's level, output time constants
+# after the return, READY's fall after the dip starts and its rise after the
+# return; the outputs drop to a fifth 0.3 us into each dip
+DIP_SCHEDULE = {"fall": 100e-9, "hold": 2e-6, "rise": 0.5e-6, "start_1": 1e-6, "start_2": 10e-6, "stop": 19e-6}
+DIP_RUNS = [
+    {"level": 1.0, "tau": [0.4e-6, 0.4e-6, 0.6e-6, 0.4e-6], "clear": 0.4e-6, "ready": 3.0e-6},
+    {"level": 1.5, "tau": [0.5e-6, 0.5e-6, 0.5e-6, 0.7e-6], "clear": 0.5e-6, "ready": 2.2e-6},
+]
+DIP_FINAL = [5.0e-6, 5.05e-6, 4.95e-6, 5.0e-6]
+DIP_LEAVE = 0.3e-6
+DIP_STEP = 20e-9
+
+
+def dip_supply(time, start, level):
+    fall, hold, rise = DIP_SCHEDULE["fall"], DIP_SCHEDULE["hold"], DIP_SCHEDULE["rise"]
+    if time <= start or time >= start + fall + hold + rise:
+        return VDD
+    if time < start + fall:
+        return VDD + (level - VDD) * (time - start) / fall
+    if time <= start + fall + hold:
+        return level
+    return level + (VDD - level) * (time - start - fall - hold) / rise
+
+
+def dip_rows(runs):
+    starts = [DIP_SCHEDULE["start_1"], DIP_SCHEDULE["start_2"]]
+    back = [start + DIP_SCHEDULE["fall"] + DIP_SCHEDULE["hold"] + DIP_SCHEDULE["rise"] for start in starts]
+    rows = []
+    for index in range(int(round(DIP_SCHEDULE["stop"] / DIP_STEP)) + 1):
+        time = index * DIP_STEP
+        number = 0 if time < starts[1] else 1
+        run, start = runs[number], starts[number]
+        vdd = dip_supply(time, start, run["level"])
+        outputs = []
+        for final, tau in zip(DIP_FINAL, run["tau"]):
+            if time < start + DIP_LEAVE:
+                outputs.append(final)
+            elif time < back[number]:
+                outputs.append(0.2 * final)
+            else:
+                outputs.append(final * (1 - 0.8 * math.exp(-(time - back[number]) / tau)))
+        low = start + run["clear"] <= time < back[number] + run["ready"]
+        rows.append([time, vdd, 0.0 if low else vdd, 0.142] + outputs)
+    return rows
+
+
+def dip_folder(name, runs):
+    folder = HERE / name
+    write(folder / "dip.dat", ["time", "vdd", "ready", "ladder", "iout0", "iout1", "iout2", "iout3"], dip_rows(runs))
+    events = [STAMP, "code = 16", f"supply = {VDD}"]
+    events += [f"{key} = {value:.9e}" for key, value in DIP_SCHEDULE.items()]
+    events += [f"level_{number} = {run['level']}" for number, run in enumerate(runs, start=1)]
+    (folder / "dip.events").write_text("\n".join(events) + "\n")
+
+
 def main():
     header = ["code", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"] + NPN
     codes = list(range(4, 29))
@@ -215,6 +290,12 @@ def main():
     write(HERE / "spread_ideal" / "spread.dat", spread, spread_rows)
     spread_rows[2][3] = -spread_rows[2][3]
     write(HERE / "spread_reversed_sign" / "spread.dat", spread, spread_rows)
+
+    dip_folder("dip_recovers", DIP_RUNS)
+    # the same dips with their responses swapped, so the worst comes first
+    swapped = [{**DIP_RUNS[0], **{key: DIP_RUNS[1][key] for key in ("tau", "clear", "ready")}},
+               {**DIP_RUNS[1], **{key: DIP_RUNS[0][key] for key in ("tau", "clear", "ready")}}]
+    dip_folder("dip_swapped", swapped)
 
     noise_folder("noise_flat", NOISE_DENSITY)
     supply_header = ["code", "supply", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"]
