@@ -16,7 +16,7 @@ set wr_vecnames
 foreach run warm cold
   strcmp warm $run "warm"
   if $warm = 0
-    let tstop = 76e-6
+    let tstop = 80e-6
   else
     alterparam pd_start=1
     alterparam t_rise=0.5u

@@ -142,19 +142,28 @@ xpor_p por por_sense VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 xbg_bar_n bg_bar bg VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xbg_bar_p bg_bar bg VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 
+* load-drop complement
+xiok_bar_n iok_bar iok VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xiok_bar_p iok_bar iok VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+
 * ready latch, reset dominant
-* a supply dip that stops the ptat cell or takes the ladder's headroom clears
-* it like pd, so READY sets again only through the whole wake-up order
+* A supply dip that stops the ptat cell, takes the ladder's headroom or the
+* pair A load drop clears it like pd, so READY sets again only through the
+* whole wake-up order. The load drop is needed at the fast corner, where the
+* ladder top collapses with VDD and the headroom sensor reads a 1.5 V supply
+* as good for about 0.7 us.
 xq_n1 ready_q pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xq_n2 ready_q por VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xq_n3 ready_q ready_qb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xq_n4 ready_q hok_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xq_n5 ready_q bg_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xq_n6 ready_q iok_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xq_p1 ready_q_p1 pd VDD VDD sg13_hv_pmos w=3u l=0.4u
 xq_p2 ready_q_p2 por ready_q_p1 VDD sg13_hv_pmos w=3u l=0.4u
 xq_p4 ready_q_p4 hok_bar ready_q_p2 VDD sg13_hv_pmos w=3u l=0.4u
 xq_p5 ready_q_p5 bg_bar ready_q_p4 VDD sg13_hv_pmos w=3u l=0.4u
-xq_p3 ready_q ready_qb ready_q_p5 VDD sg13_hv_pmos w=3u l=0.4u
+xq_p6 ready_q_p6 iok_bar ready_q_p5 VDD sg13_hv_pmos w=3u l=0.4u
+xq_p3 ready_q ready_qb ready_q_p6 VDD sg13_hv_pmos w=3u l=0.4u
 xqb_n1 ready_qb timer_done VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xqb_n2 ready_qb ready_q VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xqb_p1 ready_qb_p1 timer_done VDD VDD sg13_hv_pmos w=2u l=0.4u
@@ -167,10 +176,19 @@ xready2_n READY ready_bar VSS VSS sg13_hv_nmos w=2u l=0.45u
 xready2_p READY ready_bar VDD VDD sg13_hv_pmos w=5u l=0.4u
 xready_wire READY VSS cparasitic c=30f
 
-* detector cut, high while the latch is set
-xcut_n cut ready_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xcut_p cut ready_bar VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+* detector cut, high while the latch is set, from code 8 up
+* Below code 8 the copy and replica cost at most about 5 uA, and the loop is
+* too weak there to hold the outputs within 0.5% while their gate charge
+* moves (0.81% at code 0, fast), so they stay on.
+xcode_low_n code_low code_high VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xcode_low_p code_low code_high VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+xcut_n1 cut ready_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xcut_n2 cut code_low VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xcut_p1 cut_p ready_bar VDD VDD sg13_hv_pmos w=3u l=0.4u
+xcut_p2 cut code_low cut_p VDD sg13_hv_pmos w=3u l=0.4u
 xcut_wire cut VSS cparasitic c=20f
+xcut_p_wire cut_p VSS cparasitic c=5f
+xcode_low_wire code_low VSS cparasitic c=5f
 
 * internal wire loads
 * a few fF on each node of the timer, reset and latch; without them the latch
@@ -183,6 +201,8 @@ xready_q_wire ready_q VSS cparasitic c=5f
 xready_q_p4_wire ready_q_p4 VSS cparasitic c=5f
 xready_q_p5_wire ready_q_p5 VSS cparasitic c=5f
 xbg_bar_wire bg_bar VSS cparasitic c=5f
+xiok_bar_wire iok_bar VSS cparasitic c=5f
+xready_q_p6_wire ready_q_p6 VSS cparasitic c=5f
 xready_qb_wire ready_qb VSS cparasitic c=5f
 xready_bar_wire ready_bar VSS cparasitic c=5f
 xpd_stage1_wire pd_stage1 VSS cparasitic c=5f

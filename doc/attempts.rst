@@ -194,3 +194,35 @@ before the ladder settles halfway up the 1 ms ramp, which is counted, and one
 after, which is not. ``signoff sim signoff/binary_steer.toml startup`` at
 commit 7861714 on the extracted core gave 0.025, 0.027 and 0.032 V (tt, slow,
 fast), so the row is met and has left ``signoff/pending``.
+
+READY cleared within 0.5 us in a 1.5 V supply dip
+-------------------------------------------------
+
+Own row dip_ready_clear, at most 0.5 us of READY high while an output is
+more than 5% from its final value. Runs are ``signoff sim
+signoff/binary_steer.toml dip --corner CORNER --at code=N`` on the
+extracted core.
+
+1. Latch cleared by the complements of the headroom flag and bias-good: met
+   at tt (0.075 us, code 16) and slow (0.045 us, code 0), missed at fast with
+   0.705 us at code 16 and 0.645 us at code 0, both in the 1.5 V dip (cells
+   of commit 04b9391 with the detector cut from code 8 up).
+2. A store node charged to VDD less an nmos threshold, whose pmos pulls the
+   headroom node low once VDD falls a pmos threshold below the store: the
+   operating point failed at fast, code 16, so no figure.
+3. The load-drop flag's complement clears the latch as well: 0.065 us at
+   fast, code 16 (1.0 V dip 0.065 us, 1.5 V dip 0.05 us). Met.
+
+Output move across the detector cut
+-----------------------------------
+
+Own rows cut_move and cut_move_codes, at most 0.5%. Runs are ``signoff sim``
+of the wake bench, whose warm run goes on through the cut.
+
+1. Copy and replica cascodes on a gate line lowered at about 15 mV/us, the
+   replica gate on its series lines: 0.52% at tt, code 16 (dev run).
+2. The replica gate tied to vg for the cut: 0.23% at tt and 0.40% at fast,
+   code 16; 0.43% at tt, 0.26% at slow and 0.81% at fast, code 0; 0.13% at
+   slow and 0.25% at fast, code 31.
+3. No cut below code 8, where the copy and replica cost at most about 5 uA:
+   0.029% at fast, code 0. Met at the runs above.

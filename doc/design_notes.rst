@@ -231,6 +231,15 @@ READY high through a supply dip
    of both flags clear the latch, reset-dominant like PD. At 1.0 V the
    ladder top falls to about 0.25 V and the headroom flag comes back during
    the dip, but bias-good stays low until the supply returns.
+   At the fast corner the 1.5 V dip still left READY high for 0.71 us (code
+   16) and 0.65 us (code 0) while the outputs were out of their band: t0
+   fell to 0.31 V and took about 0.7 us to come back, and meanwhile the
+   headroom sensor read the 1.5 V supply as good, while bias-good stayed
+   high. A store that holds VDD less a threshold and pulls the headroom node
+   low once VDD falls a pmos threshold below it left the operating point
+   without a solution and was not kept. Fix: the load-drop flag iok, which
+   falls as soon as the supply does, clears the latch as well. It holds
+   through a CODE change, because the load drop passes at every code.
 
 Outputs move as the replica drain falls
    Wake bench, tt, code 16, with the copy and replica cascodes on a gate

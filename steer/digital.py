@@ -16,12 +16,13 @@ WARNING = "binary_steer: PD or CODE unknown at"
 FAILED = "failed: "
 TIME_LIMIT_S = 300
 # the model keeps READY high through CODE changes because only power-down,
-# the power-on reset and the two supply flags (through their complements)
-# reset the macro's READY latch
+# the power-on reset and the headroom, bias-good and load-drop flags (through
+# their complements), none of which a CODE change drops, reset the macro's
+# READY latch
 LATCH = "ready_q"
 LATCH_FEEDBACK = "ready_qb"
-LATCH_RESETS = {"pd", "por", "hok_bar", "bg_bar"}
-FLAG_COMPLEMENTS = {"hok": "hok_bar", "bg": "bg_bar"}
+LATCH_RESETS = {"pd", "por", "hok_bar", "bg_bar", "iok_bar"}
+FLAG_COMPLEMENTS = {"hok": "hok_bar", "bg": "bg_bar", "iok": "iok_bar"}
 
 
 def read_log(path):

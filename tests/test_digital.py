@@ -45,7 +45,7 @@ def test_latch_resets_of_the_macro():
 
 def test_latch_reset_by_the_supply_flags():
     netlist = CASES / "digital_latch" / "reset_by_flags.spice"
-    assert latch_resets(netlist) == {"pd", "por", "hok_bar", "bg_bar"}
+    assert latch_resets(netlist) == {"pd", "por", "hok_bar", "bg_bar", "iok_bar"}
     assert missing_complements(netlist) == set()
 
 
@@ -58,7 +58,7 @@ def test_latch_reset_by_pd_and_por():
     netlist = CASES / "digital_latch" / "reset_by_pd_por.spice"
     assert latch_resets(netlist) == {"pd", "por"}
     assert latch_resets(netlist) != LATCH_RESETS
-    assert missing_complements(netlist) == {"hok", "bg"}
+    assert missing_complements(netlist) == {"hok", "bg", "iok"}
 
 
 def test_latch_reset_by_code_is_seen():

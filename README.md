@@ -161,7 +161,7 @@ CODE bit, which also zeroes the outputs and prints a warning with the time.
 Once the inputs are known again with PD low, a new wake-up count starts. A
 CODE change while READY is high leaves READY high, because the macro's READY
 latch is reset only by PD, at power-on and by a supply dip that drops the
-headroom flag or bias-good, and the model has no supply. The outputs take the new gain at
+headroom flag, bias-good or the load-drop flag, and the model has no supply. The outputs take the new gain at
 once, whereas the macro's take a few microseconds, and READY does not flag
 that settling. A CODE change before READY has risen restarts the count with
 the new code's full wake-up time. No transistor run covers a code step during
@@ -205,9 +205,9 @@ failures and unknown_outputs. A failed compile or run, a missing count, or a
 warning count other than one for each unknown input in each model, fails the
 bench. The bench also reads the steer_ctrl netlist that signoff passes it,
 and counts a failure when the READY latch is reset by anything other than pd,
-por and the complements of the headroom flag and bias-good (hok_bar and
-bg_bar, each checked to come from its flag through an inverter), because the
-model's handling of CODE changes rests on that.
+por and the complements of the headroom, bias-good and load-drop flags
+(hok_bar, bg_bar and iok_bar, each checked to come from its flag through an
+inverter), because the model's handling of CODE changes rests on that.
 
 The planted logic fault (`tests/faults/logic_pd_keeps_count.patch`) lets a
 wake-up count run on after PD rises, so READY rises with PD still high.
