@@ -19,6 +19,7 @@ from .model import (
     gain_difference_db,
     thermal_voltage,
 )
+from .model_sweeps import temperature_errors, worst_point
 from .records import RecordError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +31,9 @@ CORE_CODES = list(range(0, 32, 2)) + [31]
 # tail B range of the mirror fit: codes 0 to 31 with a margin
 TAIL_LOW = 0.9 * IREF * 2 ** (-16 / 4)
 TAIL_HIGH = 1.1 * IREF * 2 ** (15 / 4)
+# the model's own gain against G at both ends of the temperature range
+OWN_TEMPERATURES = [0, 100]
+OWN_CODES = range(4, 29)
 SWEEP_SPAN = 0.08
 SWEEP_POINTS = 41
 TIMEOUT = 900
@@ -215,6 +219,8 @@ def run(folder):
         osdi = compile_model(runs.folder / "model")
         text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
         model_folder = runs.run("model", {"PARAMETERS": text}, osdi=[osdi])
+        own_values = {"PARAMETERS": text, "TEMPERATURES": " ".join(map(str, OWN_TEMPERATURES))}
+        own_folder = runs.run("own", own_values, osdi=[osdi], deck="temperature")
     except BaseException:
         macro[1].kill()
         macro[1].wait()
@@ -226,6 +232,9 @@ def run(folder):
     difference, code, output = gain_difference_db(
         gain_record(model_folder / "model.dat"), gain_record(macro_folder / "gain.dat")
     )
+    own, own_temperature, own_code = worst_point(
+        temperature_errors(own_folder / "temperature.dat", OWN_TEMPERATURES, OWN_CODES), OWN_CODES
+    )
     (runs.folder / "parameters.txt").write_text(
         "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items())
     )
@@ -233,6 +242,9 @@ def run(folder):
         "gain_diff_db": difference,
         "worst_code": code,
         "worst_output": output,
+        "own_gain_db": own,
+        "own_worst_code": own_code,
+        "own_worst_temp_c": own_temperature,
         "step_mv": ladder["step"] * 1e3,
         "n_pair": core["n_pair"],
         "v_offset_mv": core["v_offset"] * 1e3,
