@@ -47,6 +47,15 @@ module binary_steer(VDD, VSS, IREF, PD, CODE4, CODE3, CODE2, CODE1, CODE0,
   parameter real ready_level = 0.985;
   parameter real ready_width = 2e-3;
 
+  // ready detector: replica compare ratio and window trips on la - lb
+  parameter real ratio_mean = 0.95;
+  parameter real window_high = 23e-3;
+  parameter real window_low = -23e-3;
+  parameter real window_step = 0.5e-3;
+  (* type="instance" *) parameter real ratio_offset = 0.0;
+  (* type="instance" *) parameter real window_offset_high = 0.0;
+  (* type="instance" *) parameter real window_offset_low = 0.0;
+
   // pins
   parameter real r_in = 220e3;
   parameter real i_on = 88e-6;
@@ -56,7 +65,7 @@ module binary_steer(VDD, VSS, IREF, PD, CODE4, CODE3, CODE2, CODE1, CODE0,
 
   real vdd, vt, dtemp, iref, code, off;
   real vc, path, ib, x0, g0, shift, x, core, drop_a, ota, ln_gain, mirror;
-  real tau_out, wake, current;
+  real tau_out, wake, current, loop_error, level, inside;
 
   analog begin
     vdd = V(VDD, VSS);
@@ -110,7 +119,13 @@ module binary_steer(VDD, VSS, IREF, PD, CODE4, CODE3, CODE2, CODE1, CODE0,
 
     I(VDD, VSS) <+ i_off + (i_on - i_off) * V(bias, VSS);
 
-    // ready once the slower state is within its band
-    V(READY, VSS) <+ vdd * 0.5 * (1.0 + tanh((V(settle, VSS) - ready_level) / ready_width));
+    // ready once the slower state is within its band and la - lb inside the window
+    // the replica is taken to trail the outputs by a fixed delay, so a die's
+    // ratio moves the settle level at READY in proportion to what is left
+    level = 1.0 - (1.0 - ready_level) * (1.0 - ratio_mean - ratio_offset) / (1.0 - ratio_mean);
+    loop_error = -(drop_a * (1.0 - wake) + vos * wake);
+    inside = 0.5 * (1.0 + tanh((loop_error - window_low - window_offset_low) / window_step))
+      * 0.5 * (1.0 + tanh((window_high + window_offset_high - loop_error) / window_step));
+    V(READY, VSS) <+ vdd * 0.5 * (1.0 + tanh((V(settle, VSS) - level) / ready_width)) * inside;
   end
 endmodule

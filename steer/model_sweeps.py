@@ -92,6 +92,74 @@ def draw_samples(count, seed, common, branch, vos):
     ]
 
 
+def worst_per_sample(errors):
+    """Largest error of each sample over the codes; errors holds one row a
+    code and one column a sample."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 2 or errors.size == 0:
+        raise RecordError("errors must be one row a code and one column a sample")
+    if not np.all(np.isfinite(errors)):
+        raise RecordError("non-finite error")
+    return errors.max(axis=0)
+
+
+# READY detector
+
+DETECTOR_FIGURES = ("ratio", "window_low_mv", "window_high_mv")
+
+
+def detector_statistics(samples, codes):
+    """Mean and sample sigma of the replica ratio and both window trips at
+    each code, from the figures that the detector bench printed for each
+    mismatch sample."""
+    if len(samples) < 2:
+        raise RecordError("the detector fit needs two samples or more")
+    statistics = {}
+    for code in codes:
+        statistics[code] = {}
+        for name in DETECTOR_FIGURES:
+            key = f"code{code}_{name}"
+            if any(key not in sample for sample in samples):
+                raise RecordError(f"a detector sample printed no {key}")
+            values = np.array([sample[key] for sample in samples], dtype=float)
+            statistics[code][name] = (float(values.mean()), float(values.std(ddof=1)))
+    return statistics
+
+
+def draw_detector(count, seed, statistics):
+    """Model and instance parameters of each sample's READY detector at each
+    code. A die keeps its three normal draws at every code, scaled by that
+    code's sigmas; the means go to the model parameters of the code's deck."""
+    normal = np.random.default_rng((seed, 1)).standard_normal((count, 3))
+    draws = {}
+    for code, figures in statistics.items():
+        (ratio, ratio_sigma), (low, low_sigma), (high, high_sigma) = (figures[name] for name in DETECTOR_FIGURES)
+        model = {"ratio_mean": ratio, "window_low": low * 1e-3, "window_high": high * 1e-3}
+        instances = [
+            {
+                "ratio_offset": ratio_sigma * row[0],
+                "window_offset_low": low_sigma * 1e-3 * row[1],
+                "window_offset_high": high_sigma * 1e-3 * row[2],
+            }
+            for row in normal
+        ]
+        draws[code] = (model, instances)
+    return draws
+
+
+def wake_samples(settle, settle_band, ready, peak, band):
+    """Latest 1% and 5% settle times over the outputs of each sample, its
+    READY time, and whether any output rose past its band. settle,
+    settle_band and peak hold one row an output (peak over final value)."""
+    settle, settle_band, peak = (np.atleast_2d(np.asarray(column, dtype=float)) for column in (settle, settle_band, peak))
+    ready = np.asarray(ready, dtype=float)
+    if not settle.shape == settle_band.shape == peak.shape or settle.shape[1] != ready.size:
+        raise RecordError("wake columns of unequal length")
+    if not np.all(np.isfinite([*settle.ravel(), *settle_band.ravel(), *peak.ravel(), *ready])):
+        raise RecordError("non-finite wake time")
+    return settle.max(axis=0), settle_band.max(axis=0), ready, peak.max(axis=0) > 1 + band
+
+
 def yield_fraction(passed):
     passed = np.asarray(passed, dtype=bool)
     if passed.size == 0:

@@ -17,6 +17,7 @@ from steer import (
     settle_time,
 )
 from steer.benches import measure
+from steer.records import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -500,3 +501,85 @@ def test_supply_garbled_record_fails(tmp_path):
     path.write_text(path.read_text().replace("e-06", "e-O6", 1))
     with pytest.raises(RecordError, match="not a number"):
         measure("supply", tmp_path)
+
+
+# worst picks with unequal values in both orders (design review RV6)
+
+def unequal_outputs(codes, worst, second):
+    """Outputs exactly at G x IREF but for a 2x error at position worst and
+    a 1.5x error at position second, each (code index, output)."""
+    gain = 2.0 ** ((np.asarray(codes, dtype=float) - 16) / 4)
+    outputs = [5e-6 * gain.copy() for _ in range(4)]
+    outputs[worst[1]][worst[0]] *= 2
+    outputs[second[1]][second[0]] *= 1.5
+    return outputs
+
+
+@pytest.mark.parametrize("worst, second", [((0, 0), (-1, 3)), ((-1, 3), (0, 0)), ((0, 3), (-1, 0)), ((-1, 0), (0, 3))])
+def test_gain_error_worst_first_or_last(worst, second):
+    codes = list(range(4, 29))
+    error, code, output = gain_error_db(codes, [5e-6] * len(codes), unequal_outputs(codes, worst, second))
+    assert error == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert (code, output) == (codes[worst[0]], worst[1])
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 1.1), (1.1, 1.3)])
+def test_overshoot_takes_the_larger_bump_in_either_order(first, second):
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.ones_like(time)
+    value[(time > 2e-6) & (time < 2.5e-6)] = first
+    value[(time > 6e-6) & (time < 6.5e-6)] = second
+    assert overshoot_pct(time, value, 0.0) == pytest.approx(30.0, abs=0.1)
+
+
+@pytest.mark.parametrize("row", [0, -1])
+@pytest.mark.parametrize("device", [0, 5])
+def test_vce_extremes_at_either_end(row, device):
+    from steer.benches import ACTIVE_NPN, NPN, vce_max, vce_min
+
+    table = {name: np.full(6, 0.9) for name in NPN}
+    table[ACTIVE_NPN[device]][row] = 1.4
+    table[ACTIVE_NPN[5 - device]][-1 - row] = 0.3
+    table[ACTIVE_NPN[3]][2] = 1.2
+    table[ACTIVE_NPN[2]][3] = 0.5
+    assert vce_max(table) == pytest.approx(1.4)
+    assert vce_min(table) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_runs_in_both_orders(order):
+    from steer.benches import worst_of
+
+    runs = dict(list({"warm": {"late": 2.0, "margin": 0.5}, "cold": {"late": 3.0, "margin": 1.5}}.items())[::order])
+    figures = worst_of(runs, lambda run: run, ["late"], ["margin"])
+    assert (figures["late"], figures["margin"]) == (3.0, 0.5)
+    assert (figures["warm_late"], figures["cold_margin"]) == (2.0, 1.5)
+
+
+def test_wake_worst_from_the_warm_run():
+    # wake_swapped: the warm run is the slow one and ends 2% high on its last output
+    figures = measure("wake", CASES / "wake_swapped")
+    assert figures["settle_us"] == pytest.approx(1.5 * math.log(100), abs=0.01)
+    assert figures["ready_us"] == pytest.approx(8.0, abs=0.01)
+    assert figures["ready_margin_us"] == pytest.approx(6.0 - 1.2 * math.log(20), abs=0.01)
+    assert figures["error_db"] == pytest.approx(20 * math.log10(1.02), abs=1e-3)
+    assert figures["warm_settle_us"] > figures["cold_settle_us"]
+
+
+def test_wake_worst_from_the_cold_run():
+    figures = measure("wake", CASES / "wake_exponential")
+    assert figures["cold_settle_us"] > figures["warm_settle_us"]
+    assert figures["cold_ready_margin_us"] > figures["warm_ready_margin_us"]
+    assert figures["settle_us"] == figures["cold_settle_us"]
+    assert figures["ready_margin_us"] == figures["warm_ready_margin_us"]
+
+
+@pytest.mark.parametrize("run", ["warm", "cold"])
+@pytest.mark.parametrize("output", ["iout0", "iout3"])
+def test_wake_overshoot_of_any_output_in_either_run(tmp_path, run, output):
+    copy_case("wake_exponential", tmp_path)
+    path = tmp_path / f"wake_{run}.dat"
+    final = read_table(path, [output])[output][-1]
+    start = 15e-6 if run == "cold" else 26e-6
+    edit_column(path, output, 1.2 * final, lambda time: start < time < start + 0.5e-6)
+    assert measure("wake", tmp_path)["overshoot_pct"] == pytest.approx(20.0, abs=0.1)

@@ -158,3 +158,16 @@ def test_gain_difference_truncated_record_fails(tmp_path):
     (tmp_path / "gain.dat").write_text("\n".join(text[:10] + [text[10][:30]]) + "\n")
     with pytest.raises(RecordError, match="fields"):
         gain_record(tmp_path / "gain.dat")
+
+
+@pytest.mark.parametrize("worst, second", [((0, 0), (-1, 3)), ((-1, 3), (0, 0))])
+def test_gain_difference_worst_first_or_last(worst, second):
+    codes = list(range(4, 29))
+    gain = [5e-6 * 2.0 ** ((code - 16) / 4) for code in codes]
+    model = (codes, [5e-6] * len(codes), [list(gain) for _ in range(4)])
+    outputs = [list(gain) for _ in range(4)]
+    outputs[worst[1]][worst[0]] *= 1.2
+    outputs[second[1]][second[0]] *= 1.1
+    difference, code, output = gain_difference_db(model, (codes, [5e-6] * len(codes), outputs))
+    assert difference == pytest.approx(20 * math.log10(1.2), abs=1e-9)
+    assert (code, output) == (codes[worst[0]], worst[1])

@@ -7,6 +7,8 @@ import pytest
 from steer import RecordError
 from steer.model_sweeps import (
     branch_sigma,
+    detector_statistics,
+    draw_detector,
     draw_samples,
     fit_wake,
     lag_time,
@@ -14,7 +16,9 @@ from steer.model_sweeps import (
     read_wake_figures,
     spread,
     temperature_errors,
+    wake_samples,
     wake_times,
+    worst_per_sample,
     worst_point,
     yield_fraction,
 )
@@ -128,3 +132,98 @@ def test_wake_figures_and_garbled_line():
         read_wake_figures(["wake tt code=4.0: settle_us=4.x, ready_us=7.5"], "tt")
     with pytest.raises(RecordError, match="no settle_us"):
         read_wake_figures(["wake tt code=4.0: ready_us=7.5"], "tt")
+
+
+def test_temperature_worst_first():
+    errors = temperature_errors(CASES / "model_temperature_falling" / "temperature.dat", TEMPERATURES)
+    assert worst_point(errors) == pytest.approx((0.06, 0.0, 0), abs=1e-6)
+    assert worst_point(errors, range(4, 29)) == pytest.approx((0.056, 0.0, 4), abs=1e-6)
+
+
+@pytest.mark.parametrize("position", [0, 1, -1])
+def test_own_gain_worst_at_either_temperature_and_code(position):
+    # the model bench's own figure: two temperatures, codes 4 to 28
+    keys = [(temperature, code) for temperature in (0.0, 100.0) for code in range(4, 29)]
+    errors = dict.fromkeys(keys, 0.01)
+    errors[keys[position]] = 0.3
+    assert worst_point(errors, range(4, 29)) == pytest.approx((0.3, *keys[position]))
+
+
+# worst over codes of each sample
+
+@pytest.mark.parametrize("code", [0, 2, 4])
+def test_worst_per_sample_in_every_position(code):
+    errors = np.full((5, 3), 0.1)
+    errors[code, 1] = 0.7
+    errors[4 - code, 2] = 0.4
+    assert worst_per_sample(errors) == pytest.approx([0.1, 0.7, 0.4])
+
+
+def test_worst_per_sample_refuses_a_flat_list():
+    with pytest.raises(RecordError, match="one row a code"):
+        worst_per_sample([0.1, 0.2])
+    with pytest.raises(RecordError, match="non-finite"):
+        worst_per_sample([[0.1, float("nan")]])
+
+
+# READY detector draws
+
+def detector_samples():
+    return [
+        {"code16_ratio": ratio, "code16_window_low_mv": -23.0 - shift, "code16_window_high_mv": 23.0 + 2 * shift}
+        for ratio, shift in ((0.94, -1.0), (0.95, 0.0), (0.96, 1.0))
+    ]
+
+
+def test_detector_statistics_known_answer():
+    statistics = detector_statistics(detector_samples(), [16])
+    assert statistics[16]["ratio"] == pytest.approx((0.95, 0.01))
+    assert statistics[16]["window_low_mv"] == pytest.approx((-23.0, 1.0))
+    assert statistics[16]["window_high_mv"] == pytest.approx((23.0, 2.0))
+
+
+def test_detector_statistics_with_a_figure_missing_fails():
+    samples = detector_samples()
+    del samples[2]["code16_ratio"]
+    with pytest.raises(RecordError, match="no code16_ratio"):
+        detector_statistics(samples, [16])
+    with pytest.raises(RecordError, match="no code0_ratio"):
+        detector_statistics(detector_samples(), [0])
+
+
+def test_detector_draws_keep_a_die_across_codes():
+    statistics = {
+        0: {"ratio": (0.95, 0.006), "window_low_mv": (-23.0, 1.0), "window_high_mv": (23.0, 2.0)},
+        31: {"ratio": (0.50, 0.003), "window_low_mv": (-23.1, 0.5), "window_high_mv": (23.1, 1.0)},
+    }
+    draws = draw_detector(2000, 1, statistics)
+    assert draws == draw_detector(2000, 1, statistics)
+    model, low = draws[0]
+    assert model == pytest.approx({"ratio_mean": 0.95, "window_low": -23.0e-3, "window_high": 23.0e-3})
+    ratio = np.array([draw["ratio_offset"] for draw in low])
+    high = np.array([draw["window_offset_high"] for draw in low])
+    assert ratio.std() == pytest.approx(0.006, rel=0.05)
+    assert high.std() == pytest.approx(2e-3, rel=0.05)
+    assert [draw["ratio_offset"] for draw in draws[31][1]] == pytest.approx(list(ratio / 2))
+
+
+# wake times of each sample
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wake_samples_take_the_latest_output_in_both_orders(order):
+    settle = np.array([[3e-6, 2e-6], [1e-6, 2e-6], [1e-6, 2e-6], [1e-6, 5e-6]])[::order]
+    band = settle / 2
+    peak = np.ones((4, 2))
+    peak[0 if order == 1 else 3, 1] = 1.02
+    latest, latest_band, ready, overshoot = wake_samples(settle, band, [6e-6, 7e-6], peak, 0.01)
+    assert latest == pytest.approx([3e-6, 5e-6])
+    assert latest_band == pytest.approx([1.5e-6, 2.5e-6])
+    assert ready == pytest.approx([6e-6, 7e-6])
+    assert list(overshoot) == [False, True]
+
+
+def test_wake_samples_refuse_unequal_columns():
+    with pytest.raises(RecordError, match="unequal"):
+        wake_samples(np.ones((4, 2)), np.ones((4, 2)), [1.0], np.ones((4, 2)), 0.01)
+    with pytest.raises(RecordError, match="non-finite"):
+        wake_samples(np.full((4, 1), np.nan), np.ones((4, 1)), [1.0], np.ones((4, 1)), 0.01)

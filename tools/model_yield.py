@@ -1,8 +1,9 @@
 """Draws 500 fixed-seed mismatch samples of the Verilog-A model at one corner,
 outside CI, and writes runs/model_yield_CORNER.txt with the yield of each
 binding row that the model carries. The sigmas come from the transistor
-branch and spread runs and the wake-up time constants from the transistor
-wake runs. Usage: python3 tools/model_yield.py [CORNER] [--reuse]
+branch and spread runs, the wake-up time constants from the transistor wake
+runs, and the READY detector's replica ratio and window trips from mismatch
+runs of the detector alone. Usage: python3 tools/model_yield.py [CORNER] [--reuse]
 
 With --reuse, a transistor or model bench run whose folder under
 build/model_yield/ holds a finished run is read again rather than rerun; the
@@ -22,12 +23,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from steer import model_bench  # noqa: E402
 from steer.measure import branch_deviation_pct, gain_error_db  # noqa: E402
 from steer.model_sweeps import (  # noqa: E402
+    DETECTOR_FIGURES,
     branch_sigma,
+    detector_statistics,
+    draw_detector,
     draw_samples,
     fit_wake,
     mismatch_sigmas,
     read_wake_figures,
     spread,
+    wake_samples,
+    worst_per_sample,
     yield_fraction,
 )
 from steer.records import RecordError, read_table  # noqa: E402
@@ -39,6 +45,8 @@ WAKE_CODES = Path("runs/wake_codes.txt")
 SAMPLES = 500
 SEED = 1
 BRANCH_SAMPLES = 100
+DETECTOR_SAMPLES = 100
+READY_CODES = [0, 16, 31]
 SPREAD_SAMPLES = 20
 LOW_CODE = 4
 CENTRE_CODE = 16
@@ -47,10 +55,12 @@ GAIN_CODES = list(range(4, 29))
 WAKE_RUN_CODES = [0, 16, 18, 31]
 PD_FALL = 1.0005e-6
 SETTLE_BAND = 0.01
+ORDER_BAND = 0.05
 # a probe instance with this offset gives the model's output change per volt
 PROBE_VOS = 1e-3
 OUTPUTS = [f"iout{output}" for output in range(4)]
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
+NEVER = 1.0
 
 
 def git(*arguments):
@@ -84,6 +94,20 @@ def sample_tables(folder, bench, record, count, columns):
     if len(folders) != count:
         raise RecordError(f"{folder}: {len(folders)} {bench} samples where {count} are expected")
     return [read_table(sample / record, columns, scale="code") for sample in folders]
+
+
+def sample_figures(folder, bench, count):
+    """Figures that a command bench printed in each sample's folder."""
+    folders = sorted((folder / "spec" / bench).glob("tt_sample_*"))
+    if len(folders) != count:
+        raise RecordError(f"{folder}: {len(folders)} {bench} samples where {count} are expected")
+    samples = []
+    for sample in folders:
+        log = sample / "command.log"
+        if not log.is_file():
+            raise RecordError(f"{log}: not found")
+        samples.append({match[1]: float(match[2]) for match in map(PRINTED.match, log.read_text().splitlines()) if match})
+    return samples
 
 
 def instance_lines(entries):
@@ -125,29 +149,45 @@ def operating_points(runs, name, entries, codes, values, osdi):
 def wake_run(runs, name, entries, half, values, osdi):
     lines = []
     for index, (code, _) in enumerate(entries):
-        lines.append(f"meas tran ready_{index} when v(ready_{index})={half:.6g} rise=1")
+        # a READY that never rises is written as 1 s, because a failed measure stops the run
+        lines += [
+            f"meas tran top_{index} max v(ready_{index}) from=1u to=41u",
+            f"if top_{index} > {half:.6g}",
+            f"  meas tran ready_{index} when v(ready_{index})={half:.6g} rise=1",
+            "else",
+            f"  let ready_{index} = {NEVER:g}",
+            "end",
+        ]
         for output in range(4):
             current = f"i(vm{output}_{index})"
             lines += [
                 f"meas tran final{output}_{index} find {current} at=41u",
                 f"let level = {1 - SETTLE_BAND:g} * final{output}_{index}",
                 f"meas tran settle{output}_{index} when {current}=$&level cross=last",
+                f"let level = {1 - ORDER_BAND:g} * final{output}_{index}",
+                f"meas tran band{output}_{index} when {current}=$&level cross=last",
                 f"meas tran peak{output}_{index} max {current} from=1u to=41u",
                 f"let ratio{output}_{index} = peak{output}_{index} / final{output}_{index}",
             ]
         settles = " ".join(f"$&settle{output}_{index}" for output in range(4))
+        bands = " ".join(f"$&band{output}_{index}" for output in range(4))
         peaks = " ".join(f"$&ratio{output}_{index}" for output in range(4))
-        lines.append(f'echo "{index} {code} $&ready_{index} {settles} {peaks}" >> wake.dat')
+        lines.append(f'echo "{index} {code} $&ready_{index} {settles} {bands} {peaks}" >> wake.dat')
     values = {**values, "INSTANCES": instance_lines(entries), "MEASURES": "\n".join(lines)}
     folder = runs.run(name, values, osdi=[osdi], deck="samples_wake")
-    columns = ["sample", "code", "ready", *[f"settle{k}" for k in range(4)], *[f"peak{k}" for k in range(4)]]
+    columns = ["sample", "code", "ready", *[f"{kind}{k}" for kind in ("settle", "band", "peak") for k in range(4)]]
     table = read_table(folder / "wake.dat", columns, scale="sample")
     if table["sample"].size != len(entries):
         raise RecordError(f"{name}: {table['sample'].size} wake records where {len(entries)} are expected")
-    settle = np.max([table[f"settle{k}"] for k in range(4)], axis=0) - PD_FALL
     # every output rises from below; one that overshoots the band has no settle time here
-    overshoot = np.max([table[f"peak{k}"] for k in range(4)], axis=0) > 1 + SETTLE_BAND
-    return table["code"], settle, table["ready"] - PD_FALL, overshoot
+    settle, band, ready, overshoot = wake_samples(
+        [table[f"settle{k}"] for k in range(4)],
+        [table[f"band{k}"] for k in range(4)],
+        table["ready"],
+        [table[f"peak{k}"] for k in range(4)],
+        SETTLE_BAND,
+    )
+    return table["code"], settle - PD_FALL, band - PD_FALL, ready - PD_FALL, overshoot
 
 
 def model_environment(bench_folder):
@@ -188,16 +228,19 @@ def main(corner, reuse):
 
     # transistor runs
     branch_folder, _, branch_commit = signoff(
-        "branch", ["branch", "--samples", str(BRANCH_SAMPLES), "-j", "3"], reuse, commit
+        "branch", ["branch", "--samples", str(BRANCH_SAMPLES), "-j", "2"], reuse, commit
     )
     spread_folder, _, spread_commit = signoff(
-        "spread", ["spread", "--samples", str(SPREAD_SAMPLES), "-j", "3"], reuse, commit
+        "spread", ["spread", "--samples", str(SPREAD_SAMPLES), "-j", "2"], reuse, commit
     )
     wake_codes = ",".join(map(str, WAKE_RUN_CODES))
     _, wake_printed, wake_commit = signoff(
-        f"wake_{corner}", ["wake", "--corner", corner, "--at", f"code={wake_codes}", "-j", "3"], reuse, commit
+        f"wake_{corner}", ["wake", "--corner", corner, "--at", f"code={wake_codes}", "-j", "2"], reuse, commit
     )
     bench_folder, _, bench_commit = signoff(f"model_{corner}", ["model", "--corner", corner, "-j", "1"], reuse, commit)
+    detector_folder, _, detector_commit = signoff(
+        "detector", ["detector", "--samples", str(DETECTOR_SAMPLES), "-j", "2"], reuse, commit
+    )
 
     branch_tables = sample_tables(branch_folder, "branch", "branch.dat", BRANCH_SAMPLES, ["ladder", *OUTPUTS])
     branch_currents = np.array([[table[name][-1] for name in OUTPUTS] for table in branch_tables])
@@ -233,19 +276,29 @@ def main(corner, reuse):
     )
 
     draws = draw_samples(SAMPLES, SEED, common, per_output, vos)
+    detector = detector_statistics(sample_figures(detector_folder, "detector", DETECTOR_SAMPLES), READY_CODES)
+    detector_draws = draw_detector(SAMPLES, SEED, detector)
     table = operating_points(runs, "yield_gain", [("{code}", draw) for draw in draws], [0, *GAIN_CODES, 31], values, osdi)
-    code_check, model_settle, model_ready, _ = wake_run(
+    code_check, model_settle, _, model_ready, _ = wake_run(
         runs, "wake_codes", [(code, {}) for code in sorted(wake)], 0.5 * vdd, values, osdi
     )
-    _, settle, ready, overshoot = wake_run(runs, "yield_wake", [(CENTRE_CODE, draw) for draw in draws], 0.5 * vdd, values, osdi)
+    ready_runs = {}
+    for code in READY_CODES:
+        model, instances = detector_draws[code]
+        code_values = {"PARAMETERS": values["PARAMETERS"] + " " + " ".join(f"{name}={value:.9g}" for name, value in model.items())}
+        entries = [(code, {**draw, **instance}) for draw, instance in zip(draws, instances)]
+        ready_runs[code] = wake_run(runs, f"yield_wake_{code}", entries, 0.5 * vdd, code_values, osdi)[1:]
+    settle, _, _, overshoot = ready_runs[CENTRE_CODE]
 
     # judging
-    worst_gain = np.zeros(SAMPLES)
+    errors = []
     for code in GAIN_CODES:
         point = by_code(table, code)
-        for sample in range(SAMPLES):
-            error = gain_error_db([code], point["iref"][sample : sample + 1], [point[name][sample : sample + 1] for name in OUTPUTS])[0]
-            worst_gain[sample] = max(worst_gain[sample], error)
+        errors.append([
+            gain_error_db([code], point["iref"][sample : sample + 1], [point[name][sample : sample + 1] for name in OUTPUTS])[0]
+            for sample in range(SAMPLES)
+        ])
+    worst_gain = worst_per_sample(errors)
     centre = by_code(table, CENTRE_CODE)
     currents = np.array([centre[name] for name in OUTPUTS]).T
     die_sigma = currents.std(axis=1, ddof=1) / currents.mean(axis=1)
@@ -264,9 +317,16 @@ def main(corner, reuse):
          die_sigma <= branch_limit, f"median die {100 * np.median(die_sigma):.3f}%, worst {100 * die_sigma.max():.3f}%"),
         (f"wake_settle, every output within 1% by {1e6 * settle_limit:g} us at code 16", settle_pass,
          f"latest {1e6 * settle.max():.3f} us"),
-        (f"ready_time, READY before {1e6 * ready_limit:g} us at code 16", ready <= ready_limit,
-         f"latest {1e6 * ready.max():.3f} us"),
     ]
+    for code in READY_CODES:
+        _, band, code_ready, _ = ready_runs[code]
+        never = int(np.sum(code_ready >= NEVER - PD_FALL))
+        latest = f"READY never rose on {never} samples" if never else f"latest {1e6 * code_ready.max():.3f} us"
+        yields += [
+            (f"ready_time, READY before {1e6 * ready_limit:g} us at code {code}", code_ready <= ready_limit, latest),
+            (f"ready_order, READY after every output is within 5% at code {code}", code_ready >= band,
+             f"least margin {1e6 * (code_ready - band).min():.3f} us"),
+        ]
 
     elapsed = time.monotonic() - start
     lines += [
@@ -275,6 +335,7 @@ def main(corner, reuse):
         f"  spread: {SPREAD_SAMPLES} samples, commit {spread_commit}",
         f"  wake at {corner}, codes {wake_codes}: commit {wake_commit}; codes 4, 7, 8, 12 and 24 from {WAKE_CODES}",
         f"  model bench at {corner}: commit {bench_commit}",
+        f"  READY detector alone: {DETECTOR_SAMPLES} samples at codes {', '.join(map(str, READY_CODES))}, commit {detector_commit}",
         "",
         "mismatch of each sample",
         f"  per output: sigma {100 * per_output:.4f}%, pooled over the four outputs' deviations from their die mean",
@@ -314,7 +375,21 @@ def main(corner, reuse):
             f"{int(code):4d}  {1e6 * measured[0]:17.3f}  {1e6 * model_settle_time:12.3f}  "
             f"{1e6 * measured[1]:16.3f}  {1e6 * model_ready_time:11.3f}"
         )
-    lines += ["", f"yield over {SAMPLES} samples"]
+    lines += [
+        "",
+        "READY detector of each sample (detector alone, copy current and load drop of each code)",
+        "code  replica ratio mean  sigma   window low (mV)  sigma  window high (mV)  sigma",
+    ]
+    for code in READY_CODES:
+        (ratio, ratio_sigma), (low, low_sigma), (high, high_sigma) = (detector[code][name] for name in DETECTOR_FIGURES)
+        lines.append(
+            f"{code:4d}  {ratio:18.5f}  {ratio_sigma:6.5f}  {low:15.3f}  {low_sigma:5.3f}  {high:15.3f}  {high_sigma:5.3f}"
+        )
+    lines += [
+        "  each die draws three normals, kept at every code and scaled by that code's sigmas",
+        "",
+        f"yield over {SAMPLES} samples",
+    ]
     failed = 0
     for about, passed, detail in yields:
         fraction = yield_fraction(passed)

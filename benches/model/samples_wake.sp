@@ -15,7 +15,7 @@ $INSTANCES
 .control
 set num_threads=1
 tran 10n 41u
-echo "sample code ready settle0 settle1 settle2 settle3 peak0 peak1 peak2 peak3" > wake.dat
+echo "sample code ready settle0 settle1 settle2 settle3 band0 band1 band2 band3 peak0 peak1 peak2 peak3" > wake.dat
 $MEASURES
 .endc
 .end

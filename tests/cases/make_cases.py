@@ -16,7 +16,15 @@ WAKE_TAU = {"warm": [1.0e-6, 1.1e-6, 0.9e-6, 1.2e-6], "cold": [1.5e-6, 1.4e-6, 1
 WAKE_READY = {"warm": 6.0e-6, "cold": 8.0e-6}
 WAKE_FALL = {"warm": 12.0e-6, "cold": 1.0e-6}
 WAKE_STOP = {"warm": 32.0e-6, "cold": 21.0e-6}
-WAKE_FINAL = [5.05e-6, 5.0e-6, 5.0e-6, 5.0e-6]
+WAKE_FINAL = {"warm": [5.05e-6, 5.0e-6, 5.0e-6, 5.0e-6], "cold": [5.05e-6, 5.0e-6, 5.0e-6, 5.0e-6]}
+# warm and cold swap their time constants (in reverse output order) and READY
+# times, and the warm run's last output ends 2% high, so every worst of the
+# wake bench comes from the other run and output than in wake_exponential
+WAKE_SWAPPED = {
+    "tau": {"warm": WAKE_TAU["cold"][::-1], "cold": WAKE_TAU["warm"][::-1]},
+    "ready": {"warm": WAKE_READY["cold"], "cold": WAKE_READY["warm"]},
+    "final": {"warm": [5.0e-6, 5.0e-6, 5.0e-6, 5.1e-6], "cold": WAKE_FINAL["cold"]},
+}
 VDD = 3.3
 NPN = ["vce_q1", "vce_q2", "vce_a_ref", "vce_a_tap", "vce_b_ref", "vce_b_tap", "vce_ref_upper", "vce_ref_lower"]
 # one collector-emitter voltage a device group; the tests expect the largest
@@ -35,6 +43,15 @@ MODEL_WORST = (20, 2)
 # model temperature sweep: output 2 off by 0.001 dB a code and 0.0002 dB a degree
 TEMPERATURES = range(0, 101, 10)
 TEMPERATURE_SLOPES = (1e-3, 2e-4)
+# the same sweep with the error falling from 0.06 dB at code 0 and 0 C, so the worst comes first
+TEMPERATURE_FALLING = 0.06
+# READY detector alone: replica ratio and window trips (la - lb, V) by code,
+# as wrdata writes its sweeps
+DETECTOR_RATIO = {0: 0.951, 16: 0.949, 31: 0.500}
+DETECTOR_WINDOW = {0: (-23.3e-3, 22.9e-3), 16: (-23.0e-3, 23.2e-3), 31: (-22.8e-3, 23.4e-3)}
+DETECTOR_EDGE = {"ratio": 2e-3, "window": 0.3e-3}
+# copy currents that the detector bench drives
+DETECTOR_COPY = {0: 0.624e-6, 16: 9.91e-6, 31: 132.4e-6}
 
 
 def write(path, header, rows, comments=()):
@@ -52,10 +69,10 @@ def gain_rows(codes):
     return rows
 
 
-def edges(run):
+def edges(run, ready_after):
     fall = WAKE_FALL[run]
     points = [fall, fall + EDGE]
-    ready = fall + EDGE / 2 + WAKE_READY[run] - EDGE / 2
+    ready = fall + EDGE / 2 + ready_after - EDGE / 2
     points += [ready, ready + EDGE]
     if run == "warm":
         points += [fall - 2e-6, fall - 2e-6 + EDGE]
@@ -70,11 +87,11 @@ def ramp(time, start, low, high):
     return low + (high - low) * (time - start) / EDGE
 
 
-def wake_rows(run):
+def wake_rows(run, taus=WAKE_TAU, ready_after=WAKE_READY, finals=WAKE_FINAL):
     fall = WAKE_FALL[run]
     middle = fall + EDGE / 2
     count = int(round(WAKE_STOP[run] / STEP))
-    grid = sorted(set([index * STEP for index in range(count + 1)] + edges(run)))
+    grid = sorted(set([index * STEP for index in range(count + 1)] + edges(run, ready_after[run])))
     rows = []
     for time in grid:
         if run == "warm":
@@ -82,13 +99,13 @@ def wake_rows(run):
         else:
             pd = ramp(time, fall, VDD, 0.0)
         outputs = []
-        for final, tau in zip(WAKE_FINAL, WAKE_TAU[run]):
+        for final, tau in zip(finals[run], taus[run]):
             if time <= middle:
                 settled = run == "warm" and time <= fall - 2e-6
                 outputs.append(final if settled else 0.0)
             else:
                 outputs.append(final * (1 - math.exp(-(time - middle) / tau)))
-        ready = ramp(time, middle + WAKE_READY[run] - EDGE / 2, 0.0, VDD)
+        ready = ramp(time, middle + ready_after[run] - EDGE / 2, 0.0, VDD)
         rows.append([time, VDD, pd, ready, IREF] + outputs + VCE)
     return rows
 
@@ -195,6 +212,27 @@ def supply_rows(order):
     return rows if order == "up" else rows[::-1]
 
 
+def detector_folder(name, order=1, garble=False):
+    folder = HERE / name
+    folder.mkdir(parents=True, exist_ok=True)
+    for code, trip in DETECTOR_RATIO.items():
+        ratios = [0.3 + index * 0.001 for index in range(801)][::order]
+        copy = DETECTOR_COPY[code]
+        rok = [VDD / 2 * (1 + math.tanh((ratio - trip) / DETECTOR_EDGE["ratio"])) for ratio in ratios]
+        lines = [STAMP, " i-sweep rok"] + [f" {ratio * copy:.8e} {value:.8e}" for ratio, value in zip(ratios, rok)]
+        if garble:
+            lines[200] = lines[200].replace("e", "x", 1)
+        (folder / f"ratio_{code}.dat").write_text("\n".join(lines) + "\n")
+        low, high = DETECTOR_WINDOW[code]
+        errors = [-0.035 + index * 0.1e-3 for index in range(701)][::order]
+        wok = [
+            VDD / 4 * (1 + math.tanh((error - low) / DETECTOR_EDGE["window"])) * (1 + math.tanh((high - error) / DETECTOR_EDGE["window"]))
+            for error in errors
+        ]
+        lines = [STAMP, " v-sweep wok"] + [f" {error:.8e} {value:.8e}" for error, value in zip(errors, wok)]
+        (folder / f"window_{code}.dat").write_text("\n".join(lines) + "\n")
+
+
 def main():
     header = ["code", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"] + NPN
     codes = list(range(4, 29))
@@ -206,6 +244,8 @@ def main():
     wake_folder("wake_truncated", runs, cut=150)
     wake_folder("wake_garbled", runs, garble=100)
     wake_folder("settle_exponential", runs, prefix="settle")
+    swapped = {run: wake_rows(run, *WAKE_SWAPPED.values()) for run in ("warm", "cold")}
+    wake_folder("wake_swapped", swapped)
 
     spread = ["code", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"]
     spread_rows = []
@@ -305,6 +345,17 @@ def main():
     write(HERE / "model_temperature" / "temperature.dat", sweep, rows)
     write(HERE / "model_temperature_reversed" / "temperature.dat", sweep, rows[::-1])
     write(HERE / "model_temperature_short" / "temperature.dat", sweep, rows[:-1])
+    rows = []
+    for temperature in TEMPERATURES:
+        for code in range(32):
+            current = IREF * 2 ** ((code - 16) / 4)
+            error_db = TEMPERATURE_FALLING - TEMPERATURE_SLOPES[0] * code - TEMPERATURE_SLOPES[1] * temperature
+            rows.append([temperature, code, IREF, current * 10 ** (error_db / 20), current, current, current])
+    write(HERE / "model_temperature_falling" / "temperature.dat", sweep, rows)
+
+    detector_folder("detector_sweeps")
+    detector_folder("detector_reversed", order=-1)
+    detector_folder("detector_garbled", garble=True)
 
 
 if __name__ == "__main__":
