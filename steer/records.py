@@ -93,15 +93,16 @@ def read_events(path, names):
 
 def printed_figures(text):
     """Figures of one line that signoff sim prints for a run ("name=value,
-    name=value"). A range from several runs ("0.5..0.93") gives its last
-    value; anything else that is not a number is an error."""
+    name=value"). A range from several runs ("0.5..0.93") gives its larger
+    end; anything else that is not a number is an error."""
     figures = {}
     for item in text.split(", "):
         name, equals, value = item.partition("=")
         try:
-            if not equals:
+            ends = value.split("..")
+            if not equals or len(ends) > 2:
                 raise ValueError
-            figures[name.strip()] = float(value.split("..")[-1])
+            figures[name.strip()] = max(float(end) for end in ends)
         except ValueError:
             raise RecordError(f"unparsed figure {item!r}") from None
     return figures

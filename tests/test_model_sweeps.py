@@ -227,3 +227,11 @@ def test_wake_samples_refuse_unequal_columns():
         wake_samples(np.ones((4, 2)), np.ones((4, 2)), [1.0], np.ones((4, 2)), 0.01)
     with pytest.raises(RecordError, match="non-finite"):
         wake_samples(np.full((4, 1), np.nan), np.ones((4, 1)), [1.0], np.ones((4, 1)), 0.01)
+
+
+@pytest.mark.parametrize("text", ["4.1..4.6", "4.6..4.1"])
+def test_printed_range_gives_its_larger_end_in_either_order(text):
+    lines = [f"wake tt code=0.0: settle_us={text}, ready_us=7.5"]
+    assert read_wake_figures(lines, "tt") == {0: pytest.approx((4.6e-6, 7.5e-6))}
+    with pytest.raises(RecordError, match="unparsed"):
+        read_wake_figures(["wake tt code=0.0: settle_us=4.1..4.6..5, ready_us=7.5"], "tt")
