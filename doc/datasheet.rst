@@ -158,13 +158,15 @@ at 0 C and 100 C by the slow and fast corners and by the crossings.
 Model yield
 -----------
 
-``make model-yield`` (``runs/model_yield_tt.txt``, commit 4b5d44d, tt) draws
+``make model-yield`` (``runs/model_yield_tt.txt``, commit 3fa92ed, tt) draws
 500 fixed-seed dies of the model. The mismatch of each die comes from
 transistor mismatch runs: 0.82% sigma for each output from the branch bench
 (100 samples), and a common gain error of 2.51% sigma and an OTA offset of
 3.63 mV sigma solved together so that the model repeats the transistors'
 spread at codes 4 and 16 (20 samples). The wake-up time constants are fitted
-to the transistor wake figures at nine codes.
+to the transistor wake figures at nine codes, and each die draws its READY
+detector's replica ratio (sigma 0.0030 at code 16) and window trips (1.83 mV
+sigma) from 100 mismatch runs of the detector alone.
 
 ==============================================================  =======
 Row, judged on each die                                         Yield
@@ -172,7 +174,8 @@ Row, judged on each die                                         Yield
 gain error within 0.5 dB over codes 4 to 28                     61.8%
 branch sigma/mean of the die's four outputs at most 1%          78.6%
 every output within 1% by 10 us after PD falls, code 16         100%
-READY before 10 us after PD falls, code 16                      100%
+READY before 10 us after PD falls, codes 0, 16 and 31          100%
+READY after every output is within 5%, codes 0, 16 and 31       100%
 ==============================================================  =======
 
 The specification's gain-error row excludes mismatch, and its branch row is

@@ -34,10 +34,30 @@ The IREF pin is a 220 kOhm resistor to VSS, and the gain is taken against
 the current that enters it.
 
 Wake-up is continuous in time. A bias state follows PD with the time
-constant tau_bias, and a settle state follows the bias state with
+constant tau_bias, and a settle state s follows the bias state with
 tau_loop + tau_low (31 - code) / 31, so low codes settle later. The outputs
-scale with the settle state, and READY is VDD times a tanh step of that
-state around ready_level (0.985 by default).
+scale with s.
+
+READY stands for the detector's replica compare and window comparators. The
+replica is taken to trail the outputs by a fixed delay, so the error left in
+the replica at its trip is a fixed multiple of the error left in the outputs,
+and a die whose ratio is off by ratio_offset trips at the settle level
+
+   s_ready = 1 - (1 - ready_level) (1 - ratio_mean - ratio_offset) / (1 - ratio_mean)
+
+A die with ratio_mean + ratio_offset at or above 1 never raises READY. The
+window sees the loop error on the OTA inputs, taken as the pair A load drop
+times what is left to settle plus the offset,
+
+   V(la) - V(lb) = -(drop_A (1 - s) + vos s)
+
+and passes while that lies between window_low + window_offset_low and
+window_high + window_offset_high. READY is VDD times a tanh step of s around
+s_ready (width ready_width) times tanh steps at both window edges (width
+window_step). With the instance offsets at zero, READY rises where s reaches
+ready_level at every code, because the window already holds once s passes
+about 0.5 at code 0 and 0.97 at code 31. The load drop comparator is not
+modelled.
 
 Parameters
 ----------
@@ -56,6 +76,14 @@ vos (instance)                 OTA input offset                  model yield dra
 mismatch0 to 3 (instance)      output error of one die           model yield draw
 tau_bias, tau_loop, tau_low    wake-up time constants            defaults, or the wake fit
 ready_level                    settle state at READY's rise      of the model yield run
+ratio_mean                     replica ratio at rok's rise       default 0.95, or the
+                                                                 detector run's mean
+window_low, window_high        window trips on V(la) - V(lb)     default -23 and +23 mV, or
+                                                                 the detector run's mean
+window_step                    width of the window edges         default 0.5 mV
+ratio_offset (instance)        replica ratio error of one die    model yield draw
+window_offset_low, _high       window trip errors of one die     model yield draw
+(instance)
 =============================  ================================  ==========================
 
 Model bench
@@ -74,14 +102,28 @@ core      divider core alone, REF and vcc forced, Vc forced at 17     divider la
           codes, tail A at 5 uA, tail B swept until the loads match
 mirror    input copy and fan-out with the gate line swept             gain_in, out_a0..2
 model     the compiled model in the gain fixture, codes 4 to 28       model gain
+own       the compiled model at every code, at 0 and 100 C            model's own gain
 macro     the whole macro on transistors, as the gain bench           transistor gain
 ========  ==========================================================  ===================
 
-The macro run starts first and runs beside the block runs. The bench prints
-gain_diff_db, the largest difference between the model's and the
-transistors' gain over codes 4 to 28 and the four outputs, and fails when
-any run or fit fails. The fitted parameters are written to
-``parameters.txt`` in the run folder.
+The macro run starts first and runs beside the block runs. The bench fails
+when any run or fit fails, and writes the fitted parameters to
+``parameters.txt`` in the run folder. Two rows judge its figures.
+
+==============  ===============================================================  ========
+Row             Figure                                                           Limit
+==============  ===============================================================  ========
+model_gain      gain_diff_db, the largest difference between the model's and     0.1 dB
+                the transistors' gain over codes 4 to 28 and the four outputs
+model_own_gain  own_gain_db, the model's worst output against G x IREF over      0.5 dB
+                codes 4 to 28 at 0 and 100 C, with the parameters fitted at the
+                corner (own_worst_code and own_worst_temp_c give where)
+==============  ===============================================================  ========
+
+The own figure needs no transistor run beyond the block runs, so it moves
+with every fitted parameter, whereas gain_diff_db stays small whenever the
+model follows the circuit. The own run adds about 10 s to the bench's
+2.5 minutes at tt.
 
 Agreement with the transistors
 ------------------------------
@@ -104,11 +146,19 @@ Planted fault
 
 ``tests/faults/circuit_ptat_resistor.patch`` wires the eleventh unit of
 R_PTAT to VSS, so the PTAT resistor has 11 units. The ladder step rises by
-12/11, which the model follows because it takes the step from the ladder
-run, so the gain error row (at most 0.5 dB over codes 4 to 28) catches it.
-``signoff run signoff/binary_steer.toml --only faults`` at commit 5b5bd79
-measured 1.667 to 1.680 dB on that row at the three corners with the patch
-applied.
+12/11, which the model takes from the ladder run, so its own gain against G
+leaves the 0.5 dB of the model_own_gain row, which the fault names. The model
+follows the faulty circuit, so model_gain stays met. The figures below come
+from ``signoff sim signoff/binary_steer.toml model --corner tt`` on the cells
+and model of commit 3fa92ed, once as committed and once on a copy with the
+patch applied. The slow and fast corners have not been run with the patch.
+
+===============  ==============  =========================  ===============
+Run              own_gain_db     Worst point                gain_diff_db
+===============  ==============  =========================  ===============
+as committed     0.0752          code 4, 0 C                0.0021
+fault applied    1.674           code 28, 100 C             0.0021
+===============  ==============  =========================  ===============
 
 Temperature sweep
 -----------------
@@ -169,6 +219,8 @@ own folder under ``build/model_yield/``:
   code=0,16,18,31``), with codes 4, 7, 8, 12 and 24 from
   ``runs/wake_codes.txt``
 * model at the corner, for the model's other parameters
+* the READY detector alone, 100 samples, for its replica ratio and window
+  trips (``signoff sim signoff/binary_steer.toml detector --samples 100``)
 
 ``--reuse`` reads a finished run folder again rather than rerunning it, and
 the record names the commit at which each run was made. The mismatch runs
@@ -198,6 +250,32 @@ where the macro's settle timer runs three times longer below code 8. The fit
 spreads that step over all codes, and the model's READY at code 16 comes out
 0.7 us late at tt.
 
+The command bench ``detector`` (``python3 -m steer detector``) runs
+steer_ready alone on the netlist that signoff writes for it. Its instance is
+built from the subcircuit's port list, and a port that the bench does not
+know stops the run. The bench drives the copy input with the copy current of
+each code and holds la at that code's pair A load drop below VDD, both from
+the macro's operating point at tt, and feeds the comparator bias with the
+PTAT cell's 2.01 uA.
+
+====  ============  ================  ==========================================
+Code  Copy current  Load drop         Sweeps
+====  ============  ================  ==========================================
+0     0.624 uA      46 mV             replica sink from 0.3 to 1.1 times the
+16    9.91 uA       389 mV            copy current in steps of 0.00025, and
+31    132.4 uA      724 mV            V(la) - V(lb) from -35 to 35 mV in steps
+                                      of 20 uV
+====  ============  ================  ==========================================
+
+It prints, at each code, the replica ratio at which rok rises
+(codeN_ratio) and the two values of V(la) - V(lb) between which wok is high
+(codeN_window_low_mv, codeN_window_high_mv). The yield run takes the mean
+and sample sigma of each over the samples. Each die draws three more normals
+(numpy's default_rng seeded with (1, 1)), one for the ratio and one for each
+window edge, and keeps them at every code, scaled by that code's sigmas. The
+deck of each code sets ratio_mean, window_low and window_high to that code's
+means, and the instances carry the draws.
+
 Every sample is judged against the binding rows that the model carries:
 
 * gain error, the worst output within 0.5 dB of G over codes 4 to 28. The
@@ -208,16 +286,17 @@ Every sample is judged against the binding rows that the model carries:
   in the denominator) over their mean is at most 1%. The row's own figure,
   the sigma over all samples of the first output's scaled deviation, is
   given beside it.
-* wake-up at code 16, every output within 1% by 10 us and READY before
-  10 us.
+* wake-up at code 16, every output within 1% by 10 us.
+* READY at codes 0, 16 and 31, risen before 10 us and not before every
+  output has stayed within 5% of its final value. A READY that never rises
+  is counted as failed.
 
 The gain spread (IOUT[0] sigma/mean over the 500 samples) is a figure of the
 whole set and is given at codes 0, 4, 16, 28 and 31.
 
-The figures below come from ``make model-yield`` at commit 4b5d44d, model
-view at tt, with the branch run made at commit 332f7e0 and the spread, wake
-and model bench runs at commit 4b5d44d, whose cells are the same. steer_core
-is extracted in every transistor run.
+The figures below come from ``make model-yield`` at commit 3fa92ed, model
+view at tt, with every transistor run and the model bench made at the same
+commit. steer_core is extracted in every transistor run.
 
 ==========================  ============
 Quantity                    tt
@@ -250,7 +329,7 @@ model lacks, so the model's figure at code 28 is no evidence for the spread
 row there.
 
 ====  ==================  =============  =================  ============
-Code  Settle, transistor  Settle, model   READY, transistor  READY, model
+Code  Settle, transistor  Settle, model  READY, transistor  READY, model
 ====  ==================  =============  =================  ============
 0     5.681 us            4.866 us       7.128 us           6.634 us
 4     4.156 us            4.532 us       7.558 us           6.175 us
@@ -263,6 +342,21 @@ Code  Settle, transistor  Settle, model   READY, transistor  READY, model
 31    4.755 us            3.210 us       5.742 us           4.696 us
 ====  ==================  =============  =================  ============
 
+====  ==============  =======  ======================  =======
+Code  Replica ratio   Sigma    Window trips (mV)       Sigma
+====  ==============  =======  ======================  =======
+0     0.9513          0.0053   -23.01 and +22.90       1.83
+16    0.9492          0.0030   -23.01 and +22.91       1.83
+31    0.5001          0.0073   -23.08 and +22.98       1.83
+====  ==============  =======  ======================  =======
+
+At code 31 the replica compare trips at half the copy current, because the
+95% source cannot carry more than about 66 uA through its cascode, so the
+compare there only checks that the replica has reached half its final
+value. The window trips hold the 23 mV of the comparators' 4 to 2 finger
+ratio at every code, and the window sigma over the OTA offset's 3.63 mV
+leaves more than five sigma to either edge.
+
 ==============================================================  =======  ==============================
 Row, judged per sample                                          Yield    Detail
 ==============================================================  =======  ==============================
@@ -270,12 +364,22 @@ gain error within 0.5 dB, codes 4 to 28                         61.8%    worst s
 branch sigma at most 1%, per die                                78.6%    median die 0.711%,
                                                                          worst 1.945%
 every output within 1% by 10 us, code 16                        100%     3.736 us on every sample
-READY before 10 us, code 16                                     100%     5.225 us on every sample
+READY before 10 us, code 0                                      100%     latest 6.893 us
+READY after every output is within 5%, code 0                   100%     least margin 2.940 us
+READY before 10 us, code 16                                     100%     latest 5.337 us
+READY after every output is within 5%, code 16                  100%     least margin 2.512 us
+READY before 10 us, code 31                                     100%     latest 4.721 us
+READY after every output is within 5%, code 31                  100%     least margin 2.580 us
 ==============================================================  =======  ==============================
 
 Only 61.8% of the samples hold the gain error within 0.5 dB, because a
 die's common error and offset move its four outputs together, by up to
-1.4 dB. The branch row as the
-row judges it gives 0.792% on the model's samples (met, at most 1%) against
-0.834% on the 100 transistor samples. The slow and fast corners have not been
-run with ``make model-yield``.
+1.4 dB. The branch row as the row judges it gives 0.792% on the model's
+samples (met, at most 1%) against 0.834% on the 100 transistor samples.
+
+READY passes on every die at the three codes. A die's ratio moves its READY
+by a fraction of a microsecond, and no die's offset leaves the window. A die
+whose replica ratio reaches 1, or whose offset and window trips leave the
+settled loop error outside the window, never raises READY and fails both
+READY rows. The slow and fast corners have not been run with
+``make model-yield``.
