@@ -1,5 +1,5 @@
 .subckt steer_ctrl VDD VSS PD_PIN CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] bg iok wok rok
-+ pd pdb c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY cut t0
++ pd pdb c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 boost READY t0
 
 * power-down buffer
 * the input port is not called PD because ngspice folds case and would merge
@@ -175,20 +175,6 @@ xready1_p ready_bar ready_q VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 xready2_n READY ready_bar VSS VSS sg13_hv_nmos w=2u l=0.45u
 xready2_p READY ready_bar VDD VDD sg13_hv_pmos w=5u l=0.4u
 xready_wire READY VSS cparasitic c=30f
-
-* detector cut, high while the latch is set, from code 8 up
-* Below code 8 the copy and replica cost at most about 5 uA, and the loop is
-* too weak there to hold the outputs within 0.5% while their gate charge
-* moves (0.81% at code 0, fast), so they stay on.
-xcode_low_n code_low code_high VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xcode_low_p code_low code_high VDD VDD sg13_hv_pmos w=1.5u l=0.4u
-xcut_n1 cut ready_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xcut_n2 cut code_low VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-xcut_p1 cut_p ready_bar VDD VDD sg13_hv_pmos w=3u l=0.4u
-xcut_p2 cut code_low cut_p VDD sg13_hv_pmos w=3u l=0.4u
-xcut_wire cut VSS cparasitic c=20f
-xcut_p_wire cut_p VSS cparasitic c=5f
-xcode_low_wire code_low VSS cparasitic c=5f
 
 * internal wire loads
 * a few fF on each node of the timer, reset and latch; without them the latch

@@ -11,7 +11,6 @@ from .measure import (
     compliance_shift_pct,
     crossing_time,
     gain_error_db,
-    largest_move_pct,
     last_rise,
     mean_over,
     overshoot_pct,
@@ -40,12 +39,6 @@ ACTIVE_NPN = NPN[:-2]
 RAMPS = {"1u": "1us", "10u": "10us", "1m": "1ms"}
 # the macro has woken up this long after a ramp, so the smallest VCE is read from here on
 SETTLED_AFTER_RAMP = 20e-6
-# the detector cut is read from this long after READY rises, when the
-# wake-up's own settling is over
-CUT_READ_AFTER = 2e-6
-# the supply current must have stayed within 1% of its final value this long
-# before the warm run ends, so that the whole cut lies inside the record
-CUT_HOLD = 2e-6
 BOLTZMANN_OVER_Q = 8.617333262e-5
 NF = 1.018
 
@@ -91,21 +84,12 @@ def vce_min(table, rows=None):
     return float(npn_vce(table, rows, ACTIVE_NPN).min())
 
 
-def cut_figures(time, table, ready_at):
-    """The detector cut that follows READY: its length, read on the supply
-    current, the outputs' largest move from their final values once the
-    wake-up itself has settled, and the supply current after the cut."""
-    idd = table["idd"]
-    cut = settle_time(time, idd, ready_at, 0.01, hold=CUT_HOLD)
-    move = max(largest_move_pct(time, table[name], ready_at + CUT_READ_AFTER) for name in OUTPUTS)
-    return {"cut_us": cut * 1e6, "cut_move_pct": move, "idd_ua": idd[-1] * 1e6}
 
-
-def wake_run(folder, run, prefix="wake", cut=False):
+def wake_run(folder, run, prefix="wake"):
     events = read_events(folder / f"{prefix}_{run}.events", ["stop", "code"])
     table = read_table(
         folder / f"{prefix}_{run}.dat",
-        ["time", "vdd", "pd", "ready", "iref"] + OUTPUTS + NPN + (["idd"] if cut else []),
+        ["time", "vdd", "pd", "ready", "iref"] + OUTPUTS + NPN,
         stop=events["stop"],
     )
     time = table["time"]
@@ -120,7 +104,7 @@ def wake_run(folder, run, prefix="wake", cut=False):
     settle_5 = max(settle_time(time, table[name], fall, 0.05) for name in OUTPUTS)
     ready = crossing_time(time, table["ready"], vdd / 2, rising=True, after=fall) - fall
     overshoot = max(overshoot_pct(time, table[name], fall) for name in OUTPUTS)
-    figures = {
+    return {
         "error_db": error,
         "overshoot_pct": overshoot,
         "settle_us": settle_1 * 1e6,
@@ -129,9 +113,6 @@ def wake_run(folder, run, prefix="wake", cut=False):
         "vce_max_v": vce_max(table),
         "vce_min_v": vce_min(table, time >= fall + settle_1),
     }
-    if cut:
-        figures.update(cut_figures(time, table, fall + ready))
-    return figures
 
 
 def worst_of(runs, label, highest, lowest):
@@ -147,23 +128,18 @@ def worst_of(runs, label, highest, lowest):
     return figures
 
 
-def wake(folder, prefix="wake", cut=True):
-    """Warm and cold wake-up with the worst of the two; the warm run goes on
-    through the detector cut, whose figures it alone gives."""
-    runs = {run: wake_run(folder, run, prefix, cut and run == "warm") for run in ("warm", "cold")}
-    figures = worst_of(
+def wake(folder, prefix="wake"):
+    runs = {run: wake_run(folder, run, prefix) for run in ("warm", "cold")}
+    return worst_of(
         runs,
         lambda run: run,
         ["error_db", "settle_us", "ready_us", "vce_max_v", "overshoot_pct"],
         ["ready_margin_us", "vce_min_v"],
     )
-    if cut:
-        figures.update({name: runs["warm"][name] for name in ("cut_us", "cut_move_pct", "idd_ua")})
-    return figures
 
 
 def settle(folder):
-    return wake(folder, "settle", cut=False)
+    return wake(folder, "settle")
 
 
 def dip_label(level):
@@ -340,8 +316,8 @@ def pd(folder):
 
 
 def iq(folder):
-    """Supply current of the settled macro. READY must be high at the end, so
-    that the figure is the current after the detector cut."""
+    """Supply current of the settled macro, which must have raised READY by
+    the end of the run."""
     table = read_table(folder / "iq.dat", ["time", "ladder", "vdd", "ready"])
     check_running(table["ladder"][-1], "iq")
     if table["ready"][-1] < table["vdd"][-1] / 2:

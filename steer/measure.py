@@ -149,23 +149,6 @@ def window_averages(time, value, centres, window=100e-9):
     return (np.interp(centres + window / 2, time, area) - np.interp(centres - window / 2, time, area)) / window
 
 
-def largest_move_pct(time, value, start, stop=None, window=100e-9, final=None):
-    """Largest distance of the window average from final, in percent of final,
-    over windows that lie between start and stop (final defaults to the last
-    sample, stop to the end of the record)."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    stop = time[-1] if stop is None else stop
-    if stop - start < window:
-        raise RecordError("stretch to read is shorter than the averaging window")
-    if final is None:
-        final = value[-1]
-    if final <= 0:
-        raise RecordError("final value is not positive")
-    centres = np.arange(start + window / 2, stop - window / 2, window / 20)
-    averages = window_averages(time, value, centres, window)
-    return float(100 * np.abs(averages / final - 1).max())
-
 
 def ready_while_unsettled(time, vdd, ready, outputs, finals, start, stop, tolerance=0.05, window=100e-9):
     """Time between start and stop during which READY stands above half the

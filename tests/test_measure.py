@@ -17,7 +17,8 @@ from steer import (
     settle_time,
 )
 from steer.benches import measure
-from steer.measure import largest_move_pct, last_rise, ready_while_unsettled
+from steer.measure import last_rise, ready_while_unsettled
+from steer.records import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -323,10 +324,7 @@ def test_wake_from_below_has_no_overshoot():
 # short wake run and gain spread (FC1, FC2)
 
 def test_settle_bench_reads_its_own_records():
-    settle = measure("settle", CASES / "settle_exponential")
-    wake = measure("wake", CASES / "wake_exponential")
-    assert settle == {name: wake[name] for name in settle}
-    assert "cut_move_pct" not in settle
+    assert measure("settle", CASES / "settle_exponential") == measure("wake", CASES / "wake_exponential")
 
 
 def test_settle_bench_does_not_read_wake_records():
@@ -682,49 +680,83 @@ def test_last_rise_of_ready():
         last_rise(time, vdd, ready, 1e-6, 5e-6)
 
 
-# detector cut after READY (review of the drawn core, RV2)
+# worst picks with unequal values in both orders (design review RV6)
 
-def test_cut_figures_of_the_warm_run():
-    figures = measure("wake", CASES / "wake_exponential")
-    assert figures["cut_us"] == pytest.approx(10 * (1 - 0.69 / 19), abs=0.02)
-    assert figures["cut_move_pct"] == pytest.approx(0.3, abs=0.015)
-    assert figures["idd_ua"] == pytest.approx(69, abs=1e-6)
-
-
-def test_cut_move_counts_a_rise_as_well_as_a_fall(tmp_path):
-    copy_case("wake_exponential", tmp_path)
-    edit_column(tmp_path / "wake_warm.dat", "iout2", 5.0e-6 * 1.006, lambda time: 25e-6 <= time < 26e-6)
-    assert measure("wake", tmp_path)["cut_move_pct"] == pytest.approx(0.6, abs=0.005)
+def unequal_outputs(codes, worst, second):
+    """Outputs exactly at G x IREF but for a 2x error at position worst and
+    a 1.5x error at position second, each (code index, output)."""
+    gain = 2.0 ** ((np.asarray(codes, dtype=float) - 16) / 4)
+    outputs = [5e-6 * gain.copy() for _ in range(4)]
+    outputs[worst[1]][worst[0]] *= 2
+    outputs[second[1]][second[0]] *= 1.5
+    return outputs
 
 
-def test_cut_move_leaves_out_the_wake_up_before_it(tmp_path):
-    # a 2% step 1 us after READY belongs to the wake-up's own settling
-    copy_case("wake_exponential", tmp_path)
-    edit_column(tmp_path / "wake_warm.dat", "iout0", 5.05e-6 * 0.98, lambda time: 18.5e-6 <= time < 19e-6)
-    assert measure("wake", tmp_path)["cut_move_pct"] == pytest.approx(0.3, abs=0.015)
+@pytest.mark.parametrize("worst, second", [((0, 0), (-1, 3)), ((-1, 3), (0, 0)), ((0, 3), (-1, 0)), ((-1, 0), (0, 3))])
+def test_gain_error_worst_first_or_last(worst, second):
+    codes = list(range(4, 29))
+    error, code, output = gain_error_db(codes, [5e-6] * len(codes), unequal_outputs(codes, worst, second))
+    assert error == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert (code, output) == (codes[worst[0]], worst[1])
 
 
-def test_cut_that_has_not_ended_fails(tmp_path):
-    copy_case("wake_exponential", tmp_path)
-    edit_column(tmp_path / "wake_warm.dat", "idd", 80e-6, lambda time: time > 31e-6)
-    with pytest.raises(RecordError, match="settle"):
-        measure("wake", tmp_path)
-
-
-def test_wake_without_supply_current_fails(tmp_path):
-    copy_case("wake_exponential", tmp_path)
-    record = tmp_path / "wake_warm.dat"
-    record.write_text(record.read_text().replace(" idd ", " isupply ", 1))
-    with pytest.raises(RecordError, match="columns missing: idd"):
-        measure("wake", tmp_path)
-
-
-def test_largest_move_in_both_directions():
+@pytest.mark.parametrize("first, second", [(1.3, 1.1), (1.1, 1.3)])
+def test_overshoot_takes_the_larger_bump_in_either_order(first, second):
     time = np.linspace(0, 10e-6, 10001)
-    low = np.where((time > 3e-6) & (time < 4e-6), 0.99, 1.0)
-    high = np.where((time > 3e-6) & (time < 4e-6), 1.02, 1.0)
-    assert largest_move_pct(time, low, 1e-6) == pytest.approx(1.0, abs=1e-6)
-    assert largest_move_pct(time, high, 1e-6) == pytest.approx(2.0, abs=1e-6)
-    assert largest_move_pct(time, high, 5e-6) == pytest.approx(0.0, abs=1e-9)
-    with pytest.raises(RecordError, match="not positive"):
-        largest_move_pct(time, -low, 1e-6)
+    value = np.ones_like(time)
+    value[(time > 2e-6) & (time < 2.5e-6)] = first
+    value[(time > 6e-6) & (time < 6.5e-6)] = second
+    assert overshoot_pct(time, value, 0.0) == pytest.approx(30.0, abs=0.1)
+
+
+@pytest.mark.parametrize("row", [0, -1])
+@pytest.mark.parametrize("device", [0, 5])
+def test_vce_extremes_at_either_end(row, device):
+    from steer.benches import ACTIVE_NPN, NPN, vce_max, vce_min
+
+    table = {name: np.full(6, 0.9) for name in NPN}
+    table[ACTIVE_NPN[device]][row] = 1.4
+    table[ACTIVE_NPN[5 - device]][-1 - row] = 0.3
+    table[ACTIVE_NPN[3]][2] = 1.2
+    table[ACTIVE_NPN[2]][3] = 0.5
+    assert vce_max(table) == pytest.approx(1.4)
+    assert vce_min(table) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_runs_in_both_orders(order):
+    from steer.benches import worst_of
+
+    runs = dict(list({"warm": {"late": 2.0, "margin": 0.5}, "cold": {"late": 3.0, "margin": 1.5}}.items())[::order])
+    figures = worst_of(runs, lambda run: run, ["late"], ["margin"])
+    assert (figures["late"], figures["margin"]) == (3.0, 0.5)
+    assert (figures["warm_late"], figures["cold_margin"]) == (2.0, 1.5)
+
+
+def test_wake_worst_from_the_warm_run():
+    # wake_swapped: the warm run is the slow one and ends 2% high on its last output
+    figures = measure("wake", CASES / "wake_swapped")
+    assert figures["settle_us"] == pytest.approx(1.5 * math.log(100), abs=0.01)
+    assert figures["ready_us"] == pytest.approx(8.0, abs=0.01)
+    assert figures["ready_margin_us"] == pytest.approx(6.0 - 1.2 * math.log(20), abs=0.01)
+    assert figures["error_db"] == pytest.approx(20 * math.log10(1.02), abs=1e-3)
+    assert figures["warm_settle_us"] > figures["cold_settle_us"]
+
+
+def test_wake_worst_from_the_cold_run():
+    figures = measure("wake", CASES / "wake_exponential")
+    assert figures["cold_settle_us"] > figures["warm_settle_us"]
+    assert figures["cold_ready_margin_us"] > figures["warm_ready_margin_us"]
+    assert figures["settle_us"] == figures["cold_settle_us"]
+    assert figures["ready_margin_us"] == figures["warm_ready_margin_us"]
+
+
+@pytest.mark.parametrize("run", ["warm", "cold"])
+@pytest.mark.parametrize("output", ["iout0", "iout3"])
+def test_wake_overshoot_of_any_output_in_either_run(tmp_path, run, output):
+    copy_case("wake_exponential", tmp_path)
+    path = tmp_path / f"wake_{run}.dat"
+    final = read_table(path, [output])[output][-1]
+    start = 15e-6 if run == "cold" else 26e-6
+    edit_column(path, output, 1.2 * final, lambda time: start < time < start + 0.5e-6)
+    assert measure("wake", tmp_path)["overshoot_pct"] == pytest.approx(20.0, abs=0.1)
