@@ -4,12 +4,22 @@ binary-steer datasheet
 binary-steer is a bias-distribution macro in IHP SG13G2 for the analog
 islands of a chip. It sinks four matched currents IOUT[3:0] = G x IREF from a
 5 uA reference, with G = 2^((code-16)/4) set by CODE[4:0] from 1/16 to 13.5
-in 1.5 dB steps. The gain comes from two npn13G2 current-divider pairs
-steered in opposite sense by a PTAT control voltage, which a resistor ladder
-fed by a delta-VBE cell provides at 4.48 mV a step at 300 K, so G holds over
-temperature without trimming. An OTA balances one branch of each pair and
-drives the output mirrors. The macro has a power-down pin and flags settled
-outputs on READY.
+in 1.5 dB steps.
+
+The gain comes from two npn13G2 current-divider pairs. IREF is the tail of
+pair A and the output current is the tail of pair B, and a control voltage Vc
+drives the two pairs in opposite sense. An OTA balances one divided branch of
+each pair, which forces a gain of exp(Vc/VT). Vc is taken from an rppd ladder
+fed by a delta-VBE PTAT cell, so it is proportional to absolute temperature
+(4.48 mV a step at 300 K) and G holds over temperature without trimming. A
+five-level tree of transmission gates selects the ladder tap. The OTA's gate
+line drives the four cascoded output sinks through a series rppd line.
+
+A READY detector compares a replica output with 95% of a copy of the core
+tail current. It is enabled once the OTA input difference is within a window,
+and it sets a READY latch after a settle timer. Once READY has set, the copy,
+the 95% source and the replica are cut slowly at their cascodes to save
+current. The macro runs from one supply and has a power-down pin.
 
 Pins
 ----
@@ -18,18 +28,14 @@ Pins
 Pin        Direction       Function
 =========  ==============  ================================================
 VDD, VSS   supply          3.0 to 3.6 V, ground and substrate
-IREF       current input   5 uA sourced into the pin, at about 1.17 V at
-                           tt (note 1)
+IREF       current input   5 uA sourced into the pin
 PD         input           high powers the macro down
 CODE[4:0]  input           static gain code, CMOS levels at VDD
 IOUT[3:0]  current sink    G x IREF each, from 0.6 V to VDD-0.8 V
 READY      output          high once every output has settled, low in
-                           power-down and during power-up
+                           power-down, at power-up and after a deep supply
+                           dip
 =========  ==============  ================================================
-
-Note 1: the supply bench of ``make datasheet-benches`` (commit aef3962) lost
-58 nA of the 5 uA reference in its 20 MOhm source impedance at tt, so the
-pin sat at 1.17 V.
 
 Operating conditions
 --------------------
@@ -52,191 +58,167 @@ capacitors and HBT at wcs) and fast (ff, 3.6 V, 100 C, bcs).
 Operation
 ---------
 
-With PD low the outputs follow G x IREF. A change of CODE while awake moves
-the outputs to the new gain, and no bench times that step. READY is set by the first wake-up and stays set
-through code changes, because its latch is cleared only by PD and by the
-power-on reset. After PD falls the gate lines start from a pre-charge below
-the code-0 level, so every code approaches its final value from below, and
-READY rises once a replica output has passed 95% of a copy of the core tail
-current, the OTA inputs sit inside their window, and a settle timer has run
-(about three times longer below code 8). On a supply ramp READY also waits
-until VDD stands a pmos threshold above the top of the ladder.
+With PD low the outputs follow G x IREF. After PD falls, the gate lines start
+from a pre-charge below the code-0 level, so every code approaches its final
+value from below. READY rises once the replica output has passed 95% of the
+tail copy, the OTA inputs sit inside their window and the settle timer has
+run. The timer runs about three times longer below code 8. On a supply ramp
+READY also waits until VDD stands a pmos threshold above the top of the
+ladder.
+
+After a CODE step while the macro is awake, every output is within 1% of its
+new value within the time in the code-step table; READY stays high through the
+step, because the READY latch is cleared only by PD, the power-on reset and
+the supply flags.
+
+The supply flags are a headroom flag and bias-good. A dip that pulls either
+of them low clears the READY latch, and READY rises again after the supply
+has returned and the outputs have settled, as after a PD fall. A dip that
+leaves both the headroom flag and bias-good high (for example to 2.8 V) may
+leave READY high, because the outputs stay within their band.
 
 In power-down every bias is off and the outputs carry only leakage.
 
-Characteristics
----------------
+Electrical characteristics
+--------------------------
 
-The table gives every row of the sign-off configuration, the specification's
-and the project's own, with its least, typical (tt) and greatest value over
-the corners. The schematic column has every block on its schematic with
-estimated wire loads. The extracted-core column has steer_core extracted
-from its layout (capacitance only) and every other block on its schematic,
-which is what CI signs off. The extraction is capacitance only, so the DC
-figures without mismatch agree between the two columns, and the mismatch
-rows differ, each netlist having its own draws. The
-schematic column is ``make schematic-run`` started at commit 233b242, before
-the model and pin model benches existed, and the extracted-core column is the
-clean-clone CI run at commit 2997a8b. Rows with a sample count are judged at
-tt only, on each view's own mismatch draws. A value marked "not run" had no
-bench in that run.
+Each table gives every row of the sign-off configuration, the
+specification's and the project's own, with its least (Min), typical (Typ)
+and greatest (Max) value over the corners. Typ is the tt value, and for a row
+that covers several codes it is the worst of them at tt. A row judged at one
+corner other than tt has no Typ. Rows with a sample count are judged at tt on
+fixed-seed mismatch draws, which differ between the two netlists. Values
+under 0.0001 in their unit are given as 0. "not run" marks a row that has no
+value in its view's record.
 
-.. include:: datasheet_rows.rst
+Schematic
+~~~~~~~~~
+
+Every block on its schematic with estimated wire loads.
+
+.. include:: generated/characteristics_schematic.rst
+
+Extracted core
+~~~~~~~~~~~~~~
+
+steer_core extracted from its layout (capacitance only) and every other
+block on its schematic, which is what CI signs off. The last rows are those
+of steer_core's own configuration. Because the extraction carries
+capacitance only, the DC figures without mismatch agree closely with the
+schematic and the dynamic ones move a little.
+
+.. include:: generated/characteristics_extracted.rst
+
+Model
+~~~~~
+
+The Verilog-A model ``models/binary_steer.va`` gives the macro's gain,
+temperature dependence, mismatch and wake-up by its equations, for system
+simulation and yield. Its parameters come from block runs at each corner
+(the ladder, the divider core alone and the mirrors), never from the whole
+macro's gain, which it is compared with over codes 4 to 28. The gain error
+over temperature extrapolates the model's own equations from the fit
+temperature of each corner, so it is not a transistor check at other
+temperatures. The transistors are run at 0 C and 100 C by the slow and fast
+corners and by the crossings. The wake-up figures are the model's at tt from
+its yield run. The last rows are the SystemVerilog pin model's testbench
+(Pin model manual).
+
+.. include:: generated/characteristics_model.rst
 
 Gain spread under mismatch
 --------------------------
 
 The gain is untrimmed, so each die carries the offsets of its pairs, its PTAT
-cell and its OTA. IOUT[0] sigma over mean over 20 fixed-seed samples at tt,
-drawn core (``make spread`` at commit aef3962):
+cell and its OTA. The table gives IOUT[0] sigma over mean over the
+fixed-seed samples of the spread bench at tt, drawn core, at every code that
+the bench runs, with the row that holds the code where there is one.
 
-====  ============  ==========  ==================================
-Code  Mean (uA)     Sigma/mean  Row
-====  ============  ==========  ==================================
-0     0.3163        6.17%       none
-4     0.6268        5.11%       gain_spread_low, at most 5%, missed
-16    4.9487        2.81%       gain_spread, at most 3%
-28    39.19         5.28%       gain_spread_high, at most 5%, missed
-31    65.71         6.34%       none
-====  ============  ==========  ==================================
-
-A 20-sample sigma is itself uncertain by about a sixth. The same cells
-without the OTA's rppd legs gave 3.02%, 7.11% and 5.44% at codes 16, 4 and
-28 on the same seeds, and an earlier draw of the same core gave 4.85% at
-code 28.
+.. include:: generated/spread.rst
 
 Noise and supply
 ----------------
 
-Output current noise of IOUT[0] at tt from ``.noise`` (the kit's poly
-resistors make thermal noise there, about 4kT/R), and the change of the mean
-output current as VDD goes from 3.0 to 3.6 V with the load on the same
-supply, in percent of its value at 3.3 V (``make datasheet-benches`` at
-commit aef3962, drawn core). The noise includes that of the bench's 20 MOhm
-reference impedance, about 0.03 pA/sqrt(Hz) at the output at code 16 by
-hand.
+Output current noise of IOUT[0] at tt comes from ``.noise``, in which the
+kit's poly resistors make thermal noise. It includes the noise of the
+testbench's 20 MOhm reference impedance. The supply columns give the change
+of the mean output current as VDD goes from 3.0 to 3.6 V with the load on the
+same supply, in percent of its value at 3.3 V. Both are on the drawn core.
 
-====  =========  ====================  ====================  ==================  ==========================
-Code  IOUT (uA)  Noise at 1 kHz        Noise at 100 kHz      1 kHz to 1 MHz      IOUT change, 3.0 to 3.6 V
-                 (pA/sqrt(Hz))         (pA/sqrt(Hz))         (nA rms)            (tt / slow / fast)
-====  =========  ====================  ====================  ==================  ==========================
-0     0.312      1.47                  0.963                 0.679               0.060 / 0.003 / 0.155%
-16    4.96       8.81                  4.29                  3.63                0.121 / 0.080 / 0.185%
-31    66.5       363                   82.9                  58.4                0.149 / 0.133 / 0.152%
-====  =========  ====================  ====================  ==================  ==========================
+.. include:: generated/noise_supply.rst
 
-The density falls by 1.5 to 4.4 times from 1 kHz to 100 kHz, so flicker
-noise sets it at low frequencies. Integrated from 1 kHz to 1 MHz it stays
-below 0.22% of the output current at every code. Which devices contribute
-was not broken down.
+Code step
+---------
 
-Verilog-A model
----------------
+The code-step bench steps CODE from 31 to 0 and from 0 to 31 while the macro
+is awake, through the 10 kOhm pin drivers. The table gives the time from the
+first CODE pin edge until every output stays within 1% of its new value, and
+the lowest READY voltage from that edge on.
 
-``models/binary_steer.va`` gives the macro's gain, temperature dependence,
-mismatch and wake-up by its equations, for fast system simulation and yield
-(Verilog-A model manual). Its parameters come from block runs at each corner
-(the ladder, the divider core alone and the mirrors), never from the whole
-macro's gain, which it is compared with on codes 4 to 28.
-
-======  =====================================  ==================================
-Corner  Model against transistors, codes 4-28  Worst model gain error, 0 to 100 C,
-        (model_gain, at most 0.1 dB)           codes 4 to 28
-======  =====================================  ==================================
-tt      0.0021 dB                              0.075 dB (code 4, 0 C)
-slow    0.0021 dB                              0.104 dB (code 4, 0 C)
-fast    0.0305 dB                              0.070 dB (code 4, 0 C)
-======  =====================================  ==================================
-
-The agreement is the model bench's figure (``signoff sim``, commit 63f4d1e,
-drawn core), and the temperature sweep is ``make model-temperature``
-(``runs/model_temperature.txt``, commit c883192). The sweep extrapolates the
-model's own equations from the fit temperature of each corner, so it is not a
-transistor check at other temperatures. The transistors themselves are run
-at 0 C and 100 C by the slow and fast corners and by the crossings.
+.. include:: generated/code_step.rst
 
 Model yield
 -----------
 
-``make model-yield`` (``runs/model_yield_tt.txt``, commit 4b5d44d, tt) draws
-500 fixed-seed dies of the model. The mismatch of each die comes from
-transistor mismatch runs: 0.82% sigma for each output from the branch bench
-(100 samples), and a common gain error of 2.51% sigma and an OTA offset of
-3.63 mV sigma solved together so that the model repeats the transistors'
-spread at codes 4 and 16 (20 samples). The wake-up time constants are fitted
-to the transistor wake figures at nine codes.
+The model's yield run draws 500 fixed-seed dies at tt. The mismatch of each
+die comes from transistor mismatch runs: the branch bench for each output,
+the spread bench for a common gain error and an OTA offset solved together,
+and mismatch runs of the READY detector alone for its replica ratio and
+window. The wake-up time constants are fitted to the transistor wake figures.
 
-==============================================================  =======
-Row, judged on each die                                         Yield
-==============================================================  =======
-gain error within 0.5 dB over codes 4 to 28                     61.8%
-branch sigma/mean of the die's four outputs at most 1%          78.6%
-every output within 1% by 10 us after PD falls, code 16         100%
-READY before 10 us after PD falls, code 16                      100%
-==============================================================  =======
+.. include:: generated/model_yield.rst
 
 The specification's gain-error row excludes mismatch, and its branch row is
-a sigma over dies (0.79% in the same draw, within its 1%), so these per-die
-yields are stricter than the rows. They show what an untrimmed die gives: a
-61.8% chance that every code is within 0.5 dB of G. The model's spread at
-codes 0, 28 and 31 (9.0%, 2.7% and 2.7%) does not follow the transistors
-(6.2%, 5.3% and 6.3%), because the common error is fitted at codes 4 and 16
-only. The model's wake-up changes smoothly with code, so it cannot follow
-the step of the settle timer between codes 7 and 8 (its READY is 1.4 us
-early at code 4, 1.7 us late at code 8 and 0.7 us late at code 16). The yield was run at tt only.
+a sigma over dies, so these per-die yields are stricter than the rows. They
+show what an untrimmed die gives. The yield is run at tt only.
+
+Crossings
+---------
+
+Each block's shortest bench is run once outside CI at the crossings of
+process, supply and temperature that the corners leave out: ss at 3.0 V and
+100 C, ff at 3.0 V and 100 C, ff at 3.6 V and 0 C, and tt with resistors and
+capacitors at wcs against HBT at bcs and the reverse. The table counts the
+rows met and missed at each crossing, on the drawn core without mismatch.
+
+.. include:: generated/crossings.rst
 
 Curves
 ------
 
 .. figure:: plots/gain.png
 
-   Output current and worst gain error against code at tt, slow and fast,
-   drawn core, no mismatch (gain bench in the clean-clone CI run at commit
-   2997a8b).
-
-.. figure:: plots/model_temperature.png
-
-   Worst gain error of the Verilog-A model against temperature at five codes,
-   each corner's fit (``make model-temperature``, commit c883192).
+   Output current and worst gain error against code at tt, slow and fast.
 
 .. figure:: plots/wake.png
 
-   Cold wake-up at tt at codes 0, 16 and 31, IOUT[0] over its final value and
-   READY (wake bench, cold run, in the clean-clone CI run at commit 2997a8b).
-   The spike at the PD edge is the nanosecond feedthrough that the overshoot
-   row averages out over 100 ns.
+   Cold wake-up at tt at codes 0, 16 and 31, IOUT[0] over its final value and READY.
+
+.. figure:: plots/model_temperature.png
+
+   Worst gain error of the Verilog-A model against temperature at five codes.
 
 .. figure:: plots/steer_core.png
 
-   Layout of steer_core: pairs A and B common-centroid with end dummies, the
-   interdigitated rhigh loads, the OTA input pair and the cascodes (steer_core
-   layout manual).
+   Layout of steer_core (steer_core layout manual).
 
-Views
------
-
-========================  ==================================================
-View                      Use
-========================  ==================================================
-cells/\*.spice            transistor netlists, one leaf a file, and the top
-                          level binary_steer
-layout/steer_core.py      klayout.db script that draws the divider core
-models/binary_steer.va    Verilog-A model for system simulation and yield
-rtl/binary_steer.sv       SystemVerilog pin model for digital and
-                          mixed-signal simulation, with the READY timing
-                          of the transistor wake-up runs at tt, slow and
-                          fast
-========================  ==================================================
-
-The pin model's Icarus testbench is the command bench digital, held by the
-rows digital_bench and digital_reset in the table above.
+The first two are drawn by ``tools/plots.py`` from the run folders of the last
+``make test``, the third by ``make model-temperature`` and the fourth by
+``make layout-plot``.
 
 Open items
 ----------
 
-These stand in ``signoff/pending`` and are printed by every CI run:
+Every item stands in ``signoff/pending`` and is printed by every CI run. A
+figure is the worst value of the row in the extracted-core record.
 
-* ``branch_sigma_stretch``: stretch row missed: 0.83% branch sigma against 0.5% (extracted core, tt, 100 samples, signoff sim branch at commit 332f7e0; 0.75% on the draws of the clean-clone CI run at commit 1c7795f); larger sinks met it but slowed the wake at low codes, five attempts are recorded in the document Attempts at missed limits
-* ``binary_steer:spec:gain_spread_low``: missed: 5.11% IOUT[0] sigma/mean at code 4 against 5% (extracted core, tt, 20 samples, signoff sim spread on the cells of commit 8f27460), down from 7.11% on the same draws without the OTA's rppd legs; three attempts are recorded in the document Attempts at missed limits
-* ``binary_steer:spec:gain_spread_high``: missed: 5.28% IOUT[0] sigma/mean at code 28 against 5% (extracted core, tt, 20 samples, signoff sim spread on the cells of commit 8f27460); the OTA plays no part at code 28, and other draws of the same core gave 4.85% (commit 1c7795f) and 5.44% (commit b687333), which is the noise of a 20-sample sigma; three attempts at the gain spread are recorded in the document Attempts at missed limits
+.. include:: generated/open_items.rst
 
+Sources
+-------
+
+Every figure in the tables above is written by ``make datasheet``
+(``tools/datasheet_table.py``) from these records, each written whole by its
+make target.
+
+.. include:: generated/sources.rst
