@@ -57,7 +57,7 @@ layout:
 	$(PYTHON_EXE) layout/steer_core.py $(LAYOUT)
 
 # simulating targets need the drawn core; make layout always redraws it
-$(LAYOUT): layout/steer_core.py
+$(LAYOUT): $(wildcard layout/*.py)
 	$(PYTHON_EXE) layout/steer_core.py $(LAYOUT)
 
 rules: layout
@@ -74,12 +74,13 @@ layout-plot: layout
 
 test: pytest $(LAYOUT) build/binary_steer.osdi
 	@status=0; \
-	$(MAKE) --no-print-directory rules || status=1; \
+	$(PYTHON_EXE) tools/rules.py $(LAYOUT) || status=1; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	  $(PYTHON) tools/bench_times.py $$(basename $$config .toml) || status=1; \
 	done; \
-	$(MAKE) --no-print-directory pending; \
+	echo "pending (signoff/pending):"; \
+	sed 's/^/  /' signoff/pending; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  printf '%s: ' "$$name"; \
@@ -94,7 +95,7 @@ pending:
 	@echo "pending (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-# outside CI: wake at codes 0 and 31 beside 16, loop at codes 21 and 28
+# outside CI: wake at codes 0, 18 and 31 beside 16, loop at codes 21 and 28
 sweeps: $(PACKAGES) $(LAYOUT)
 	$(RECORD) sweeps runs/sweeps.txt "$(EXTRACTED)" \
 	  "signoff sim signoff/binary_steer.toml wake --corner $(CORNERS) --at code=$(SWEEP_WAKE_CODES) -j $(JOBS) --out build/records/sweeps/wake" \
