@@ -73,7 +73,7 @@ the supply flags.
 
 The supply flags are a headroom flag and bias-good. A dip that pulls either
 of them low clears the READY latch, and READY rises again after the supply
-has returned and the outputs have settled, as after a PD fall. A dip that
+has returned, once every output is back within 5% of its final value. A dip that
 leaves both the headroom flag and bias-good high (for example to 2.8 V) may
 leave READY high, because the outputs stay within their band.
 

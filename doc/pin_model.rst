@@ -81,17 +81,17 @@ Testbench
 side. It checks:
 
 * READY low and every output zero under PD, from time zero and at all 32
-  codes;
-* the READY rise time at codes 0, 10, 16 and 31 within 1 ns of the model's
-  table;
+  codes
+* the READY rise time at codes 0, 10, 16 and 31, within 1 ns of the model's
+  table
 * G x IREF on every output at all 32 codes and at a second IREF, with READY
-  staying high through every code change;
+  staying high through every code change
 * code steps from 31 to 0 and from 0 to 31 while awake, and a second change
   during the count, with the old gain held for the code-change time and
-  READY never falling;
+  READY staying high
 * READY cleared at once by PD, a 100 ns PD pulse, PD rising during the
-  wake-up, and a CODE change during the wake-up;
-* x and z on PD and on CODE bits, each followed by a clean wake-up.
+  wake-up, and a CODE change during the wake-up
+* x and z on PD and on CODE bits, each followed by a new wake-up
 
 With PD high from time zero it samples every output every 10 ns and counts
 those that are unknown. ``python3 -m steer.digital`` compiles and runs it
