@@ -9,8 +9,6 @@
 * the operating point to gmin stepping; 1 TOhm from every node to ground gives them
 * a level and adds about 1 pA a node
 .options rshunt=1e12
-* klu halves every operating point against sparse 1.3; the noise bench switches back
-.options klu
 
 .subckt bench_code c4 c3 c2 c1 c0 code=16 supply=3.3
 * static code pins behind their 10 kOhm drivers

@@ -1,8 +1,6 @@
 binary_steer output current noise at codes 0, 16 and 31
 .include cells/binary_steer.spice
 .include benches/fixture.spice
-* sparse 1.3 again, because klu breaks .noise
-.options sparse
 
 .param code=16
 

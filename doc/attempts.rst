@@ -43,7 +43,7 @@ Row branch_sigma_stretch, at most 0.5% (the binding row allows 1.0%).
 
 5. After the repair of the first cut's review, whose OTA boost speeds codes
    0 and 1, attempt 3's units were tried once more (every 24u/3u unit of
-   steer_input and steer_fanout as 40u/5u in eight fingers, dev runs outside
+   steer_input and steer_fanout as 40u/5u in eight fingers, runs outside
    CI at commit 520aa0f). With the 2.4 pF compensation cap, code 31 at slow
    settled in 11.55 us and READY rose at 11.53 us, and at code 0, fast, READY
    rose 1.0 us before the outputs were within 5%. With the cap cut to
@@ -105,14 +105,14 @@ Rows gain_spread (code 16, at most 3%) and gain_spread_low (code 4, at most
    the nmos cascode's diode on 0.5u x 250u legs of about 36 mV, which is all
    that the OTA output's 0.32 V at code 0, fast, leaves. A 1u x 150u rppd in
    series with the compensation cap, for a zero near 1.7 MHz. The cells are
-   those of commit 5bead96. Dev runs outside CI on the schematic took the
+   those of commit 5bead96. Runs outside CI on the schematic took the
    OTA alone from 2.67 mV (cells of commit 35b02b0) to 1.25 mV sigma, 40
    samples each. ``signoff sim
    signoff/binary_steer.toml spread --samples 20`` at commit 5bead96 on the
    extracted core gave 3.11% at code 16, 4.16% at code 4 and 5.08% at code
    28. On the same cells and core, the loop bench gave 59.6 degrees at code
    16, slow, the iq bench 87.6 uA at tt and the pd bench 38.9 nA at fast.
-   Dev runs of codes 4 and 16 over 21 samples on these cells place the rest
+   Runs outside CI of codes 4 and 16 over 21 samples on these cells place the rest
    of code 16 outside the OTA: 3.17% as built, 2.88% with the OTA's
    mismatch turned off and 2.47% with that of steer_input and steer_fanout
    turned off. At first not taken, because code 16 was still missed, code
@@ -130,7 +130,7 @@ Rows gain_spread (code 16, at most 3%) and gain_spread_low (code 4, at most
    too small as READY set).
 
 3. On top of attempt 2, the IREF diode and its copy into pair A's tail in
-   eight units each instead of four, at commit c438c83. Dev runs outside CI
+   eight units each instead of four, at commit c438c83. Runs outside CI
    on the schematic over 21 samples gave 3.10% at code 16, 4.70% at code 4
    and 4.04% at code 28, against 3.17% and 4.17% for attempt 2 in the same
    kind of run. Not taken, because it does not move code 16 beyond the
@@ -153,12 +153,12 @@ until the PTAT current is within 1% of final.
 
 1. First run of the row (startup bench on the schematic at commit dec85d5,
    and the clean-clone CI runs at commits df98e21 and 1c7795f on the drawn
-   core): on the 1 ms ramp READY reaches VDD at every corner. Dev runs of
+   core): on the 1 ms ramp READY reaches VDD at every corner. Runs outside CI of
    the 1 ms ramp outside CI on the cells of commit 3a10f6d put the first pass
    of 0.3 V at a VDD of 1.26, 1.52 and 1.04 V (tt, slow, fast).
 2. A bias-good sense branch that needs more headroom than any mirror output
    (1.2 V of rhigh into a 0.9 copy), with bias-good joined to the latch's
-   reset (dev runs outside CI on the cells of commit 3a10f6d with that change): the 1 ms ramp stopped
+   reset (runs outside CI on the cells of commit 3a10f6d with that change): the 1 ms ramp stopped
    with timestep too small at tt and fast, and READY still passed 0.3 V at
    1.09 V (tt) and 1.38 V (slow). Not taken.
 
@@ -166,7 +166,7 @@ until the PTAT current is within 1% of final.
    with its gate on the ladder top (t0) conducts only once VDD stands about a
    pmos threshold above it, which is more than the ladder's own mirror output
    needs to leave its triode region. Against a long nmos sink it gives the flag
-   hok, one more input of the AND that starts the settle timer. Dev runs of
+   hok, one more input of the AND that starts the settle timer. Runs outside CI of
    the 1 ms ramp on the schematic at that commit put the ladder in its 1% band
    and the first pass of 0.3 V by READY at these supply voltages:
 
@@ -216,13 +216,49 @@ extracted core.
 Output move across the detector cut
 -----------------------------------
 
-Own rows cut_move and cut_move_codes, at most 0.5%. Runs are ``signoff sim``
-of the wake bench, whose warm run goes on through the cut.
+Own rows cut_move and cut_move_codes, at most 0.5%, which belong to the
+detector cut of the next section. The cut is not in the circuit, so the rows
+are not in the sign-off configuration and stand in ``signoff/pending``. Runs
+are ``signoff sim`` of the wake bench, whose warm run went on through the cut.
 
 1. Copy and replica cascodes on a gate line lowered at about 15 mV/us, the
-   replica gate on its series lines: 0.52% at tt, code 16 (dev run).
+   replica gate on its series lines: 0.52% at tt, code 16 (a run outside CI).
 2. The replica gate tied to vg for the cut: 0.23% at tt and 0.40% at fast,
    code 16; 0.43% at tt, 0.26% at slow and 0.81% at fast, code 0; 0.13% at
    slow and 0.25% at fast, code 31.
 3. No cut below code 8, where the copy and replica cost at most about 5 uA:
    0.029% at fast, code 0. Met at the runs above.
+
+Quiescent current with READY set
+--------------------------------
+
+Own rows quiescent_current_bank (code 16, at most 72 uA) and
+quiescent_current_codes (codes 0 and 31, at most 140 uA), iq bench at tt.
+Without a cut the detector's copy, 95% source and replica run at about three
+times the tail current for as long as READY is set: 88.1 uA at code 16 and
+329 uA at code 31 on the circuit as built.
+
+1. The copy and replica cascodes moved from vcn to a gate line of their own,
+   switched to vcn by an nmos while the latch is clear: the operating point of
+   the macro failed on every run, so no figure.
+2. The copy and replica cascodes on a line vcd that the detector makes from a
+   diode of its own, at vcn's density, and that a 1/25 copy of one irdy
+   finger lowers at about 15 mV/us once the latch has set. rok is held true
+   through the cut, and the cut is left out below code 8. The iq bench gave
+   69.35, 64.7 and 130.75 uA at codes 16, 0 and 31 (tt), and the cut moved
+   the outputs by at most 0.43% (previous section). The operating points of
+   the gain bench then failed at some codes, differently at each corner and
+   run: code 24 at tt, codes 4, 8, 12 and 28 at slow, codes 4, 16 and 28 at
+   fast, out of codes 4 to 28 in steps of 4. A gain row that cannot be
+   measured is not met, so the cut was not taken.
+3. Attempt 2 with every node of the cut state held: the copy's diode, the
+   95% source and the replica's drain clamped to VDD and the vcd diode to
+   VSS while the cut is on. The operating point converged at every third code
+   from 4 to 31 at tt and slow, and failed at codes 13, 25 and 28 at fast.
+   The failing runs end with the substrate nodes of the core's dummy npn
+   units at several kilovolts, which the kit's npn model leaves without a
+   path of their own, so the cut state is not the only weak point, but the
+   circuit without the cut converged at all 30 of those points. Not taken.
+
+The rows stand in ``signoff/pending`` with the figures of the circuit as
+built, and attempt 2's figures are the best on file.

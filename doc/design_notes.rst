@@ -127,7 +127,7 @@ No power-down operating point under mismatch
    cleared the third. Fix: pmos clamps to VDD on the mirror sources and nmos
    clamps on the PTAT collectors, gated by power-down, and the pd inputs
    taken out of the rok and iok gates. 16 of 16 samples at tt and 6 each at
-   slow and fast then converged (dev runs outside CI on the cells of commit
+   slow and fast then converged (runs outside CI on the cells of commit
    6aef5bd).
 
 Gate lines lift during the wake-up hold
@@ -137,7 +137,7 @@ Gate lines lift during the wake-up hold
    couple about 45 mV into the lines, and the 4-unit pre-charge diode at
    0.1 uA could not hold them. Fix: 0.9 pF on the pre-charge node and twice
    the rhigh. The largest 100 ns average then stayed within 0.3% of final at
-   codes 0, 16 and 31 at the three corners (dev runs outside CI on the cells
+   codes 0, 16 and 31 at the three corners (runs outside CI on the cells
    of commit c03d07f, schematic core). The diode later grew to 8 units for
    dies whose gain runs low (design review V2).
 
@@ -155,11 +155,11 @@ Timestep too small on the 1 ms supply ramp
    stopped at about 1.2 V of VDD, as the PTAT cell started. The new hold
    inverters, the replica compare's cascode bias nodes and the pre-charge
    switch node had no capacitance. Fix: 5 fF wire loads on each. The ramp
-   then ran at the three corners (dev runs outside CI on the cells of commit
+   then ran at the three corners (runs outside CI on the cells of commit
    3a10f6d).
 
 READY rises on a slow supply ramp
-   Start-up bench, 1 ms ramp, PD low (dev runs outside CI on the cells of
+   Start-up bench, 1 ms ramp, PD low (runs outside CI on the cells of
    commit 3a10f6d): READY rose at a VDD of 1.04 to 1.52 V over the three
    corners, while the PTAT current was still below
    a fifth of its final value. At that supply every detector condition
@@ -175,7 +175,7 @@ READY rises on a slow supply ramp
    pmos threshold above t0 and then beats a long nmos sink, which raises
    the flag hok. The settle timer starts only with hok, so on the 1 ms ramp
    READY rises at 2.10 to 2.58 V of VDD, 0.17 to 0.52 V above the supply at
-   which the ladder enters its 1% band (dev runs on the schematic at commit
+   which the ladder enters its 1% band (runs outside CI on the schematic at commit
    7861714, with the table in Attempts at missed limits). In power-down the sink is
    off and the sensor holds its drain at VDD, so it draws no current, and on
    a wake-up from power-down t0 starts low and hok is already true.
@@ -206,7 +206,7 @@ Code 0 overshoots on the extracted core
    With the whole degeneration shorted at codes 0 and 1 the OTA climbed from
    the pre-charge level so fast that the output line, which lags the tail
    gate through the rppd line, overran. Fix: only half of the degeneration
-   is shorted. A dev run outside CI with the extracted core and the cells
+   is shorted. A run outside CI with the extracted core and the cells
    of commit e836db3 then gave 1.0 to 2.6% at slow, and code 0 at fast still
    settled in 6.4 us with READY 0.6 us after the outputs were within 5%; the
    clean-clone CI run at commit 1c7795f gave 2.52% at slow.
@@ -232,8 +232,8 @@ Load chains unmatched
    and exit lengths on both chains, and the ``matching`` bench holds every
    matched group's centroid offset and via difference.
 
-Supply dips and detector cut
-----------------------------
+Supply dips and the detector cut
+--------------------------------
 
 READY high through a supply dip
    Dip bench, tt, code 16, on the cells of commit 83337c3: with VDD at
@@ -256,7 +256,7 @@ READY high through a supply dip
    through a CODE change, because the load drop passes at every code.
 
 Outputs move as the replica drain falls
-   Wake bench, tt, code 16, with the copy and replica cascodes on a gate
+   (detector cut, not taken) Wake bench, tt, code 16, with the copy and replica cascodes on a gate
    line lowered at about 15 mV/us once READY had set: the outputs moved by
    0.52% as the replica drain fell from 0.1 V to zero. The replica runs in
    triode, because 95% of the copy feeds it, and its gate charge grows as
@@ -265,7 +265,7 @@ Outputs move as the replica drain falls
    replica gate is tied to vg, where the loop supplies the charge.
 
 No operating point with the cut gate line switched from vcn
-   Every bench, tt, codes 16 and 31: with an nmos switch between vcn and
+   (detector cut, not taken) Every bench, tt, codes 16 and 31: with an nmos switch between vcn and
    the detector's cascode gate line, the operating point failed in gmin
    stepping, source stepping and the transient start alike. The latch then
    reached every cascode of the macro through vcn. Removing the switch alone
@@ -273,6 +273,27 @@ No operating point with the cut gate line switched from vcn
    transmission gate did not. Fix: the detector makes its own cascode gate
    line from a quarter-size copy of the vcn replica, fed from the READY bias,
    and only that line is switched.
+
+Operating point lost with KLU
+   Gain bench, slow, code 7, and the run's deck alone: with the KLU solver
+   (tried for its shorter operating points, about half those of Sparse 1.3)
+   the operating point failed in gmin stepping, source stepping and the
+   transient start, and with Sparse 1.3 the same deck converged at every
+   code at slow and fast. Fix: the benches keep Sparse 1.3.
+
+Operating point lost in the detector's cut state
+   Gain bench at codes 4 to 28 in steps of 4, cells of commit 9e83a0f: with
+   the detector cut on its own line vcd, the operating point failed in gmin
+   stepping, source stepping and the transient start at code 24 at tt and at
+   two to three codes at slow and fast, a different set on each run. The
+   cut state holds the copy's diode, the 95% source, the replica's drain and
+   the vcd diode on nothing but leakage, and the failing runs end with the
+   floating substrate nodes of the core's dummy npn units at several
+   kilovolts. Clamping every node of the cut state fixed tt and slow but
+   left three of ten codes failing at fast. Fix: the cut is not in the
+   circuit, the quiescent current rows stay missed, and the attempts are in
+   the document Attempts at missed limits. With the cut's inputs held low,
+   the same cells converged at all ten codes at every corner.
 
 Timestep too small in the 1.5 V dip
    Dip bench, tt, code 16: the transient stopped 0.17 us into the 1.5 V

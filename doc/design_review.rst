@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases by hand from the kit's model cards. A second reading of
+The plan was reviewed before design work against the requirements alone, with
+concrete cases worked from the kit's model cards. A second reading of
 the plan against the specification added cases R1 to R4. Each row gives the
 failing case, its severity, the fix taken into the circuit, and the test or run
 that covers it.
@@ -142,8 +142,7 @@ that covers it.
 Review of the first cut
 -----------------------
 
-The first cut was read netlist by netlist by a reviewer who had no part in
-it, and run outside CI at the three corners, four crossings and 16 fixed-seed
+The first cut was read netlist by netlist, independently of its design, and run outside CI at the three corners, four crossings and 16 fixed-seed
 mismatch samples. A second reading then worked the repairs' targets against
 each other (FC9 to FC13). The repairs were built on the schematic before the
 core was drawn, and every figure below is from the drawn core's extracted
@@ -182,7 +181,7 @@ netlist unless it names the schematic.
        sample held as well: READY 4.70 to 8.47 us, order margin at least
        2.28 us, settling at most 7.24 us.
    * - FC2
-     - IOUT[0] sigma 4.5% at code 16 and 23% at code 0, fast. By hand 12.7%,
+     - IOUT[0] sigma 4.5% at code 16 and 23% at code 0, fast. Estimated from the model cards, 12.7%,
        6.0% and 7.9% at codes 4, 16 and 28.
      - serious
      - Pairs A and B grew to 20 units a side and the PTAT cell to Q1 of 16
@@ -310,10 +309,10 @@ netlist unless it names the schematic.
 Review of the repairs
 ---------------------
 
-The repair of FC1, FC2, FC4 and FC5 was given with the specification to a
-reviewer who had no part in it, before the last part of it was built. The
-reviewer worked the cases by hand and with runs of its own on the netlists of
-commit c03d07f and reported the faults below. The rows above hold the
+The repair of FC1, FC2, FC4 and FC5 was read against the specification,
+independently of its design, before the last part of it was built. The cases
+were worked from the model cards and with runs of the netlists of commit
+c03d07f, and gave the faults below. The rows above hold the
 repairs that followed.
 
 .. list-table::
@@ -336,13 +335,13 @@ repairs that followed.
      - ready_order_codes at code 0 (+0.43 us at fast in the CI run at commit
        1c7795f), ready_order_mismatch at code 0
    * - V2
-     - A die 46% low at code 0, fast (seed 5 of the reviewer's run) had its
+     - A die 46% low at code 0, fast (seed 5 of that review's runs) had its
        lines only 9 to 13 mV under the final gate voltage after the lift,
        and overshot by 61%.
      - serious
      - The pre-charge diode grew from 4 to 8 units, which lowers the level by
        n VT ln 2, and the line lift was measured again. A die that far off
-       is about 2.8 sigma at code 0 by hand.
+       is about 2.8 sigma at code 0, estimated from the model cards.
      - wake_overshoot at every corner without mismatch; the settle bench's
        overshoot figure over 20 samples (at most 1.75% in the CI run at
        commit 1c7795f)
@@ -359,7 +358,7 @@ repairs that followed.
        5 /V), so the code-31 slew adds about 1.5 us.
      - low
      - Accepted. Code 31 settles within 5.1 us and READY rises within 6.1 us
-       at tt and fast in the reviewer's runs, inside the 10 us limit.
+       at tt and fast in that review's runs, inside the 10 us limit.
      - wake_settle_codes and ready_time_codes at code 31
    * - V5
      - Unfiltered, the PD edge's feedthrough gives +24 to +31% at code 0,
