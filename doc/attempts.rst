@@ -246,19 +246,20 @@ times the tail current for as long as READY is set: 88.1 uA at code 16 and
    finger lowers at about 15 mV/us once the latch has set. rok is held true
    through the cut, and the cut is left out below code 8. The iq bench gave
    69.35, 64.7 and 130.75 uA at codes 16, 0 and 31 (tt), and the cut moved
-   the outputs by at most 0.43% (previous section). The operating points of
-   the gain bench then failed at some codes, differently at each corner and
-   run: code 24 at tt, codes 4, 8, 12 and 28 at slow, codes 4, 16 and 28 at
-   fast, out of codes 4 to 28 in steps of 4. A gain row that cannot be
-   measured is not met, so the cut was not taken.
+   the outputs by at most 0.43% (previous section). The operating point of
+   the model bench's macro run then failed at code 24 at tt with Sparse 1.3,
+   and that of the gain fixture at two to four of the codes 4 to 28 in steps
+   of 4 at slow and fast with KLU. A gain row that cannot be measured is not
+   met, so the cut was not taken.
 3. Attempt 2 with every node of the cut state held: the copy's diode, the
    95% source and the replica's drain clamped to VDD and the vcd diode to
-   VSS while the cut is on. The operating point converged at every third code
-   from 4 to 31 at tt and slow, and failed at codes 13, 25 and 28 at fast.
-   The failing runs end with the substrate nodes of the core's dummy npn
-   units at several kilovolts, which the kit's npn model leaves without a
-   path of their own, so the cut state is not the only weak point, but the
-   circuit without the cut converged at all 30 of those points. Not taken.
+   VSS while the cut is on. With Sparse 1.3 the operating point of the gain
+   fixture converged at all 28 codes from 4 to 31 at tt and slow and failed
+   at code 7 at fast, where the cut is not even on. With KLU it had failed at
+   three of ten codes at fast, and the failing runs ended with the substrate
+   nodes of the core's dummy npn units at several kilovolts. The circuit
+   without the cut converged at every code of the gain bench at slow and
+   fast with Sparse 1.3. Not taken.
 
 The rows stand in ``signoff/pending`` with the figures of the circuit as
 built, and attempt 2's figures are the best on file.

@@ -284,16 +284,16 @@ Operating point lost with KLU
 Operating point lost in the detector's cut state
    Gain bench at codes 4 to 28 in steps of 4, cells of commit 9e83a0f: with
    the detector cut on its own line vcd, the operating point failed in gmin
-   stepping, source stepping and the transient start at code 24 at tt and at
-   two to three codes at slow and fast, a different set on each run. The
+   stepping, source stepping and the transient start at code 24 at tt with
+   Sparse 1.3, and at two to three codes at slow and fast with KLU, a
+   different set on each run. The
    cut state holds the copy's diode, the 95% source, the replica's drain and
    the vcd diode on nothing but leakage, and the failing runs end with the
    floating substrate nodes of the core's dummy npn units at several
-   kilovolts. Clamping every node of the cut state fixed tt and slow but
-   left three of ten codes failing at fast. Fix: the cut is not in the
-   circuit, the quiescent current rows stay missed, and the attempts are in
-   the document Attempts at missed limits. With the cut's inputs held low,
-   the same cells converged at all ten codes at every corner.
+   kilovolts. Clamping every node of the cut state made every code from 4
+   to 31 converge at tt and slow with Sparse 1.3, and code 7 still failed at
+   fast. Fix: the cut is not in the circuit, the quiescent current rows stay
+   missed, and the attempts are in the document Attempts at missed limits.
 
 Timestep too small in the 1.5 V dip
    Dip bench, tt, code 16: the transient stopped 0.17 us into the 1.5 V
