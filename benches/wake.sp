@@ -2,7 +2,7 @@ binary_steer wake-up from power-down
 .include cells/binary_steer.spice
 .include benches/fixture.spice
 .param code=16
-.param pd_start=0 t_rise=25u t_fall=27u
+.param pd_start=0 t_rise=2u t_fall=4u
 .include benches/wake_circuit.spice
 
 .control
@@ -10,12 +10,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* warm wake: settled run, power-down pulse, release
+* warm wake: 2 us from the settled operating point, 2 us power-down pulse, release
 * cold wake: from the power-down operating point, where leakage has set every stored node
 foreach run warm cold
   strcmp warm $run "warm"
   if $warm = 0
-    let tstop = 42e-6
+    let tstop = 20e-6
   else
     alterparam pd_start=1
     alterparam t_rise=0.5u
