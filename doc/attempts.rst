@@ -136,6 +136,28 @@ Rows gain_spread (code 16, at most 3%) and gain_spread_low (code 4, at most
    kind of run. Not taken, because it does not move code 16 beyond the
    sample noise.
 
+   Decided again on about 100 samples at tt on the extracted core (``signoff
+   sim signoff/binary_steer.toml spread --samples 100`` at commit 7663ae1 for
+   the circuit as built, and on the same commit with attempt 3 applied). The
+   runs used the KLU solver, whose operating point failed on 6 and 13 of the
+   100 samples, so they cover 94 and 87 samples:
+
+   ====  ==============  ==============
+   Code  as built (94)   attempt 3 (87)
+   ====  ==============  ==============
+   0     5.94%           6.45%
+   4     4.65%           5.09%
+   16    2.67%           2.47%
+   28    5.55%           5.47%
+   31    6.61%           6.55%
+   ====  ==============  ==============
+
+   A sigma from about 90 samples is uncertain by about 7%, so attempt 3's
+   code 16 lies about one standard error below the circuit as built, and
+   codes 4 and 28 do not move. Neither leaves code 16 a fifth under its 3%,
+   so a 20-sample draw of either passes with a probability of about 80 to
+   90%, not reliably. Not taken, because it does not change that.
+
 The clean-clone CI run on the drawn core at commit 1c7795f gave 3.31% at code
 16, 7.39% at code 4 and 4.85% at code 28, and the run at df98e21, whose OTA
 degeneration was one resistor a leg, gave 3.15%, 4.91% and 5.01%. With

@@ -368,3 +368,160 @@ repairs that followed.
        stated in the row, with tests for a long bump, a nanosecond spike
        and a record before the start.
      - wake_overshoot; ``tests/test_measure.py``
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted macro of commit 83337c3 was read independently of its
+design: every netlist and bench with decks of its own at one corner each, the
+built GDS with klayout.db scripts, and the records, tests and planted faults
+with mutated copies of the measurement code. Each finding below names the
+repair and the row, run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Awake at code 16 with READY high, VDD falls to 1.0 V for 5 us: the
+       PTAT cell stops, IOUT falls to 2 to 12% and comes back at up to 113%
+       with READY high at every corner. A dip to 1.5 V gives 127 to 130%
+       with READY high.
+     - serious
+     - The complements of the headroom flag, bias-good and the load-drop
+       flag clear the READY latch, reset-dominant like PD. The load-drop
+       flag is needed at fast, where the headroom sensor reads a 1.5 V
+       supply as good for about 0.7 us. A dip that leaves all three flags
+       high may leave READY high, because the outputs stay in their band.
+     - dip bench at codes 0 and 16, every corner: rows dip_ready_clear,
+       dip_ready_order and dip_settle; the digital bench checks every reset
+       of the latch
+   * - RV2
+     - Quiescent current follows the code: 88 uA at code 16 and 329 uA at
+       code 31 (tt), most of it in the READY copy, 95% source and replica,
+       which stay on after READY.
+     - moderate
+     - Not repaired. A cut of the copy and replica cascodes after READY met
+       72 uA at code 16 (69.35 uA) and kept the outputs within 0.43% across
+       the cut, but left the macro's operating point unsolvable at some
+       codes and corners. Three attempts are recorded in the document
+       Attempts at missed limits.
+     - iq bench at codes 0, 16 and 31: rows quiescent_current_bank and
+       quiescent_current_codes, in ``signoff/pending``; the rows of the
+       cut's output move are pending until a cut is built
+   * - RV3
+     - LVS compares counts only, so a copy with every REF unit on one side
+       still matched. The rhigh loads were interleaved with their centroids
+       2.0 um apart, and one chain had 6 series via cuts the other lacked.
+     - serious
+     - The loads are drawn D a b b a a b b a D with the same joins, vias and
+       exits on both chains. ``tools/matching.py`` finds each matched group's
+       halves in the GDS and measures their centroids and series via cuts.
+     - matching bench: rows matching_centroid and matching_vias; planted
+       fault layout_centroid (two units of pair A traded between the ends of
+       a row) caught by matching_centroid
+   * - RV4
+     - With 11 of 17 planted errors in the rule script the rule tests still
+       passed.
+     - moderate
+     - A case at and 10 nm over every width and run threshold of every rule
+       on Metal1 to Metal5 and TopMetal2, and N+ and a tie inside NWell and
+       under the nSD block.
+     - ``tests/test_rules.py``; 31 planted errors in a copy of the script,
+       each caught
+   * - RV5
+     - The model's planted fault named the transistor gain row, which runs
+       without the model. The model yield drew no per-die wake constants, so
+       its READY yield could not fail.
+     - serious
+     - The model bench prints the model's own worst gain against G over
+       codes 4 to 28 at 0 and 100 C from its block-fitted parameters, and
+       the fault names that row. The yield draws the READY detector's
+       replica ratio and window trips per die from mismatch runs of the
+       detector alone.
+     - row model_own_gain and fault ptat_resistor_short; ``make
+       model-yield`` with READY yield at codes 0, 16 and 31
+   * - RV6
+     - Reading only the last code, or only the cold wake, passed every test.
+     - moderate
+     - Every worst that a measurement picks has unequal cases in both
+       orders.
+     - ``tests/test_measure.py``, ``tests/test_model_sweeps.py``
+   * - RV7
+     - The crossing and spread tools judged figures against the rows'
+       limits themselves.
+     - moderate
+     - Record targets are Makefile lines around ``signoff sim`` through
+       ``tools/record.sh``, which keeps signoff's own verdict lines. The
+       crossings are corners of ``benches/crossings.toml``.
+     - the records in ``runs/``
+   * - RV8
+     - Records drifted from the circuit, were edited after their runs, and
+       many figures had no record.
+     - moderate
+     - Every record is written whole by its make target under a first line
+       that names the target, the commit and the commands, and the
+       documents' tables are generated from the records.
+     - ``make datasheet`` and the sources table of the datasheet
+   * - RV9
+     - The README and datasheet read as a log of runs.
+     - moderate
+     - A reference manual: one characteristics table per view, the open
+       items as a table, the sources in one table, and the pin model in its
+       own manual.
+     - the README, the datasheet and the pin model manual
+   * - RV10
+     - CI took about 25 minutes, with every operating point in dynamic gmin
+       stepping and 40 mismatch wake runs of 52 core-minutes.
+     - moderate
+     - The warm wake starts from its settled operating point. The gmin
+       stepping comes from the kit's npn model, whose substrate and thermal
+       nodes have no path of their own; KLU, which halved each operating
+       point, lost some of them and was not kept. Not met: see the bench
+       times.
+     - ``doc/bench_times.rst`` from the clean-clone CI run, with the CPU time
+       of the whole run
+
+Second reading of the repair targets
+------------------------------------
+
+The repair targets were read against each other, the specification and the
+circuit as built. Each collision was resolved in the targets before the
+repair, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Targets that collide
+     - Failing case
+     - Resolution and run
+   * - X2
+     - READY low within 0.5 us of an output leaving its 5% band, against the
+       flags that clear it
+     - The headroom node's 6 nA pull-down takes about 1.5 us to fall at
+       1.0 V while the outputs leave their band in about 0.3 us, and READY's
+       high level at 1.0 V is below half the corner's supply.
+     - READY is judged against half the instantaneous VDD, and bias-good and
+       the load-drop flag, which fall within 0.2 us, clear the latch beside
+       the headroom flag. Row dip_ready_clear.
+   * - X3
+     - The detector cut over 5 us against its own 0.5% output move
+     - The copy and replica drains fall about 0.5 V, and their gate-drain
+       overlap pulls about 25 nA from the OTA over 5 us.
+     - The cut was ramped at about 15 mV/us with the replica gate tied to vg
+       and moved the outputs by at most 0.43%. It is not in the circuit
+       (RV2).
+   * - X4
+     - Taking gain-spread attempt 3 against the met 3% row at code 16
+     - A 20-sample sigma is uncertain by about a sixth, so each redraw of
+       the circuit is near a coin toss at code 16.
+     - Decided on about 100 samples outside CI: attempt 3 was not taken
+       (document Attempts at missed limits). ``make spread`` records 100
+       samples on the circuit as built.
