@@ -17,9 +17,9 @@ line drives the four cascoded output sinks through a series rppd line.
 
 A READY detector compares a replica output with 95% of a copy of the core
 tail current. It is enabled once the OTA input difference is within a window,
-and it sets a READY latch after a settle timer. Once READY has set, the copy,
-the 95% source and the replica are cut slowly at their cascodes to save
-current. The macro runs from one supply and has a power-down pin.
+and it sets a READY latch after a settle timer. The copy, the 95% source and
+the replica stay on while the macro is awake, so the supply current grows
+with the code. The macro runs from one supply and has a power-down pin.
 
 Pins
 ----
@@ -71,11 +71,11 @@ new value within the time in the code-step table; READY stays high through the
 step, because the READY latch is cleared only by PD, the power-on reset and
 the supply flags.
 
-The supply flags are a headroom flag and bias-good. A dip that pulls either
-of them low clears the READY latch, and READY rises again after the supply
-has returned, once every output is back within 5% of its final value. A dip that
-leaves both the headroom flag and bias-good high (for example to 2.8 V) may
-leave READY high, because the outputs stay within their band.
+The supply flags are the headroom flag, bias-good and the pair A load-drop
+flag. A dip that pulls any of them low clears the READY latch, and READY rises
+again after the supply has returned, once every output is back within 5% of
+its final value. A dip that leaves all three flags high (for example to
+2.8 V) may leave READY high, because the outputs stay within their band.
 
 In power-down every bias is off and the outputs carry only leakage.
 
