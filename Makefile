@@ -21,7 +21,9 @@ JOBS ?= 2
 CORNERS ?= tt,slow,fast
 CROSSING_BENCHES ?= pd startup gain loop compliance wake ptat
 CROSSING_CORNERS ?= slow_hot,fast_hot_low,fast_cold,passives_wcs,passives_bcs
-SCHEMATIC_BENCHES ?= wake gain branch compliance loop startup pd iq settle spread model
+SCHEMATIC_BENCHES ?= wake gain branch compliance loop startup pd iq settle spread model dip
+# --samples 0 leaves the mismatch rows out of a shorter schematic run
+SCHEMATIC_FLAGS ?=
 SAMPLES ?= 100
 STARTUP_STEPS ?= 0.2u,10n
 SWEEP_WAKE_CODES ?= 0,16,18,31
@@ -137,7 +139,7 @@ code-step: $(PACKAGES) $(LAYOUT)
 schematic-run: $(PACKAGES) $(LAYOUT)
 	$(RECORD) --copy build/records/schematic-run/spec/values.csv runs/schematic_values.csv \
 	  schematic-run runs/schematic.txt "every block on its schematic" \
-	  "signoff sim signoff/binary_steer.toml $(SCHEMATIC_BENCHES) --schematic -j $(JOBS) --out build/records/schematic-run"
+	  "signoff sim signoff/binary_steer.toml $(SCHEMATIC_BENCHES) --schematic $(SCHEMATIC_FLAGS) -j $(JOBS) --out build/records/schematic-run"
 
 # outside CI: IOUT[0] spread under mismatch at every code of the spread bench.
 # signoff gives sigma over mean only for the codes with a row, so
