@@ -47,8 +47,8 @@ wake-up, so this is taken as the slow case rather than measured.
 READY is cleared at once by PD and by an unknown or floating (x or z) bit on
 PD or CODE, which also zeroes the outputs and prints a warning with the time.
 Once the inputs are known again with PD low, a new wake-up count starts. The
-macro's latch is also cleared by its power-on reset and by its headroom and
-bias-good flags on a supply dip. The model has no supply, so it does not
+macro's latch is also cleared by its power-on reset and by its headroom,
+bias-good and load-drop flags on a supply dip. The model has no supply, so it does not
 show that case.
 
 Wake-up time
