@@ -10,27 +10,22 @@ xbias_p bias_p bias_p bias_p_leg VDD sg13_hv_pmos w=4u l=4u
 xbias_p_leg bias_p_leg VDD VSS rppd w=0.5u l=1000u
 
 * tail and degeneration
-* The 80 kOhm rhigh legs hold Gm near 1/(Rs + 1/gm), so Gm follows the
-* rhigh loads of the core. They are shorter than the pair's own 1/gm would
-* need for a flat Gm, because the folding sources' and mirror's mismatch is
-* referred to the input through Rs.
+* 80 kOhm rhigh legs, so gm tracks the core's rhigh loads; no longer, since
+* the folding and mirror mismatch is referred to the input through them
 xtail1 tail iota VSS VSS sg13_hv_nmos w=4u l=4u
 xtail2 tail iota VSS VSS sg13_hv_nmos w=4u l=4u
 xdegen_plus1 sp degen_plus VSS rhigh w=1u l=30u
 xdegen_plus2 degen_plus tail VSS rhigh w=1u l=30u
 xdegen_minus1 sn degen_minus VSS rhigh w=1u l=30u
 xdegen_minus2 degen_minus tail VSS rhigh w=1u l=30u
-* at codes 0 and 1 the loop gain is about ten times lower than at code 16,
-* so half of the degeneration is shorted there and the code-0 wake-up climbs
-* faster; shorting all of it overshot by 13% at code 0, slow
+* half the degeneration shorted at codes 0 and 1, where the loop gain is
+* ten times lower; all of it overshoots at code 0, slow
 xboost_plus sp boost degen_plus VSS sg13_hv_nmos w=4u l=0.5u
 xboost_minus sn boost degen_minus VSS sg13_hv_nmos w=4u l=0.5u
 
 * folding sources
-* Every pmos unit on bias_p has its own 0.5u x 1000u rppd leg (about 270 mV
-* at 0.55 uA), so the folding currents are set by rppd rather than by pmos
-* thresholds. dp and dn stay more than 1.3 V above the pair's sources at
-* every code, so the drop costs no headroom.
+* 270 mV rppd legs set the folding currents instead of the pmos thresholds;
+* dp and dn keep 1.3 V of headroom above them
 xfold_plus1 dp bias_p fold_plus1 VDD sg13_hv_pmos w=4u l=4u
 xfold_plus2 dp bias_p fold_plus2 VDD sg13_hv_pmos w=4u l=4u
 xfold_minus1 dn bias_p fold_minus1 VDD sg13_hv_pmos w=4u l=4u
@@ -62,24 +57,21 @@ xcasn_plus mirror cascode_n mirror_plus VSS sg13_hv_nmos w=24u l=3u
 xcasn_minus vg cascode_n mirror_minus VSS sg13_hv_nmos w=24u l=3u
 
 * mirror load
-* The mirror was the largest offset term. Its 0.5u x 250u legs drop only
-* about 36 mV, because vg reaches 0.32 V at code 0, fast; that already
-* halves its share, and longer legs gained little more. The cascode diode
-* has the same leg.
+* 36 mV legs only, since vg falls to 0.32 V at code 0, fast; they halve the
+* mirror's offset share
 xmirror_plus mirror_plus mirror mirror_leg_plus VSS sg13_hv_nmos w=32u l=4u
 xmirror_minus mirror_minus mirror mirror_leg_minus VSS sg13_hv_nmos w=32u l=4u
 xmirror_leg_plus mirror_leg_plus VSS VSS rppd w=0.5u l=250u
 xmirror_leg_minus mirror_leg_minus VSS VSS rppd w=0.5u l=250u
 
 * compensation
-* The degenerated mirror and folding sources cost about 8 degrees at code 16,
-* slow. The series rppd puts a zero near 1.7 MHz that wins it back.
+* series rppd zero near 1.7 MHz wins back the 8 degrees that the legs cost
 xcomp comp VSS cap_cmim w=40u l=40u
 xcomp_zero vg comp VSS rppd w=1u l=150u
 xwire_vg vg VSS cparasitic c=50f
 
 * leg and zero node wire loads
-* without them one mismatch sample stopped with timestep too small as READY set
+* needed, or a mismatch sample stops with timestep too small as READY sets
 xwire_bias_p_leg bias_p_leg VSS cparasitic c=5f
 xwire_fold_plus1 fold_plus1 VSS cparasitic c=5f
 xwire_fold_plus2 fold_plus2 VSS cparasitic c=5f
@@ -96,9 +88,8 @@ xwire_comp comp VSS cparasitic c=5f
 xpd_iota iota pd VSS VSS sg13_hv_nmos w=1u l=0.5u
 xpd_cascode_n cascode_n pd VSS VSS sg13_hv_nmos w=1u l=0.5u
 xpd_mirror mirror pd VSS VSS sg13_hv_nmos w=1u l=0.5u
-* The tail is held at VDD in power-down, where the pair's gates also sit at
-* VDD. At wake-up the tail then falls to its working point within a few
-* hundred ns, where rising from VSS through the pair took over a microsecond.
+* tail held at VDD like the pair's gates, so it reaches its working point
+* within a few hundred ns of wake-up instead of a microsecond from VSS
 xpd_tail tail pdb VDD VDD sg13_hv_pmos w=1u l=0.5u
 xpd_bias_p bias_p pdb VDD VDD sg13_hv_pmos w=1u l=0.5u
 xpd_cascode_p cascode_p pdb VDD VDD sg13_hv_pmos w=1u l=0.5u
