@@ -9,11 +9,8 @@ xbias_sink bias_p ibias VSS VSS sg13_hv_nmos w=4u l=4u
 xbias_p bias_p bias_p VDD VDD sg13_hv_pmos w=4u l=4u
 
 * sink cascode gate
-* The replica runs at the current density of a sink cascode at 5 uA, so
-* every sink drain sits one rhigh drop above VSS. rhigh times the ptat
-* current is nearly flat over temperature. The drop is about 0.5 V at 5 uA,
-* so at code 31 (67.5 uA), where the cascode takes a larger vgs, the sinks
-* still keep about 0.3 V and stay out of their knee at the fast corner.
+* replica at a sink cascode's 5 uA density over one rhigh drop (about
+* 0.5 V, flat over temperature), which leaves the sinks 0.3 V at code 31, fast
 xcascode_source1 vcn bias_p VDD VDD sg13_hv_pmos w=4u l=4u
 xcascode_source2 vcn bias_p VDD VDD sg13_hv_pmos w=4u l=4u
 xreplica vcn vcn replica_source VSS sg13_hv_nmos w=32u l=1u ng=4
@@ -21,8 +18,7 @@ xreplica_drop replica_source VSS VSS rhigh w=1u l=160u
 xwire_vcn vcn VSS cparasitic c=100f
 
 * core cascode gate
-* A narrow long pmos follower on REF sets vcc one pmos threshold above REF,
-* which leaves the core collectors 0.15 to 0.3 V above the bases.
+* pmos follower: vcc one threshold above REF, collectors 0.15 to 0.3 V above the bases
 xfollower_source vcc bias_p VDD VDD sg13_hv_pmos w=4u l=4u
 xfollower VSS ref vcc vcc sg13_hv_pmos w=1u l=4u
 

@@ -67,10 +67,8 @@ xcb1_wire cb1 VSS cparasitic c=60f
 xcb0_wire cb0 VSS cparasitic c=60f
 
 * supply headroom
-* On a slow supply ramp every flag holds at scaled-down currents, so the
-* latch could set before the ptat current is up. The sensor conducts only
-* once VDD stands a pmos threshold above the ladder top, which the ladder's
-* own mirror output needs to leave its triode region.
+* every flag holds at scaled-down currents on a slow ramp, so the sensor
+* waits until VDD stands a pmos threshold above the ladder top
 xheadroom_sense headroom t0 VDD VDD sg13_hv_pmos w=1u l=4u
 xheadroom_sink1 headroom pdb headroom_mid VSS sg13_hv_nmos w=0.3u l=100u
 xheadroom_sink2 headroom_mid pdb VSS VSS sg13_hv_nmos w=0.3u l=100u
@@ -147,11 +145,9 @@ xiok_bar_n iok_bar iok VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xiok_bar_p iok_bar iok VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 
 * ready latch, reset dominant
-* A supply dip that stops the ptat cell, takes the ladder's headroom or the
-* pair A load drop clears it like pd, so READY sets again only through the
-* whole wake-up order. The load drop is needed at the fast corner, where the
-* ladder top collapses with VDD and the headroom sensor reads a 1.5 V supply
-* as good for about 0.7 us.
+* the supply flags clear it like pd, so READY sets again only through the
+* whole wake-up; the load-drop flag covers a 1.5 V dip at fast, which the
+* headroom sensor reads as good for about 0.7 us
 xq_n1 ready_q pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xq_n2 ready_q por VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xq_n3 ready_q ready_qb VSS VSS sg13_hv_nmos w=0.6u l=0.45u

@@ -23,10 +23,8 @@ xcopy4 copy_drain diode_gate VSS VSS sg13_hv_nmos w=24u l=3u ng=4
 xcopy_cascode taila vcn copy_drain VSS sg13_hv_nmos w=80u l=1u ng=8
 
 * gate line pre-charge
-* The lines are held about 80 mV below the code-0 gate voltage until the
-* cascode line is within about 10% of final, so every code approaches its
-* final current from below. The level comes from an 8-unit diode fed from the IREF diode's gate
-* through rhigh, so it uses only pin current in power-down.
+* lines held 80 mV below the code-0 gate voltage until vcn is within 10%,
+* so every code approaches from below; the level uses pin current only
 xpre_switch diode_gate hold pre_top VSS sg13_hv_nmos w=1u l=1u
 xpre_drop pre_top pre VSS rhigh w=0.5u l=960u
 xpre_diode1 pre pre VSS VSS sg13_hv_nmos w=24u l=3u ng=4
