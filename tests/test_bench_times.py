@@ -35,7 +35,8 @@ def test_bench_time_without_a_start_fails(tmp_path):
 def test_runs_of_the_spec_and_fault_checks(tmp_path):
     for folder, start, end in [("spec/wake/tt_code_16.0", 1000.0, 1090.0),
                                ("spec/wake/slow_code_16.0", 1000.0, 1030.0),
-                               ("faults/pre_from_vdd/spec/pd/fast", 2000.0, 2020.0)]:
+                               ("faults/pre_from_vdd", 1990.0, 2030.0),
+                               ("faults/pre_from_vdd/run/spec/pd/fast", 2000.0, 2020.0)]:
         path = tmp_path / "macro" / folder
         path.mkdir(parents=True)
         touched(path / "run.log.cmd", start)
@@ -43,7 +44,8 @@ def test_runs_of_the_spec_and_fault_checks(tmp_path):
     times = bench_times.bench_times("macro", build=tmp_path)
     assert times[("spec", "wake", "tt")] == [pytest.approx(90.0)]
     assert times[("spec", "wake", "slow")] == [pytest.approx(30.0)]
-    assert times[("faults", "pd", "fast")] == [pytest.approx(20.0)]
+    assert times[("fault pre_from_vdd", "pd", "fast")] == [pytest.approx(20.0)]
+    assert len(times) == 3
 
 
 def test_no_run_folders_fail(tmp_path):

@@ -25,9 +25,10 @@ def run_seconds(folder):
 
 def run_folders(top):
     """Every folder under a configuration's build folder that holds one run,
-    in the spec check and in each planted fault's check."""
+    in the spec check and in each planted fault's check. A fault's own folder
+    spans the runs below it and is left out."""
     folders = {path.parent for name in STARTS for path in top.rglob(name)}
-    return sorted(folders)
+    return sorted(folder for folder in folders if not any(other != folder and folder in other.parents for other in folders))
 
 
 def bench_times(name, build=Path("build/signoff")):
@@ -36,7 +37,8 @@ def bench_times(name, build=Path("build/signoff")):
         raise SystemExit(f"{top / 'spec'}: no run folders; run signoff first")
     times = defaultdict(list)
     for folder in run_folders(top):
-        check = folder.relative_to(top).parts[0]
+        parts = folder.relative_to(top).parts
+        check = f"fault {parts[1]}" if parts[0] == "faults" else parts[0]
         corner = re.split(r"_(code|sample|temp|vdd)_", folder.name)[0]
         times[(check, folder.parent.name, corner)].append(run_seconds(folder))
     if not times:
@@ -59,10 +61,10 @@ def read_cpu(path):
 
 def text_table(name, times):
     lines = [f"bench times of {name} (wall seconds; runs overlap)",
-             f"  {'check':<22}{'bench':<12}{'corner':<8}{'runs':>5}{'longest':>9}{'sum':>9}"]
+             f"  {'check':<28}{'bench':<12}{'corner':<8}{'runs':>5}{'longest':>9}{'sum':>9}"]
     for (check, bench, corner), seconds in sorted(times.items()):
-        lines.append(f"  {check:<22}{bench:<12}{corner:<8}{len(seconds):>5}{max(seconds):>9.0f}{sum(seconds):>9.0f}")
-    lines.append(f"  all runs{'':<41}{sum(len(s) for s in times.values()):>5}{'':>9}{sum(sum(s) for s in times.values()):>9.0f}")
+        lines.append(f"  {check:<28}{bench:<12}{corner:<8}{len(seconds):>5}{max(seconds):>9.0f}{sum(seconds):>9.0f}")
+    lines.append(f"  all runs{'':<47}{sum(len(s) for s in times.values()):>5}{'':>9}{sum(sum(s) for s in times.values()):>9.0f}")
     return "\n".join(lines)
 
 
