@@ -5,16 +5,14 @@
 * and vntol sit one decade above the defaults, because the READY flags and the PTAT
 * start-up otherwise stop the transient step at random points (see the design notes)
 .options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
-* the extracted core's rhigh bodies are nodes with capacitors only, which leave
-* the operating point to gmin stepping; 1 TOhm from every node to ground gives them
-* a level and adds about 1 pA a node
-.options rshunt=1e12
-* a start for the ptat cell's self-biased loop; from zero current the operating
-* point of some mismatch samples failed in every method (npn self-heating stalls there)
-.nodeset v(xdut.xptat.base)=0.65 v(xdut.xptat.drive)=1.7 v(xdut.xptat.mirror)={vdd-1.03} v(xdut.xptat.cascode)={vdd-1.13}
-* more newton iterations before gmin stepping and at each dc sweep point; the core's
-* dummy npn units, whose self-heating stalls at zero current, lost a sweep point at fast
-.options itl1=300 itl2=200
+* nodes that only leakage defines (the extracted rhigh bodies, and the substrate and
+* thermal nodes of every npn, whose self-heating stalls at zero current) get 100 GOhm
+* to ground, a few pA a node; with 1 TOhm the operating point of some mismatch samples
+* failed in every method
+.options rshunt=1e11
+* 200 newton iterations at each dc sweep point instead of 50; the core's dummy npn
+* units lost a sweep point at fast
+.options itl2=200
 
 .subckt bench_code c4 c3 c2 c1 c0 code=16 supply=3.3
 * static code pins behind their 10 kOhm drivers

@@ -277,19 +277,20 @@ No operating point with the cut gate line switched from vcn
 Operating point lost on a branch sample
    Branch bench, tt, sample 22 of the clean-clone CI run at commit 08aa95d
    (Sparse 1.3): the operating point failed in dynamic and true gmin
-   stepping, source stepping and the transient start, after 166 s. The PTAT
-   cell starts from zero current there, where the npn's self-heating stalls.
-   Fix: the fixture gives the PTAT loop's four nodes a nodeset near their
-   working point. The same deck then converged in 8 s, as it did with 1 TOhm
-   replaced by 10 or 100 GOhm, which would have added nA to the power-down
-   figure.
+   stepping, source stepping and the transient start, after 166 s. The
+   failing runs end with the floating substrate and thermal nodes of npn
+   units far from any working value. Fix: 100 GOhm from every node to
+   ground instead of 1 TOhm, which adds a few pA a node. The same deck then
+   converged in 13 s. A nodeset on the PTAT loop also let it converge, but
+   lost code 18 of the gain bench at fast, and was not kept.
 
 Sweep point lost in the model bench's core run
-   Model bench, fast, core run of the clean-clone CI run at commit 08aa95d:
-   the dc sweep of pair B's tail stopped at 19.4 uA with a singular matrix
-   at the internal nodes of a dummy npn unit, whose terminals all sit at VSS.
-   Fix: 200 iterations at each dc sweep point and 300 before gmin stepping
-   (the defaults are 50 and 100). The same deck then ran through.
+   Model bench, fast, core run of the same CI run: the dc sweep of pair B's
+   tail stopped at 19.4 uA with a singular matrix at the internal nodes of
+   a dummy npn unit, whose terminals all sit at VSS. Fix: 200 iterations at
+   each dc sweep point (the default is 50). The same deck then ran through,
+   with 100 GOhm as well. More iterations before gmin stepping (300 instead
+   of 100) lost a code of the gain bench at fast and were not kept.
 
 Operating point lost with KLU
    Gain bench, slow, code 7, and the run's deck alone: with the KLU solver
