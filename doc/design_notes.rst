@@ -281,8 +281,12 @@ Operating point lost on a branch sample
    failing runs end with the floating substrate and thermal nodes of npn
    units far from any working value. Fix: 100 GOhm from every node to
    ground instead of 1 TOhm, which adds a few pA a node. The same deck then
-   converged in 13 s. A nodeset on the PTAT loop also let it converge, but
-   lost code 18 of the gain bench at fast, and was not kept.
+   converged in 13 s. Sample 40 of the next run still failed the same way.
+   Fix: a nodeset on the PTAT mirror's two gate lines, a pmos source-gate
+   voltage below VDD at every corner. Samples 22 and 40 and every code of
+   the gain bench at slow and fast then converged. A nodeset that also held
+   the npn base and the follower's drive at their tt values lost code 18 of
+   the gain bench at fast, and was not kept.
 
 Sweep point lost in the model bench's core run
    Model bench, fast, core run of the same CI run: the dc sweep of pair B's
