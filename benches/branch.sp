@@ -1,6 +1,7 @@
 binary_steer branch matching at code 16
 .include cells/binary_steer.spice
 .include benches/fixture.spice
+.include benches/ptat_start.spice
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}

@@ -1,6 +1,7 @@
 binary_steer CODE step while awake, 31 to 0 and 0 to 31
 .include cells/binary_steer.spice
 .include benches/fixture.spice
+.include benches/ptat_start.spice
 .param code_from=31 code_to=0
 .param t_step=20u
 

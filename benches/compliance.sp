@@ -1,6 +1,7 @@
 binary_steer output compliance
 .include cells/binary_steer.spice
 .include benches/fixture.spice
+.include benches/ptat_start.spice
 
 .param code=16
 

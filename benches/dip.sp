@@ -1,6 +1,7 @@
 binary_steer supply dips to 1.0 V and 1.5 V while awake
 .include cells/binary_steer.spice
 .include benches/fixture.spice
+.include benches/ptat_start.spice
 .param code=16
 
 * dip schedule

@@ -13,9 +13,6 @@
 * 200 newton iterations at each dc sweep point instead of 50; the core's dummy npn
 * units lost a sweep point at fast
 .options itl2=200
-* the ptat cell's mirror starts near its working point, a pmos vsg below VDD; from zero
-* current the operating point of some mismatch samples failed in every method
-.nodeset v(xdut.xptat.mirror)={vdd-1.03} v(xdut.xptat.cascode)={vdd-1.13}
 
 .subckt bench_code c4 c3 c2 c1 c0 code=16 supply=3.3
 * static code pins behind their 10 kOhm drivers

@@ -11,6 +11,7 @@ binary_steer gain over codes 4 to 28
 .include cells/steer_bias.spice
 .include cells/binary_steer.spice
 .include benches/fixture.spice
+.include benches/ptat_start.spice
 
 .param code=16
 

@@ -1,6 +1,7 @@
 binary_steer output current noise at codes 0, 16 and 31
 .include cells/binary_steer.spice
 .include benches/fixture.spice
+.include benches/ptat_start.spice
 
 .param code=16
 

@@ -1,6 +1,7 @@
 binary_steer output 0 at codes 0, 4, 16, 28 and 31, for the spread under mismatch
 .include cells/binary_steer.spice
 .include benches/fixture.spice
+.include benches/ptat_start.spice
 
 .param code=16
 

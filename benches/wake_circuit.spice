@@ -11,6 +11,7 @@ xcode c4 c3 c2 c1 c0 bench_code code={code} supply={vdd}
 
 xdut vdd 0 iref_pin pd_pin c4 c3 c2 c1 c0 out3 out2 out1 out0 ready binary_steer
 cready ready 0 50f
+.include benches/ptat_start.spice
 
 vm0 load0 out0 0
 vm1 load1 out1 0

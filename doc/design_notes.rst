@@ -283,7 +283,9 @@ Operating point lost on a branch sample
    ground instead of 1 TOhm, which adds a few pA a node. The same deck then
    converged in 13 s. Sample 40 of the next run still failed the same way.
    Fix: a nodeset on the PTAT mirror's two gate lines, a pmos source-gate
-   voltage below VDD at every corner. Samples 22 and 40 and every code of
+   voltage below VDD at every corner, in ``benches/ptat_start.spice``, which
+   the decks with a macro instance include (ngspice refuses a nodeset with
+   an expression on a node that a deck lacks). Samples 22 and 40 and every code of
    the gain bench at slow and fast then converged. A nodeset that also held
    the npn base and the follower's drive at their tt values lost code 18 of
    the gain bench at fast, and was not kept.

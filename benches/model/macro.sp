@@ -3,6 +3,7 @@ binary_steer transistor gain over codes 4 to 28, the model's reference
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/binary_steer.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/ptat_start.spice
 
 .param code=16
 
