@@ -36,10 +36,11 @@ xsegment29 t29 t30 VSS rppd w=2u l=3.26u b=0
 xsegment30 t30 t31 VSS rppd w=2u l=3.26u b=0
 
 * ref element
-* the rppd lifts ref by about 40 mV so it stays above 1.2 V when hot
+* the rppd lifts ref by about 40 mV so it stays above 1.2 V when hot; self-heating
+* off as in the ptat cell
 xref_resistor ref ref_upper VSS rppd w=1u l=30u b=0
-xref_upper ref_upper ref_upper ref_middle VSS npn13G2 Nx=1
-xref_lower ref_middle ref_middle VSS VSS npn13G2 Nx=1
+xref_upper ref_upper ref_upper ref_middle VSS npn13G2 Nx=1 selft=0
+xref_lower ref_middle ref_middle VSS VSS npn13G2 Nx=1 selft=0
 
 * sink reference, self-biased cascode
 * the rhigh holds every sink mirror near 0.45 V vds without a bias branch of its own

@@ -2,150 +2,152 @@
 
 * delta vbe pair, 16 and 128 units
 * unit counts set by the 11% IS mismatch of one unit, not by the 1:8 ratio
-xq1_0 collector1 base VSS VSS npn13G2 Nx=1
-xq1_1 collector1 base VSS VSS npn13G2 Nx=1
-xq1_2 collector1 base VSS VSS npn13G2 Nx=1
-xq1_3 collector1 base VSS VSS npn13G2 Nx=1
-xq1_4 collector1 base VSS VSS npn13G2 Nx=1
-xq1_5 collector1 base VSS VSS npn13G2 Nx=1
-xq1_6 collector1 base VSS VSS npn13G2 Nx=1
-xq1_7 collector1 base VSS VSS npn13G2 Nx=1
-xq1_8 collector1 base VSS VSS npn13G2 Nx=1
-xq1_9 collector1 base VSS VSS npn13G2 Nx=1
-xq1_10 collector1 base VSS VSS npn13G2 Nx=1
-xq1_11 collector1 base VSS VSS npn13G2 Nx=1
-xq1_12 collector1 base VSS VSS npn13G2 Nx=1
-xq1_13 collector1 base VSS VSS npn13G2 Nx=1
-xq1_14 collector1 base VSS VSS npn13G2 Nx=1
-xq1_15 collector1 base VSS VSS npn13G2 Nx=1
-xq2_0 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_1 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_2 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_3 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_4 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_5 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_6 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_7 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_8 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_9 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_10 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_11 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_12 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_13 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_14 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_15 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_16 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_17 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_18 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_19 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_20 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_21 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_22 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_23 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_24 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_25 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_26 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_27 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_28 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_29 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_30 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_31 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_32 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_33 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_34 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_35 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_36 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_37 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_38 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_39 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_40 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_41 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_42 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_43 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_44 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_45 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_46 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_47 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_48 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_49 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_50 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_51 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_52 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_53 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_54 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_55 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_56 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_57 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_58 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_59 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_60 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_61 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_62 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_63 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_64 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_65 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_66 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_67 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_68 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_69 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_70 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_71 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_72 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_73 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_74 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_75 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_76 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_77 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_78 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_79 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_80 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_81 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_82 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_83 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_84 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_85 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_86 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_87 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_88 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_89 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_90 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_91 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_92 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_93 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_94 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_95 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_96 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_97 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_98 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_99 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_100 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_101 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_102 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_103 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_104 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_105 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_106 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_107 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_108 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_109 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_110 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_111 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_112 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_113 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_114 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_115 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_116 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_117 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_118 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_119 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_120 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_121 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_122 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_123 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_124 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_125 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_126 collector2 base emitter2 VSS npn13G2 Nx=1
-xq2_127 collector2 base emitter2 VSS npn13G2 Nx=1
+* self-heating off: a few mK at 0.6 uA a unit, and its thermal node left the
+* operating point without a solution where the loop starts from zero current
+xq1_0 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_1 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_2 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_3 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_4 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_5 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_6 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_7 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_8 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_9 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_10 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_11 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_12 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_13 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_14 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq1_15 collector1 base VSS VSS npn13G2 Nx=1 selft=0
+xq2_0 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_1 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_2 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_3 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_4 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_5 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_6 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_7 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_8 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_9 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_10 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_11 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_12 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_13 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_14 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_15 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_16 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_17 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_18 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_19 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_20 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_21 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_22 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_23 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_24 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_25 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_26 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_27 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_28 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_29 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_30 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_31 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_32 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_33 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_34 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_35 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_36 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_37 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_38 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_39 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_40 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_41 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_42 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_43 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_44 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_45 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_46 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_47 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_48 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_49 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_50 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_51 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_52 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_53 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_54 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_55 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_56 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_57 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_58 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_59 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_60 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_61 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_62 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_63 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_64 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_65 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_66 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_67 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_68 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_69 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_70 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_71 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_72 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_73 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_74 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_75 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_76 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_77 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_78 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_79 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_80 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_81 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_82 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_83 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_84 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_85 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_86 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_87 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_88 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_89 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_90 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_91 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_92 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_93 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_94 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_95 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_96 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_97 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_98 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_99 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_100 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_101 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_102 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_103 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_104 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_105 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_106 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_107 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_108 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_109 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_110 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_111 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_112 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_113 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_114 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_115 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_116 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_117 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_118 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_119 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_120 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_121 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_122 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_123 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_124 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_125 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_126 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
+xq2_127 collector2 base emitter2 VSS npn13G2 Nx=1 selft=0
 
 * r_ptat, 12 ladder units
 xr0 emitter2 rptat1 VSS rppd w=2u l=3.26u b=0

@@ -290,6 +290,17 @@ Operating point lost on a branch sample
    the npn base and the follower's drive at their tt values lost code 18 of
    the gain bench at fast, and was not kept.
 
+Operating points and steps lost on the PTAT cell's Q1
+   Compliance bench, tt, code 16, first point of its sweep; branch sample
+   40; code step at fast; and, in an earlier run, the warm wake at fast,
+   code 18, and a settle sample: each stopped with 'trouble with
+   xq1_0', the first unit of the PTAT cell's Q1, through gmin stepping,
+   source stepping and the transient start alike. The kit's npn carries a
+   thermal node for its self-heating, and where the loop passes through zero
+   current that node leaves Newton without a solution. Self-heating in the
+   PTAT cell is a few mK at 0.6 uA a unit. Fix: selft=0 on the PTAT cell's
+   npn units and the REF diode stack. All five decks then ran through.
+
 Sweep point lost in the model bench's core run
    Model bench, fast, core run of the same CI run: the dc sweep of pair B's
    tail stopped at 19.4 uA with a singular matrix at the internal nodes of
