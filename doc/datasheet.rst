@@ -67,9 +67,12 @@ READY also waits until VDD stands a pmos threshold above the top of the
 ladder.
 
 After a CODE step while the macro is awake, every output is within 1% of its
-new value within the time in the code-step table; READY stays high through the
-step, because the READY latch is cleared only by PD, the power-on reset and
-the supply flags.
+new value within the time in the code-step table. A full-scale step can clear
+READY: the pair A load-drop flag, one of the supply flags below, falls during
+the step, and READY then rises again through the whole wake-up order. The
+code-step runs on the cells of commit 6c3f2f7 took READY to about 0 V at tt
+and slow during the steps between codes 31 and 0, and smaller steps were not
+run.
 
 The supply flags are the headroom flag, bias-good and the pair A load-drop
 flag. A dip that pulls any of them low clears the READY latch, and READY rises
