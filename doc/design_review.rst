@@ -480,10 +480,12 @@ repair and the row, run or test that now covers it.
        stepping and 40 mismatch wake runs of 52 core-minutes.
      - moderate
      - The warm wake starts from its settled operating point. The gmin
-       stepping comes from the kit's npn model, whose substrate and thermal
-       nodes have no path of their own; KLU, which halved each operating
-       point, lost some of them and was not kept. Not met: see the bench
-       times.
+       stepping and the lost operating points come from the kit's npn model,
+       whose substrate and thermal nodes have no path of their own: the
+       fixture ties every node to ground through 100 GOhm, and the PTAT cell
+       runs with self-heating off. KLU, which halved each operating point,
+       lost some of them and was not kept. Not met: the clean-clone run
+       takes about 30 minutes (bench times).
      - ``doc/bench_times.rst`` from the clean-clone CI run, with the CPU time
        of the whole run
 
@@ -524,4 +526,4 @@ repair, and no limit was eased.
        the circuit is near a coin toss at code 16.
      - Decided on about 100 samples outside CI: attempt 3 was not taken
        (document Attempts at missed limits). ``make spread`` records 100
-       samples on the circuit as built.
+       samples; it has not been run on the final cells yet.
