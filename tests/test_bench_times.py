@@ -66,3 +66,9 @@ def test_garbled_cpu_time_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(SystemExit):
         bench_times.read_cpu(path)
+
+
+def test_cpu_time_of_a_failed_make_test(tmp_path):
+    path = tmp_path / "make_test.time"
+    path.write_text("Command exited with non-zero status 2\n2516.61 13263.70 42.73\n")
+    assert bench_times.read_cpu(path) == (pytest.approx(2516.61), pytest.approx(13306.43))

@@ -132,11 +132,20 @@ def test_unparsed_row_line_fails(project):
         datasheet_table.main(project)
 
 
-@pytest.mark.parametrize("name", ["schematic_values.csv", "extracted_values.csv", "model_yield_tt.txt", "code_step.txt"])
-def test_missing_record_fails(project, name):
-    (project / "runs" / name).unlink()
+def test_missing_extracted_values_fail(project):
+    (project / "runs" / "extracted_values.csv").unlink()
     with pytest.raises(RecordError, match="record missing"):
         datasheet_table.main(project)
+
+
+@pytest.mark.parametrize("name, section, note", [
+    ("schematic_values.csv", "characteristics_schematic", "No record of the schematic view"),
+    ("code_step.txt", "code_step", "No record of this section yet"),
+])
+def test_missing_section_record_is_named(project, name, section, note):
+    (project / "runs" / name).unlink()
+    datasheet_table.main(project)
+    assert note in generated(project, section)
 
 
 def test_record_without_its_figures_fails(project):

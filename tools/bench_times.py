@@ -49,7 +49,9 @@ def bench_times(name, build=Path("build/signoff")):
 def read_cpu(path):
     """GNU time's '%e %U %S' line: wall, user and system seconds of make test
     and of every process that it started."""
-    text = Path(path).read_text().split()
+    # GNU time puts a line before its figures when the command failed
+    lines = Path(path).read_text().strip().splitlines()
+    text = lines[-1].split() if lines else []
     if len(text) != 3:
         raise SystemExit(f"{path}: expected wall, user and system seconds, got {text!r}")
     try:

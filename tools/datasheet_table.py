@@ -39,12 +39,17 @@ class Stale(RecordError):
     are not shown."""
 
 
+class Missing(Stale):
+    """A record that its target has not written yet; a section shows a note,
+    while the records that every table needs still fail."""
+
+
 class Record:
     def __init__(self, root, name):
         self.path = Path(name)
         file = root / self.path
         if not file.is_file():
-            raise RecordError(f"{name}: record missing")
+            raise Missing(f"{name}: record missing")
         self.lines = file.read_text().splitlines()
         match = HEADER.match(self.lines[0]) if self.lines else None
         if not match and self.lines and OLD_HEADER.match(self.lines[0]):
@@ -348,6 +353,8 @@ def main(root=Path(".")):
             return build()
         except Stale as error:
             stale.append(str(error))
+            if isinstance(error, Missing):
+                return [f"No record of this section yet: {', '.join(f'``{name}``' for name in names)} has not been written by its make target."]
             return [f"No record of this section on the current circuits: {', '.join(f'``{name}``' for name in names)} predates the record targets and is not shown."]
 
     rows = spec_rows(root, "signoff/binary_steer.toml")
