@@ -42,14 +42,16 @@ set wr_vecnames
 * 100,000 time points (make startup-step compares the two). It runs first and in
 * backward Euler: with second-order gear it stopped with 'timestep too small' on an
 * npn of the PTAT cell or the ladder at three crossings, and at 0.5 us in backward
-* Euler it stopped at tt as the ladder's REF diodes turned on. The reset before each
-* short ramp restores the fixture's gear.
+* Euler it stopped at tt as the ladder's REF diodes turned on. The short ramps run in
+* backward Euler as well: in second-order gear the 10 us ramp stopped at tt on the PTAT
+* cell's Q1 once its self-heating was off.
 option maxord=1
 foreach ramp 1m 1u 10u
   strcmp slow $ramp "1m"
   if $slow ne 0
     alterparam t_ramp = $ramp
     reset
+    option maxord=1
   end
   let ramp_end = $ramp
   let tstop = ramp_end + 30e-6

@@ -301,6 +301,13 @@ Operating points and steps lost on the PTAT cell's Q1
    PTAT cell is a few mK at 0.6 uA a unit. Fix: selft=0 on the PTAT cell's
    npn units and the REF diode stack. All five decks then ran through.
 
+10 us start-up ramp stopped on the PTAT cell's Q1
+   Startup bench, tt, clean-clone run at commit 65d2f6b: with the PTAT
+   cell's self-heating off, the 10 us ramp in second-order gear stopped with
+   'timestep too small' on Q1, 5.9 us into the run. Fix: the short ramps run
+   in backward Euler like the 1 ms ramp. All three ramps then ran at tt,
+   slow and fast, and the startup rows were met.
+
 Sweep point lost in the model bench's core run
    Model bench, fast, core run of the same CI run: the dc sweep of pair B's
    tail stopped at 19.4 uA with a singular matrix at the internal nodes of
