@@ -25,13 +25,21 @@ def figures(output):
     return found
 
 
-def test_cases_equal_their_generator(klayout_python, tmp_path):
+@pytest.fixture(scope="module", autouse=True)
+def layouts(klayout_python):
+    """The small layouts are written by their generator before the tests, as
+    the rule cases are, because the project commits no GDS."""
+    subprocess.run([klayout_python, str(CASES / "make_matching_cases.py"), str(CASES)], check=True)
+
+
+def test_netlists_equal_their_generator(klayout_python, tmp_path):
     subprocess.run([klayout_python, str(CASES / "make_matching_cases.py"), str(tmp_path)], check=True)
-    written = sorted(path.name for path in tmp_path.iterdir())
-    committed = sorted(path.name for path in CASES.iterdir() if path.suffix in (".gds", ".spice"))
+    written = sorted(path.name for path in tmp_path.iterdir() if path.suffix == ".spice")
+    committed = sorted(path.name for path in CASES.iterdir() if path.suffix == ".spice")
     assert written == committed
     for name in written:
         assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+    assert sorted(path.name for path in tmp_path.iterdir() if path.suffix == ".gds")
 
 
 def test_equal_halves(klayout_python):
