@@ -15,10 +15,10 @@ COUNTS = ["checks", "failures", "samples", "unknown_outputs", "warnings_expected
 WARNING = "binary_steer: PD or CODE unknown at"
 FAILED = "failed: "
 TIME_LIMIT_S = 300
-# the model keeps READY high through CODE changes because only power-down,
-# the power-on reset and the headroom, bias-good and load-drop flags (through
-# their complements), none of which a CODE change drops, reset the macro's
-# READY latch
+# the resets that the macro's READY latch must have: power-down, the power-on
+# reset and the complements of the headroom, bias-good and load-drop flags. The
+# model keeps READY high through a CODE change, although a full-scale step can
+# drop the load-drop flag and so READY in the macro (an open item).
 LATCH = "ready_q"
 LATCH_FEEDBACK = "ready_qb"
 LATCH_RESETS = {"pd", "por", "hok_bar", "bg_bar", "iok_bar"}
