@@ -5,12 +5,15 @@ binary_steer supply dips to 1.0 V and 1.5 V while awake
 .param code=16
 
 * dip schedule
-* Each dip falls in 100 ns, holds for 5 us and returns in 1 us, and the next
-* starts 16 us after the return. The loads stay on their own supply, so an
-* output that leaves its band does so because of the macro.
-.param first=2u second=24.1u fall=100n hold=5u rise=1u
+* Each dip falls in 100 ns, holds for 5 us and returns in 1 us, and its window
+* runs 40 us past the return. At code 0 the outputs sag again by about 1% as
+* the replica compare trips and creep back for some 20 us, so a shorter window
+* reads settling against a value that is still moving. The loads stay on their
+* own supply, so an output that leaves its band does so because of the macro.
+.param first=2u fall=100n hold=5u rise=1u window=40u
+.param second={first+fall+hold+rise+window}
 .param low1=1.0 low2=1.5
-.csparam first={first} second={second} fall={fall} hold={hold} rise={rise} low1={low1} low2={low2}
+.csparam first={first} second={second} fall={fall} hold={hold} rise={rise} window={window} low1={low1} low2={low2}
 vdd vdd 0 pwl(0 {vdd} {first} {vdd} {first+fall} {low1} {first+fall+hold} {low1}
 + {first+fall+hold+rise} {vdd} {second} {vdd} {second+fall} {low2} {second+fall+hold} {low2}
 + {second+fall+hold+rise} {vdd})
@@ -45,7 +48,7 @@ set wr_vecnames
 * backward Euler: with second-order gear the 1.5 V dip stopped with 'timestep too
 * small' on the ptat cell's Q1 at tt as the READY latch cleared
 option maxord=1
-let tstop = 46.2e-6
+let tstop = second + fall + hold + rise + window
 tran 10n $&tstop
 
 let iout0 = i(vm0)

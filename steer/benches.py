@@ -10,6 +10,7 @@ from .measure import (
     branch_deviation_pct,
     compliance_shift_pct,
     crossing_time,
+    drift,
     gain_error_db,
     last_rise,
     mean_over,
@@ -39,6 +40,10 @@ ACTIVE_NPN = NPN[:-2]
 RAMPS = {"1u": "1us", "10u": "10us", "1m": "1ms"}
 # the macro has woken up this long after a ramp, so the smallest VCE is read from here on
 SETTLED_AFTER_RAMP = 20e-6
+# a dip's final values are read at the end of its window, where every output
+# must move by less than a tenth of its 1% band over the last 10 us
+DIP_FLAT_STRETCH = 10e-6
+DIP_FLAT_LIMIT = 0.1 * 0.01
 BOLTZMANN_OVER_Q = 8.617333262e-5
 NF = 1.018
 
@@ -147,8 +152,9 @@ def dip_label(level):
 
 
 def dip_run(table, events, number, stop):
-    """Figures of one supply dip, read from its start to stop, where the
-    outputs have come back to their final values."""
+    """Figures of one supply dip, read from its start to stop. The outputs'
+    values at stop are their final values, so they must have stopped moving
+    there."""
     where = f"dip {number}"
     supply = events["supply"]
     level = events[f"level_{number}"]
@@ -171,6 +177,15 @@ def dip_run(table, events, number, stop):
     ready = table["ready"][span]
     outputs = [table[name][span] for name in OUTPUTS]
     check_running(table["ladder"][span][-1], where)
+    if stop - DIP_FLAT_STRETCH < back:
+        raise RecordError(f"{where}: window ends less than {DIP_FLAT_STRETCH * 1e6:.3g} us after the return")
+    for name, output in zip(OUTPUTS, outputs):
+        moved = drift(time, output, stop, DIP_FLAT_STRETCH)
+        if moved > DIP_FLAT_LIMIT:
+            raise RecordError(
+                f"{where}: {name} still moving at the end of the window, by {moved * 100:.3g}% over its"
+                f" last {DIP_FLAT_STRETCH * 1e6:.3g} us, so its final value is not settled"
+            )
     finals = [output[-1] for output in outputs]
 
     ready_high = ready_while_unsettled(time, vdd, ready, outputs, finals, start, stop)

@@ -149,6 +149,20 @@ def window_averages(time, value, centres, window=100e-9):
     return (np.interp(centres + window / 2, time, area) - np.interp(centres - window / 2, time, area)) / window
 
 
+def drift(time, value, stop, stretch, window=100e-9):
+    """How far the window average of value moves over the stretch that ends
+    at stop, as a fraction of its value at stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if stop - stretch < time[0]:
+        raise RecordError("record starts after the stretch to read")
+    centres = np.linspace(stop - stretch + window / 2, stop - window / 2, 201)
+    averages = window_averages(time, value, centres, window)
+    final = float(np.interp(stop, time, value))
+    if final == 0:
+        raise RecordError("value is zero at the end of the stretch")
+    return float((averages.max() - averages.min()) / abs(final))
+
 
 def ready_while_unsettled(time, vdd, ready, outputs, finals, start, stop, tolerance=0.05, window=100e-9):
     """Time between start and stop during which READY stands above half the

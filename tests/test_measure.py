@@ -17,7 +17,7 @@ from steer import (
     settle_time,
 )
 from steer.benches import measure
-from steer.measure import last_rise, ready_while_unsettled
+from steer.measure import drift, last_rise, ready_while_unsettled
 from steer.records import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -619,9 +619,26 @@ def test_dip_ready_at_the_low_supply_counts_as_high(tmp_path):
     assert figures["ready_margin_us"] < -3
 
 
+def test_dip_sag_and_creep_settles_late():
+    # the 1.0 V dip's outputs are back 3 us after the return, sag 1.2% at 6 us
+    # and creep back with 12 us; the window ends 60 us after the return
+    figures = measure("dip", CASES / "dip_creeps")
+    remaining = 1.2 * math.exp(-(60 - 6) / 12)
+    assert figures["dip1v0_settle_us"] == pytest.approx(6 + 12 * math.log(1.2 / (1 + remaining)), abs=0.02)
+    assert figures["settle_us"] == figures["dip1v0_settle_us"]
+    assert figures["dip1v0_ready_margin_us"] == pytest.approx(3.0 - 0.6 * math.log(16), abs=0.02)
+
+
+def test_dip_still_creeping_when_its_window_ends_fails():
+    # the same sag with a window that ends 25 us after the return, where the
+    # outputs are still 0.25% low and climbing
+    with pytest.raises(RecordError, match="still moving"):
+        measure("dip", CASES / "dip_creeps_past_window")
+
+
 def test_dip_ready_low_at_the_end_fails(tmp_path):
     copy_case("dip_recovers", tmp_path)
-    edit_column(tmp_path / "dip.dat", "ready", 0.0, lambda time: time > 18e-6)
+    edit_column(tmp_path / "dip.dat", "ready", 0.0, lambda time: time > 65e-6)
     with pytest.raises(RecordError, match="READY is low"):
         measure("dip", tmp_path)
 
@@ -651,6 +668,21 @@ def test_dip_without_events_fails(tmp_path):
     shutil.copy(CASES / "dip_recovers" / "dip.dat", tmp_path)
     with pytest.raises(RecordError, match="not found"):
         measure("dip", tmp_path)
+
+
+def test_drift_of_a_ramp_and_of_a_flat_end():
+    time = np.linspace(0, 20e-6, 2001)
+    ramp = 1.0 + 1e3 * time
+    assert drift(time, ramp, 20e-6, 10e-6) == pytest.approx(1e3 * (10e-6 - 100e-9) / 1.02, rel=1e-6)
+    settled = np.minimum(ramp, 1.005)
+    assert drift(time, settled, 20e-6, 10e-6) == pytest.approx(0, abs=1e-9)
+    assert drift(time, settled, 20e-6, 16e-6) == pytest.approx(0.001 / 1.005, rel=0.05)
+
+
+def test_drift_before_the_record_fails():
+    time = np.linspace(0, 5e-6, 501)
+    with pytest.raises(RecordError, match="starts after"):
+        drift(time, np.ones(time.size), 5e-6, 10e-6)
 
 
 def test_ready_while_unsettled_reads_both_conditions():

@@ -269,19 +269,42 @@ def spread_samples(name):
 
 # supply dips: the schedule, then each dip's level, output time constants
 # after the return, READY's fall after the dip starts and its rise after the
-# return; the outputs drop to a fifth 0.3 us into each dip
-DIP_SCHEDULE = {"fall": 100e-9, "hold": 2e-6, "rise": 0.5e-6, "start_1": 1e-6, "start_2": 10e-6, "stop": 19e-6}
+# return; the outputs drop to a fifth 0.3 us into each dip. Each window runs
+# 30 us past its return, so the outputs are flat over its last 10 us.
+DIP_SCHEDULE = {"fall": 100e-9, "hold": 2e-6, "rise": 0.5e-6, "start_1": 1e-6, "start_2": 33.6e-6, "stop": 66.2e-6}
 DIP_RUNS = [
     {"level": 1.0, "tau": [0.4e-6, 0.4e-6, 0.6e-6, 0.4e-6], "clear": 0.4e-6, "ready": 3.0e-6},
     {"level": 1.5, "tau": [0.5e-6, 0.5e-6, 0.5e-6, 0.7e-6], "clear": 0.5e-6, "ready": 2.2e-6},
 ]
 DIP_FINAL = [5.0e-6, 5.05e-6, 4.95e-6, 5.0e-6]
 DIP_LEAVE = 0.3e-6
+# fine steps from 1 us before each dip until 12 us after its return, coarse
+# ones where the outputs are flat or creep
 DIP_STEP = 20e-9
+DIP_COARSE_STEPS = 12
+DIP_FINE_BEFORE = 1e-6
+DIP_FINE_AFTER = 12e-6
+# an output that is back 3 us after the return, sags 1.2% 6 us after it and
+# creeps back with 12 us; its 1% band is left for the last time
+# 12 ln(1.2 / (1 + 1.2 exp(-(window - 6) / 12))) us after the sag
+DIP_SAG = {"delay": 6e-6, "depth": 0.012, "tau": 12e-6}
+# windows of the 1.0 V dip: one that ends after the creep has settled, and
+# one that ends while the outputs still creep back
+DIP_CREEP_WINDOW = {"dip_creeps": 60e-6, "dip_creeps_past_window": 25e-6}
 
 
-def dip_supply(time, start, level):
-    fall, hold, rise = DIP_SCHEDULE["fall"], DIP_SCHEDULE["hold"], DIP_SCHEDULE["rise"]
+def dip_schedule(window=None):
+    """The standard schedule, or one whose first window ends the given time
+    after its return, with the second window as long as the standard one."""
+    if window is None:
+        return dict(DIP_SCHEDULE)
+    length = DIP_SCHEDULE["fall"] + DIP_SCHEDULE["hold"] + DIP_SCHEDULE["rise"]
+    start_2 = DIP_SCHEDULE["start_1"] + length + window
+    return {**DIP_SCHEDULE, "start_2": start_2, "stop": start_2 + DIP_SCHEDULE["stop"] - DIP_SCHEDULE["start_2"]}
+
+
+def dip_supply(schedule, time, start, level):
+    fall, hold, rise = schedule["fall"], schedule["hold"], schedule["rise"]
     if time <= start or time >= start + fall + hold + rise:
         return VDD
     if time < start + fall:
@@ -291,33 +314,52 @@ def dip_supply(time, start, level):
     return level + (VDD - level) * (time - start - fall - hold) / rise
 
 
-def dip_rows(runs):
-    starts = [DIP_SCHEDULE["start_1"], DIP_SCHEDULE["start_2"]]
-    back = [start + DIP_SCHEDULE["fall"] + DIP_SCHEDULE["hold"] + DIP_SCHEDULE["rise"] for start in starts]
+def dip_times(schedule, starts, back):
+    times, count = [], 0
+    while count * DIP_STEP < schedule["stop"] * (1 - 1e-9):
+        time = count * DIP_STEP
+        times.append(time)
+        fine = any(start - DIP_FINE_BEFORE <= time < end + DIP_FINE_AFTER for start, end in zip(starts, back))
+        count += 1 if fine else DIP_COARSE_STEPS
+    return times + [schedule["stop"]]
+
+
+def dip_output(final, tau, run, time, start, back):
+    if time < start + DIP_LEAVE:
+        return final
+    if time < back:
+        return 0.2 * final
+    value = final * (1 - 0.8 * math.exp(-(time - back) / tau))
+    sag = run.get("sag")
+    if sag and time >= back + sag["delay"]:
+        value -= final * sag["depth"] * math.exp(-(time - back - sag["delay"]) / sag["tau"])
+    return value
+
+
+def dip_rows(schedule, runs):
+    starts = [schedule["start_1"], schedule["start_2"]]
+    back = [start + schedule["fall"] + schedule["hold"] + schedule["rise"] for start in starts]
     rows = []
-    for index in range(int(round(DIP_SCHEDULE["stop"] / DIP_STEP)) + 1):
-        time = index * DIP_STEP
-        number = 0 if time < starts[1] else 1
-        run, start = runs[number], starts[number]
-        vdd = dip_supply(time, start, run["level"])
-        outputs = []
-        for final, tau in zip(DIP_FINAL, run["tau"]):
-            if time < start + DIP_LEAVE:
-                outputs.append(final)
-            elif time < back[number]:
-                outputs.append(0.2 * final)
-            else:
-                outputs.append(final * (1 - 0.8 * math.exp(-(time - back[number]) / tau)))
-        low = start + run["clear"] <= time < back[number] + run["ready"]
+    for time in dip_times(schedule, starts, back):
+        dip = 0 if time < starts[1] else 1
+        run = runs[dip]
+        vdd = dip_supply(schedule, time, starts[dip], run["level"])
+        low = starts[dip] + run["clear"] <= time < back[dip] + run["ready"]
+        # the outputs keep the first dip's course until they leave in the second
+        course = 0 if time < starts[1] + DIP_LEAVE else 1
+        outputs = [
+            dip_output(final, tau, runs[course], time, starts[course], back[course])
+            for final, tau in zip(DIP_FINAL, runs[course]["tau"])
+        ]
         rows.append([time, vdd, 0.0 if low else vdd, 0.142] + outputs)
     return rows
 
 
-def dip_folder(name, runs):
+def dip_folder(name, runs, schedule):
     folder = HERE / name
-    write(folder / "dip.dat", ["time", "vdd", "ready", "ladder", "iout0", "iout1", "iout2", "iout3"], dip_rows(runs))
+    write(folder / "dip.dat", ["time", "vdd", "ready", "ladder", "iout0", "iout1", "iout2", "iout3"], dip_rows(schedule, runs))
     events = [STAMP, "code = 16", f"supply = {VDD}"]
-    events += [f"{key} = {value:.9e}" for key, value in DIP_SCHEDULE.items()]
+    events += [f"{key} = {value:.9e}" for key, value in schedule.items()]
     events += [f"level_{number} = {run['level']}" for number, run in enumerate(runs, start=1)]
     (folder / "dip.events").write_text("\n".join(events) + "\n")
 
@@ -556,11 +598,14 @@ def main():
     spread_rows[2][3] = -spread_rows[2][3]
     write(HERE / "spread_reversed_sign" / "spread.dat", spread, spread_rows)
 
-    dip_folder("dip_recovers", DIP_RUNS)
+    dip_folder("dip_recovers", DIP_RUNS, dip_schedule())
     # the same dips with their responses swapped, so the worst comes first
     swapped = [{**DIP_RUNS[0], **{key: DIP_RUNS[1][key] for key in ("tau", "clear", "ready")}},
                {**DIP_RUNS[1], **{key: DIP_RUNS[0][key] for key in ("tau", "clear", "ready")}}]
-    dip_folder("dip_swapped", swapped)
+    dip_folder("dip_swapped", swapped, dip_schedule())
+    creeping = [{**DIP_RUNS[0], "sag": DIP_SAG}, DIP_RUNS[1]]
+    for name, window in DIP_CREEP_WINDOW.items():
+        dip_folder(name, creeping, dip_schedule(window))
 
     noise_folder("noise_flat", NOISE_DENSITY)
     supply_header = ["code", "supply", "iref", "ladder", "iout0", "iout1", "iout2", "iout3"]
