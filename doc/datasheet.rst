@@ -67,18 +67,20 @@ READY also waits until VDD stands a pmos threshold above the top of the
 ladder.
 
 After a CODE step while the macro is awake, every output is within 1% of its
-new value within the time in the code-step table. A full-scale step can clear
-READY: the pair A load-drop flag, one of the supply flags below, falls during
-the step, and READY then rises again through the whole wake-up order. The
-code-step runs on the cells of commit 6c3f2f7 took READY to about 0 V at tt
-and slow during the steps between codes 31 and 0, and smaller steps were not
-run.
+new value within the time in the code-step table. READY does not mark a CODE
+change. A step from 31 to 0 clears it through the pair A load-drop flag after
+the outputs have left their band, while a step from 0 to 31 or by one code
+leaves it high as the outputs move, so CODE is held static while READY is
+relied on.
 
 The supply flags are the headroom flag, bias-good and the pair A load-drop
 flag. A dip that pulls any of them low clears the READY latch, and READY rises
 again after the supply has returned, once every output is back within 5% of
-its final value. A dip that leaves all three flags high (for example to
-2.8 V) may leave READY high, because the outputs stay within their band.
+its final value. At code 0 a dip that returns in 100 ns settles more slowly,
+and a 2 us dip to 1.0 V with 100 ns edges fails the 10 us of dip_settle at the
+slow corner, while READY stays low until every output is back within 5%. A
+dip that leaves all three flags high (for example to 2.8 V) may leave READY
+high, because the outputs stay within their band.
 
 In power-down every bias is off and the outputs carry only leakage.
 

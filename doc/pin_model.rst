@@ -35,9 +35,10 @@ low counts as a PD fall, because the model has no supply ramp.
 
 A CODE change while READY is high leaves READY high. The macro's READY latch
 did so when its only resets were PD and the power-on reset. Since the pair A
-load-drop flag clears it as well, a full-scale step can take READY low in
-the macro, which the pin model does not show (an open item). The outputs hold the old gain for the code-change time of the
-corner and then step to the new gain. A further change during that count
+load-drop flag clears it as well, a step from 31 to 0 takes READY low in the
+macro, while a step from 0 to 31 leaves it high. The pin model does not show
+the first (an open item). The outputs hold the old gain for the code-change
+time of the corner and then step to the new gain. A further change during that count
 restarts it with the new code. The code-change time is the measured step in
 the same direction (31 to 0 for a falling code, 0 to 31 for a rising one).
 Smaller steps are given the same time, because no bench has timed them.
