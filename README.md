@@ -70,7 +70,7 @@ behind every figure.
 | Branch sigma/mean, code 16 | at most 1 % | no record | 0.7304 % (tt, sigma of 100 samples) | not run |
 | Compliance, 0.6 V to VDD-0.8 V | at most 1 % | no record | 0.2977 % (fast, code 31) | n/a |
 | Loop phase margin | at least 50 deg | no record | 59.45 deg (slow, code 16) | n/a |
-| PTAT start-up | at most 10 us | no record | not run | n/a |
+| PTAT start-up | at most 10 us | no record | 0.8218 us (slow) | n/a |
 | Wake settling to 1%, code 16 | at most 10 us | no record | 4.743 us (slow) | not run |
 | READY time, code 16 | at most 10 us | no record | 4.872 us (slow) | not run |
 | READY order, code 16 | at least 0 us | no record | 2.091 us (fast) | n/a |
