@@ -252,8 +252,8 @@ READY high through a supply dip
    high. A store that holds VDD less a threshold and pulls the headroom node
    low once VDD falls a pmos threshold below it left the operating point
    without a solution and was not kept. Fix: the load-drop flag iok, which
-   falls as soon as the supply does, clears the latch as well. It holds
-   through a CODE change, because the load drop passes at every code.
+   falls as soon as the supply does, clears the latch as well. A CODE step
+   from 31 to 0 drops it too, after the outputs have left their band.
 
 Outputs move as the replica drain falls
    (detector cut, not taken) Wake bench, tt, code 16, with the copy and replica cascodes on a gate

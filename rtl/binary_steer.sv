@@ -122,8 +122,8 @@ module binary_steer #(
   // pin decode
   // The reduction is used because $isunknown of a concatenation reads as
   // true inside an if in Icarus 13, whatever the bits.
-  // Once READY is high a known CODE change leaves it high, as in the macro,
-  // whose READY latch is reset only by PD and power-on. The outputs keep the
+  // Once READY is high a known CODE change leaves it high. The macro's READY
+  // falls in a step from 31 to 0 (an open item). The outputs keep the
   // old gain for the code-change time and then step to the new one, and a
   // further change restarts that count.
   // Before READY rises a code step can drop the window flag and clear the

@@ -17,8 +17,8 @@ FAILED = "failed: "
 TIME_LIMIT_S = 300
 # the resets that the macro's READY latch must have: power-down, the power-on
 # reset and the complements of the headroom, bias-good and load-drop flags. The
-# model keeps READY high through a CODE change, although a full-scale step can
-# drop the load-drop flag and so READY in the macro (an open item).
+# model keeps READY high through a CODE change, although a step from 31 to 0
+# drops the load-drop flag and so READY in the macro (an open item).
 LATCH = "ready_q"
 LATCH_FEEDBACK = "ready_qb"
 LATCH_RESETS = {"pd", "por", "hok_bar", "bg_bar", "iok_bar"}
