@@ -489,11 +489,10 @@ repair and the row, run or test that now covers it.
      - ``doc/bench_times.rst`` from the clean-clone CI run, with the CPU time
        of the whole run
    * - RV19
-     - Code 0, slow: the dip window ended as the outputs crept back from a
-       1% sag, so dip_settle read 3.5 us, not 8.9 us.
+     - Code 0, slow: dip_settle read 3.5 us, not 8.9 us, as the window
+       ended while outputs crept back from a 1% sag.
      - moderate
-     - 40 us windows, refused where an output moves over 0.1% in the last
-       10 us.
+     - 40 us windows, refused where an output moves 0.1% in the last 10 us.
      - dip_creeps cases
 
 Second reading of the repair targets
