@@ -154,8 +154,6 @@ def drift(time, value, stop, stretch, window=100e-9):
     at stop, as a fraction of its value at stop."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    if stop - stretch < time[0]:
-        raise RecordError("record starts after the stretch to read")
     centres = np.linspace(stop - stretch + window / 2, stop - window / 2, 201)
     averages = window_averages(time, value, centres, window)
     final = float(np.interp(stop, time, value))

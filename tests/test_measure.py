@@ -681,7 +681,7 @@ def test_drift_of_a_ramp_and_of_a_flat_end():
 
 def test_drift_before_the_record_fails():
     time = np.linspace(0, 5e-6, 501)
-    with pytest.raises(RecordError, match="starts after"):
+    with pytest.raises(RecordError, match="reaches past the record"):
         drift(time, np.ones(time.size), 5e-6, 10e-6)
 
 
