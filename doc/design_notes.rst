@@ -308,6 +308,19 @@ Operating points and steps lost on the PTAT cell's Q1
    in backward Euler like the 1 ms ramp. All three ramps then ran at tt,
    slow and fast, and the startup rows were met.
 
+Mismatch wakes stopped on the PTAT cell's Q1
+   Settle bench, tt, clean-clone runs at commits 65d2f6b and d0ad94a: 3 of
+   40 mismatch wakes (code 0 samples 10 and 13, code 16 sample 3) stopped
+   with 'timestep too small' on Q1, 0.56 to 6.5 us after PD fell. The
+   follower's sink takes its gate bias from the loop's own mirror, so while
+   the loop restarts from zero current the base has no sink and the
+   follower can lift it until Q1 saturates. Backward Euler ran samples 10
+   and 13 through, but took about 2.4 times the time steps of second-order
+   gear (570 s a wake run against 237 s), which would have put CI past its
+   120 minutes, and was not kept. Fix: two long nmos gated by pdb, like the
+   start-up sense, sink the base independently of the loop. The three
+   decks then ran through in second-order gear.
+
 Sweep point lost in the model bench's core run
    Model bench, fast, core run of the same CI run: the dc sweep of pair B's
    tail stopped at 19.4 uA with a singular matrix at the internal nodes of
