@@ -172,10 +172,6 @@ xcascode2 cascode drive collector2 VSS sg13_hv_nmos w=10u l=1u
 xfollower VDD drive base VSS sg13_hv_nmos w=1u l=4u
 xfollower_sink base follower_bias VSS VSS sg13_hv_nmos w=1u l=10u
 xfollower_diode follower_bias follower_bias VSS VSS sg13_hv_nmos w=1u l=10u
-* the follower's sink is biased by the loop, so a sink of its own holds the
-* base down at wake, where the follower could drive Q1 into saturation
-xbase_weak1 base pdb base_weak VSS sg13_hv_nmos w=0.3u l=100u
-xbase_weak2 base_weak pdb VSS VSS sg13_hv_nmos w=0.3u l=100u
 
 * pmos reference with self-biased cascode
 * the reference senses q2 and the copy feeds q1 through drive, which keeps the follower loop negative

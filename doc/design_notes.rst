@@ -308,18 +308,30 @@ Operating points and steps lost on the PTAT cell's Q1
    in backward Euler like the 1 ms ramp. All three ramps then ran at tt,
    slow and fast, and the startup rows were met.
 
-Mismatch wakes stopped on the PTAT cell's Q1
+Mismatch wakes stopped on the PTAT cell's Q1 (open)
    Settle bench, tt, clean-clone runs at commits 65d2f6b and d0ad94a: 3 of
    40 mismatch wakes (code 0 samples 10 and 13, code 16 sample 3) stopped
    with 'timestep too small' on Q1, 0.56 to 6.5 us after PD fell. The
    follower's sink takes its gate bias from the loop's own mirror, so while
-   the loop restarts from zero current the base has no sink and the
-   follower can lift it until Q1 saturates. Backward Euler ran samples 10
-   and 13 through, but took about 2.4 times the time steps of second-order
-   gear (570 s a wake run against 237 s), which would have put CI past its
-   120 minutes, and was not kept. Fix: two long nmos gated by pdb, like the
-   start-up sense, sink the base independently of the loop. The three
-   decks then ran through in second-order gear.
+   the loop restarts from zero current the base has no sink of its own.
+   Three repairs were tried and none is in the circuit or the bench:
+
+   - Two long nmos gated by pdb, like the start-up sense, sinking the base
+     independently of the loop (commit 2039487). The three stopped decks
+     ran through, but in the clean-clone run of that commit the operating
+     point failed in the gain bench at tt and fast and in branch samples 15
+     and 68.
+   - Backward Euler in the settle bench, set after each reset because reset
+     restores the deck's options. Samples 10 and 13 ran through, but each
+     wake run took about 570 s against 237 s in second-order gear, which
+     puts the 40 runs about 30 minutes past CI's 120.
+   - Backward Euler only for a run that stopped in second-order gear. The
+     sign-off voids every run whose log holds the stop, so this cannot
+     serve.
+
+   The same three samples also ran through with the code given as 0.0 and
+   16.0 in place of 0 and 16, so which wake stops depends on the deck's
+   numerics, not on the draw alone.
 
 Sweep point lost in the model bench's core run
    Model bench, fast, core run of the same CI run: the dc sweep of pair B's
